@@ -1,0 +1,48 @@
+# ibaqt: build, main job, tests and sign-off
+
+SIGNOFF ?= signoff
+CONFIG := signoff/ibaqt.toml
+PYTHON ?= python3
+CORNER ?= typ
+
+include logic/logic.mk
+
+.PHONY: all deps func test unit signoff pending blocks lna-drive clean
+
+all: logic
+
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# main job: the func bench at typical, widths and read-back charges
+func: logic
+	$(SIGNOFF) sim $(CONFIG) func --corner $(CORNER)
+
+# unit tests, the sequencer's directed test, then the whole sign-off run
+test: deps logic unit logic-test signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# one bench at one corner while designing: make sim BENCH=psrr CORNER=slow
+sim: logic
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# block benches at one corner
+BLOCK_BENCHES := lna_block lpf_block disc_block integ_block wcomp_block vref_block seq_cosim
+blocks: logic
+	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+# the LNA alone at 50 pC and the slow corner, recorded in the design notes
+lna-drive:
+	$(SIGNOFF) sim $(CONFIG) lna_drive --corner slow
+
+clean:
+	rm -rf build

@@ -1,0 +1,117 @@
+ibaqt lna_block: LNA with the filter and discriminator gate as load
+
+* supply, bias and VMID pin
+Vsupply supply 0 dc {vdd} ac 0
+Rsupply supply supply_r 1
+Lsupply supply_r vdd 1n
+Vvmid vmid_src 0 0.35
+Rvmid vmid_src vmid 10
+Cvmid vmid 0 1u
+Ibias_lna vdd ib_lna 10u
+Ibias_lpf vdd ib_lpf 10u
+
+* PMT port: anode current with 5 pF, 1 nH bond wire
+Ipmt pmt 0 dc 0 ac 1 pwl(0 0 100n 0 110n 133.3u 130n 0)
+Cpmt pmt 0 5p
+Lbond pmt in 1n
+
+* LNA, supply current through Vsense_lna
+Vsense_lna vdd vdd_lna 0
+Xlna in vmid lout ib_lna vdd_lna 0 qtc_lna
+
+* load: filter, discriminator gate, wire
+Xlpf lout fout ib_lpf vdd 0 qtc_lpf
+XMdisc_gate vdd lout vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2p ad=2p ps=22u pd=22u
+XWlout lout 0 cparasitic c=50f
+XMint_gate vdd fout vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2p ad=2p ps=22u pd=22u
+XWfout fout 0 cparasitic c=50f
+
+* LNA loop probe: the same LNA built from its amplifier and network, with the
+* loop opened at the amplifier output by Vloop_lna (voltage) and Iloop_lna (current)
+Ibias_lna_s vdd ib_lna_s 10u
+Ibias_lpf_s vdd ib_lpf_s 10u
+Vvmid_s vmid_src_s 0 0.35
+Rvmid_s vmid_src_s vmid_s 10
+Cvmid_s vmid_s 0 1u
+Cpmt_s pmt_s 0 5p
+Lbond_s pmt_s in_s 1n
+XRterm_s in_s vmid_s 0 rppd w=10u l=2.296u b=0
+XRin_s in_s inm_s 0 rppd w=4u l=2.808u b=0
+XRf_s inm_s lout_s 0 rppd w=4u l=7.423u b=0
+XAmp_s vmid_s inm_s amp_s ib_lna_s vdd 0 qtc_lna_amp
+Vloop_lna lout_s amp_s dc 0 ac 0
+Iloop_lna 0 lout_s dc 0 ac 0
+Xlpf_s lout_s fout_s ib_lpf_s vdd 0 qtc_lpf
+XMdisc_gate_s vdd lout_s vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2p ad=2p ps=22u pd=22u
+XWlout_s lout_s 0 cparasitic c=50f
+XMint_gate_s vdd fout_s vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2p ad=2p ps=22u pd=22u
+XWfout_s fout_s 0 cparasitic c=50f
+
+.control
+save v(in) v(vmid) v(lout) v(lout_s) v(amp_s) i(vsense_lna) i(vloop_lna)
+
+* signal path
+ac dec 20 1k 1g
+let gain = (v(lout)-v(vmid))/(v(in)-v(vmid))
+let gain_re = real(gain)
+let zin = mag(v(in))
+let gain_mag = mag(v(lout)/v(in))
+meas ac lna_gain find gain_re at=1k
+meas ac lna_rin_ohm find zin at=1meg
+meas ac sig_50m find gain_mag at=50meg
+meas ac sig_1m find gain_mag at=1meg
+
+* supply rejection
+alter @ipmt[acmag]=0
+alter @vsupply[acmag]=1
+ac dec 20 1k 1g
+let ripple = mag(v(lout))
+meas ac ripple_50m find ripple at=50meg
+let lna_psrr_db = 20*log10(ac1.sig_50m/ripple_50m)
+let lna_psrr_out_db = -20*log10(ripple_50m)
+print lna_psrr_db lna_psrr_out_db
+
+* loop gain, voltage then current injection (Middlebrook)
+alter @vsupply[acmag]=0
+alter @vloop_lna[acmag]=1
+ac dec 40 1k 3g
+let tv = -v(amp_s)/v(lout_s)
+alter @vloop_lna[acmag]=0
+alter @iloop_lna[acmag]=1
+ac dec 40 1k 3g
+let id = i(vloop_lna)
+let ti = id/(1-id)
+let loop = -({ac3.tv}*ti - 1)/({ac3.tv} + ti + 2)
+let loop_db = vdb(loop)
+let loop_ph = 180/pi*cph(loop)
+meas ac ugf when loop_db=0
+let lna_ugf_mhz = ugf/1e6
+meas ac lna_pm_deg find loop_ph at=ugf
+meas ac loop_dc_db find loop_db at=1k
+print lna_ugf_mhz
+
+* noise at IN
+alter @iloop_lna[acmag]=0
+alter @ipmt[acmag]=1
+delete all
+noise v(lout) ipmt dec 10 1meg 1.1meg
+setplot previous
+let lna_noise_nv = onoise_spectrum/ac1.sig_1m*1e9
+print lna_noise_nv
+save v(lout) i(vsense_lna)
+
+* idle current and the 2 pC pulse
+tran 0.1n 400n
+meas tran lna_idle_a find i(vsense_lna) at=95n
+let lna_i_ma = (lna_idle_a + 10u)*1000
+print lna_i_ma
+meas tran base find v(lout) at=95n
+meas tran top max v(lout) from=100n to=200n
+let lna_peak_2pc_mv = (top - base)*1000
+print lna_peak_2pc_mv
+meas tran crossing when v(lout)=base+1.5m rise=1
+let lna_vth_delay_ns = (crossing - 100n)*1e9
+print lna_vth_delay_ns
+.endc
+
+.end

@@ -1,0 +1,19 @@
+ibaqt func: 2, 10 and 50 pC hits, read back through the line of the 2 and 50 pC widths
+.include benches/include/channel.inc
+.include benches/include/logic.inc
+
+VSUP vsup 0 {vdd}
+VTEST test_pin 0 0
+VSTROBE strobe_pin 0 0
+VCAL cal_pin 0 0
+
+xh1 pmt 0 qtc_hit q=2 t0=1u
+xh2 pmt 0 qtc_hit q=10 t0=3u
+xh3 pmt 0 qtc_hit q=50 t0=5u
+
+.control
+save v(out_pin)
+tran 0.2n 7u
+wrdata out.txt v(out_pin)
+.endc
+.end

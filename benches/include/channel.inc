@@ -1,0 +1,50 @@
+* Port models of the channel as every transistor bench drives it
+.include circuits/qtc_channel.spice
+
+* supply: the deck's VSUP (node vsup) through 1 ohm and 1 nH
+RSUP vsup vsup_r 1
+LSUP vsup_r vdd_pin 1n
+VGND vss_pin 0 0
+
+* VMID 0.35 V, 10 ohm and 1 uF at the pin
+VMIDS vmid_s 0 0.35
+RMID vmid_s vmid_pin 10
+CMID vmid_pin 0 1u
+
+* trigger level 0.6 mV at IN, 1.5 mV at the LNA output
+VTHS vth_s vmid_s 1.5m
+RTH vth_s vth_pin 1k
+CTH vth_pin 0 10n
+
+* IREF 10 uA into the pin, 1 Mohm source
+IREF 0 iref_pin 10u
+RIREF iref_pin 0 1meg
+
+* PMT: current source with 5 pF, 1 nH bond wire
+CPMT pmt 0 5p
+LPMT pmt in_pin 1n
+
+* OUT load: 50 fF and a kit buffer
+COUT out_pin 0 50f
+XOUTL out_load out_pin vdd_pin vss_pin sg13g2_buf_1
+
+* logic pins: 50 ohm, 0.5 ns (clock) and 1 ns edges
+VCLK clk_s 0 pulse(0 {vdd} 5n 0.5n 0.5n 4.5n 10n)
+RCLK clk_s clk_pin 50
+VRSTN rstn_s 0 pwl(0 0 20n 0 21n {vdd})
+RRSTN rstn_s rstn_pin 50
+
+* clock and reset enter the logic through kit buffers
+XCLKB clk_d clk_pin vdd_pin vss_pin sg13g2_buf_1
+XRSTB rstn_d rstn_pin vdd_pin vss_pin sg13g2_buf_1
+XTSTB test_d test_pin vdd_pin vss_pin sg13g2_buf_1
+XSTRB strobe_d strobe_pin vdd_pin vss_pin sg13g2_buf_1
+
+* the channel
+XDUT vdd_pin vss_pin in_pin vmid_pin vth_pin cal_pin iref_pin out_pin
++ disc_d below_d out_d release_d arm_d calen_d qtc_channel
+
+* one hit of the bench pulse: 10 ns rise, 20 ns fall, q in pC, drawn out of IN
+.subckt qtc_hit p n q=2 t0=1u
+IHIT p n pwl(0 0 {t0} 0 {t0+10n} {q*66.6667u} {t0+30n} 0)
+.ends

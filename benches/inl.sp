@@ -1,0 +1,24 @@
+ibaqt inl: width against charge from 0.5 to 50 pC
+.include benches/include/channel.inc
+.include benches/include/logic.inc
+
+VSUP vsup 0 {vdd}
+VTEST test_pin 0 0
+VSTROBE strobe_pin 0 0
+VCAL cal_pin 0 0
+
+xh1 pmt 0 qtc_hit q=0.5 t0=1u
+xh2 pmt 0 qtc_hit q=1 t0=3u
+xh3 pmt 0 qtc_hit q=2 t0=5u
+xh4 pmt 0 qtc_hit q=5 t0=7u
+xh5 pmt 0 qtc_hit q=10 t0=9u
+xh6 pmt 0 qtc_hit q=20 t0=11u
+xh7 pmt 0 qtc_hit q=35 t0=13u
+xh8 pmt 0 qtc_hit q=50 t0=15u
+
+.control
+save v(out_pin)
+tran 0.2n 17u
+wrdata out.txt v(out_pin)
+.endc
+.end

@@ -1,0 +1,55 @@
+* qtc_lpf: unity-gain Sallen-Key low-pass, fc 6 MHz, Q 0.58
+
+.subckt qtc_lpf_amp INP INM OUT IBN VDD VSS
+
+* bias from the 10 uA at IBN
+XMbias_n IBN IBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbias_pn bias_p IBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbias_p bias_p bias_p VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMbias_cp bias_casc bias_p VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMbias_cn bias_casc bias_casc VSS VSS sg13_lv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* input pair, 100 uA tail, bulk on the common source
+XMtail tail bias_p VDD VDD sg13_lv_pmos w=40u l=1u ng=10 as=8p ad=8p ps=88u pd=88u
+XMin_m fold_m INM tail tail sg13_lv_pmos w=80u l=0.3u ng=16 as=13.6p ad=13.6p ps=165u pd=165u
+XMin_p fold_p INP tail tail sg13_lv_pmos w=80u l=0.3u ng=16 as=13.6p ad=13.6p ps=165u pd=165u
+
+* folded cascode, 70 uA sinks and 20 uA branches
+XMsink_m fold_m IBN VSS VSS sg13_lv_nmos w=14u l=1u ng=4 as=2.8p ad=2.8p ps=31u pd=31u
+XMsink_p fold_p IBN VSS VSS sg13_lv_nmos w=14u l=1u ng=4 as=2.8p ad=2.8p ps=31u pd=31u
+XMcasc_m mirror bias_casc fold_m VSS sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMcasc_p drive bias_casc fold_p VSS sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMload_m mirror mirror VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMload_p drive mirror VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* output, PMOS source driven directly
+XMout_p OUT drive VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6 as=6p ad=6p ps=66u pd=66u
+
+* class-AB sink: NMOS output carries 10 x (45 uA - replica of the PMOS output / 5),
+* so it idles at 150 uA and sinks up to 450 uA while C4 pulls on the output
+XMrep_p replica drive VDD VDD sg13_lv_pmos w=6u l=0.5u ng=2 as=1.2p ad=1.2p ps=13.2u pd=13.2u
+XMrep_n replica replica VSS VSS sg13_lv_nmos w=6u l=1u ng=2 as=1.2p ad=1.2p ps=13.2u pd=13.2u
+XMsub pull replica VSS VSS sg13_lv_nmos w=6u l=1u ng=2 as=1.2p ad=1.2p ps=13.2u pd=13.2u
+XMpull_src pull bias_p VDD VDD sg13_lv_pmos w=18u l=1u ng=4 as=3.6p ad=3.6p ps=40u pd=40u
+XMpull_d pull pull VSS VSS sg13_lv_nmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMout_n OUT pull VSS VSS sg13_lv_nmos w=15u l=0.3u ng=3 as=3p ad=3p ps=33u pd=33u
+
+* Miller compensation; the cascode-source variant used in qtc_lna_amp rings
+* near 500 MHz here, where the output sees C4 rather than a resistor
+XRzero OUT comp VSS rppd w=2u l=3u b=0
+XCcomp comp drive cap_cmim w=32u l=32u
+
+.ends qtc_lpf_amp
+
+.subckt qtc_lpf IN OUT IBN VDD VSS
+
+* R 1 kOhm each, C4 24.7 pF (to OUT), C3 22.7 pF (to VSS); the buffer's own
+* delay raises Q and lowers fc, so the caps sit below the ideal 30.8 and 22.8 pF
+XR1 IN node1 VSS rppd w=2u l=7.423u b=0
+XR2 node1 node2 VSS rppd w=2u l=7.423u b=0
+XC4 node1 OUT cap_cmim w=128.3u l=128.3u
+XC3 node2 VSS cap_cmim w=123u l=123u
+
+XAmp node2 OUT OUT IBN VDD VSS qtc_lpf_amp
+
+.ends qtc_lpf

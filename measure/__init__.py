@@ -1,0 +1,1 @@
+"""Readings of the channel's OUT pulses from transistor bench runs."""

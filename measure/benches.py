@@ -1,0 +1,161 @@
+"""Figures of each transistor bench, from its hits and OUT pulses."""
+
+from .pulses import MeasureError, fit_line, width
+
+
+def first_of(hits, charge, after=-1.0):
+    for index, (t0, q) in enumerate(hits):
+        if q == charge and t0 > after:
+            return index
+    raise MeasureError(f"the deck has no {charge} pC hit")
+
+
+def slope_between(hits, paired, low, high):
+    """ns per pC from the first hits of two charges."""
+    a, b = first_of(hits, low), first_of(hits, high)
+    slope = (width(paired[b]) - width(paired[a])) / (high - low)
+    if slope <= 0:
+        raise MeasureError("the width does not grow with charge")
+    return slope
+
+
+def func(hits, paired, spare):
+    a, b, c = first_of(hits, 2.0), first_of(hits, 10.0), first_of(hits, 50.0)
+    w2, w10, w50 = (width(paired[i]) for i in (a, b, c))
+    slope = (w50 - w2) / 48.0
+    if slope <= 0:
+        raise MeasureError("the width does not grow with charge")
+    q10 = 2.0 + (w10 - w2) / slope
+    return {
+        "lead_ns": (paired[a][0] - hits[a][0]) * 1e9,
+        "w2_ns": w2 * 1e9,
+        "w10_ns": w10 * 1e9,
+        "w50_ns": w50 * 1e9,
+        "ns_per_pc": slope * 1e9,
+        "q10_read_pc": q10,
+        "q10_err_pc": abs(q10 - 10.0),
+        "false_hits": len(spare),
+    }
+
+
+def linearity(charges, widths):
+    """Slope, intercept and the largest residual, all in seconds and pC."""
+    slope, intercept = fit_line(charges, widths)
+    if slope <= 0:
+        raise MeasureError("the width does not grow with charge")
+    residual = max(abs(w - (slope * q + intercept)) for q, w in zip(charges, widths))
+    return slope, intercept, residual
+
+
+def inl(hits, paired, spare):
+    charges = [q for _, q in hits]
+    widths = [width(p) for p in paired]
+    slope, intercept, residual = linearity(charges, widths)
+    span = slope * (max(charges) - min(charges))
+    return {
+        "inl_pct": 100.0 * residual / span,
+        "ns_per_pc": slope * 1e9,
+        "w0_ns": intercept * 1e9,
+        "false_hits": len(spare),
+    }
+
+
+def ladder(hits, paired, spare):
+    charges = [q for _, q in hits]
+    widths = [width(p) for p in paired]
+    slope, intercept, residual = linearity(charges, widths)
+    return {
+        "nonlin_pct": 100.0 * (residual / slope) / max(charges),
+        "ns_per_pc": slope * 1e9,
+        "w0_ns": intercept * 1e9,
+        "false_hits": len(spare),
+    }
+
+
+def shift_from_first(hits, paired, charge, slope):
+    """Largest reading change of the later hits of a charge against its first."""
+    indices = [i for i, (_, q) in enumerate(hits) if q == charge]
+    if len(indices) < 2:
+        raise MeasureError(f"the deck needs two {charge} pC hits")
+    reference = width(paired[indices[0]])
+    return max(abs(width(paired[i]) - reference) for i in indices[1:]) / slope
+
+
+def pileup(hits, paired, spare):
+    slope = slope_between(hits, paired, 2.0, 50.0)
+    big = first_of(hits, 50.0)
+    after = first_of(hits, 2.0, after=hits[big][0])
+    if not 0.9e-6 <= hits[after][0] - hits[big][0] <= 1.1e-6:
+        raise MeasureError("the 2 pC hit does not follow the 50 pC hit by 1.0 us")
+    reference = width(paired[first_of(hits, 2.0)])
+    return {
+        "dq_pc": abs(width(paired[after]) - reference) / slope,
+        "ns_per_pc": slope * 1e9,
+        "false_hits": len(spare),
+    }
+
+
+def psrr(hits, paired, spare):
+    slope = slope_between(hits, paired, 2.0, 10.0)
+    return {
+        "dq_pc": shift_from_first(hits, paired, 2.0, slope),
+        "false_hits": len(spare),
+        "ns_per_pc": slope * 1e9,
+    }
+
+
+def calisol(hits, paired, spare):
+    slope = slope_between(hits, paired, 2.0, 10.0)
+    return {
+        "dq_pc": shift_from_first(hits, paired, 2.0, slope),
+        "false_hits": len(spare),
+    }
+
+
+def startup(hits, paired, spare):
+    slope = slope_between(hits, paired, 2.0, 10.0)
+    indices = [i for i, (_, q) in enumerate(hits) if q == 2.0]
+    first, last = width(paired[indices[0]]), width(paired[indices[-1]])
+    return {
+        "first_hit_err_pc": abs(first - last) / slope,
+        "false_hits": len(spare),
+    }
+
+
+def late(hits, paired, spare):
+    """A hit arriving after the gate must leave the running reading alone and give no pulse."""
+    slope = slope_between(hits, paired, 2.0, 10.0)
+    big = first_of(hits, 50.0)
+    before = [i for i in range(big) if hits[i][1] == 2.0]
+    if len(before) < 2:
+        raise MeasureError("the deck needs an isolated 2 pC hit and one before the late hit")
+    running, reference = before[-1], before[0]
+    delay = hits[big][0] - hits[running][0]
+    if not 0.4e-6 < delay < 0.6e-6:
+        raise MeasureError("the 50 pC hit does not land after the gate of the 2 pC hit")
+    after = [i for i in range(big + 1, len(hits)) if hits[i][1] == 2.0]
+    if not after:
+        raise MeasureError("the deck needs a 2 pC hit after the late hit")
+    return {
+        "dq_pc": abs(width(paired[running]) - width(paired[reference])) / slope,
+        "late_pulses": 0 if paired[big] is None else 1,
+        "recovery_dq_pc": abs(width(paired[after[0]]) - width(paired[reference])) / slope,
+        "false_hits": len(spare),
+    }
+
+
+def power(hits, paired, spare):
+    return {"false_hits": len(spare)}
+
+
+BENCHES = {
+    "func": func,
+    "inl": inl,
+    "ladder": ladder,
+    "pileup": pileup,
+    "psrr": psrr,
+    "calisol": calisol,
+    "startup": startup,
+    "late": late,
+    "power": power,
+}

@@ -1,0 +1,240 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+from measure import benches
+from measure.readout import log_figures, run
+from measure.pulses import (MeasureError, crossings, deck_hits, pair, pulses, read_wave,
+                            spice_number)
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+VDD = 1.2
+
+
+def square_wave(edges, end, low=0.0, high=VDD, edge=100e-12):
+    """Samples of a signal that is high between each (rise, fall) pair."""
+    points = [(0.0, low)]
+    for rise, fall in edges:
+        points += [(rise - edge / 2, low), (rise + edge / 2, high),
+                   (fall - edge / 2, high), (fall + edge / 2, low)]
+    points.append((end, low))
+    return points
+
+
+def write_run(folder, hit_lines, edges, end, log=""):
+    os.makedirs(folder, exist_ok=True)
+    deck = "bench\n" + "\n".join(hit_lines) + "\n.end\n"
+    open(os.path.join(folder, "run.sp"), "w").write(deck)
+    open(os.path.join(folder, "run.log"), "w").write(log)
+    with open(os.path.join(folder, "out.txt"), "w") as wave:
+        for t, v in square_wave(edges, end):
+            wave.write(f" {t:.12e} {v:.6e}\n")
+
+
+def hit(name, q, t0):
+    return f"x{name} pmt 0 qtc_hit q={q} t0={t0}"
+
+
+# widths: 500 ns plus 4 ns per pC
+def pulse_for(t0, q, lead=5e-9, w0=500e-9, gain=4e-9):
+    return (t0 + lead, t0 + lead + w0 + gain * q)
+
+
+def test_spice_numbers():
+    assert spice_number("2.5u") == pytest.approx(2.5e-6)
+    assert spice_number("500n") == pytest.approx(5e-7)
+    assert spice_number("1meg") == pytest.approx(1e6)
+    assert spice_number("3") == 3
+    with pytest.raises(MeasureError):
+        spice_number("{tready}")
+
+
+def test_crossings_find_both_edges_in_order():
+    times = [0, 1, 2, 3, 4]
+    values = [0, 1.2, 1.2, 0, 0]
+    rises, falls = crossings(times, values, 0.6)
+    assert rises == [pytest.approx(0.5)]
+    assert falls == [pytest.approx(2.5)]
+
+
+def test_pulse_high_at_start_fails():
+    with pytest.raises(MeasureError):
+        pulses([0, 1], [1.2, 0], 0.6)
+
+
+def test_func_known_answer(tmp_path):
+    hits = [(1e-6, 2), (3e-6, 10), (5e-6, 50)]
+    # the 10 pC pulse is 1 pC long: it must read 11 pC
+    edges = [pulse_for(1e-6, 2), pulse_for(3e-6, 11), pulse_for(5e-6, 50)]
+    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 7e-6)
+    figures = run("func", str(tmp_path), VDD)
+    assert figures["q10_read_pc"] == pytest.approx(11.0, abs=0.01)
+    assert figures["q10_err_pc"] == pytest.approx(1.0, abs=0.01)
+    assert figures["ns_per_pc"] == pytest.approx(4.0, abs=0.01)
+    assert figures["lead_ns"] == pytest.approx(5.0, abs=0.1)
+    assert figures["false_hits"] == 0
+
+
+def test_func_gain_of_two_is_seen(tmp_path):
+    hits = [(1e-6, 2), (3e-6, 10), (5e-6, 50)]
+    edges = [pulse_for(t, q, gain=8e-9) for t, q in hits]
+    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 7e-6)
+    figures = run("func", str(tmp_path), VDD)
+    assert figures["ns_per_pc"] == pytest.approx(8.0, abs=0.01)
+    assert figures["q10_err_pc"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_swapped_edges_fail(tmp_path):
+    # a falling OUT that should rise: the record starts high
+    write_run(tmp_path, [hit(1, 2, 1e-6)], [], 2e-6)
+    wave = tmp_path / "out.txt"
+    wave.write_text(" 0 1.2\n 1e-6 1.2\n 1.5e-6 0\n 2e-6 0\n")
+    with pytest.raises(MeasureError):
+        run("func", str(tmp_path), VDD)
+
+
+def test_late_pulse_is_a_false_hit():
+    hits = [(1e-6, 2)]
+    found = [(1.2e-6, 1.7e-6)]
+    paired, spare = pair(hits, found)
+    assert paired == [None]
+    assert spare == found
+
+
+def test_inl_picks_the_worst_in_either_order(tmp_path):
+    charges = [0.5, 1, 2, 5, 10, 20, 35, 50]
+    for bent in (1, 6):
+        times = [1e-6 + 2e-6 * i for i in range(len(charges))]
+        edges = []
+        for i, (t, q) in enumerate(zip(times, charges)):
+            rise, fall = pulse_for(t, q)
+            edges.append((rise, fall + (2e-9 if i == bent else 0)))
+        folder = tmp_path / f"b{bent}"
+        write_run(folder, [hit(i, q, t) for i, (t, q) in enumerate(zip(times, charges))],
+                  edges, times[-1] + 2e-6)
+        figures = run("inl", str(folder), VDD)
+        # 2 ns off a 198 ns span, less the part the fit absorbs
+        assert 0.6 < figures["inl_pct"] < 1.01
+
+
+def test_shift_picks_largest_in_either_order():
+    hits = [(1e-6, 2.0), (3e-6, 2.0), (5e-6, 2.0)]
+    for shifts in ((1e-9, 3e-9), (3e-9, 1e-9)):
+        paired = [(1e-6, 1.5e-6), (3e-6, 3.5e-6 + shifts[0]), (5e-6, 5.5e-6 + shifts[1])]
+        assert benches.shift_from_first(hits, paired, 2.0, 4e-9) == pytest.approx(0.75)
+
+
+def test_pileup_reads_the_hit_after_the_big_one(tmp_path):
+    hits = [(1e-6, 2), (3e-6, 50), (4e-6, 2)]
+    edges = [pulse_for(1e-6, 2), pulse_for(3e-6, 50), pulse_for(4e-6, 2.25)]
+    log = "ready_w = 5.09e-07\n"
+    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 6e-6, log)
+    figures = run("pileup", str(tmp_path), VDD)
+    assert figures["dq_pc"] == pytest.approx(0.25, abs=0.01)
+    assert figures["ready_dq_pc"] == pytest.approx(0.25, abs=0.01)
+
+
+def test_pileup_without_ready_width_fails(tmp_path):
+    hits = [(1e-6, 2), (3e-6, 50), (4e-6, 2)]
+    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)],
+              [pulse_for(t, q) for t, q in hits], 6e-6)
+    with pytest.raises(MeasureError):
+        run("pileup", str(tmp_path), VDD)
+
+
+def test_power_sums_every_pin(tmp_path):
+    log = "p_vsup = -2.5e-3\np_vmid = 1e-4\np_vth = 0\np_iref = 5e-6\n"
+    write_run(tmp_path, [hit(1, 2, 1e-6)], [pulse_for(1e-6, 2)], 2e-6, log)
+    assert run("power", str(tmp_path), VDD)["total_mw"] == pytest.approx(2.605)
+
+
+def test_power_missing_pin_fails(tmp_path):
+    write_run(tmp_path, [hit(1, 2, 1e-6)], [pulse_for(1e-6, 2)], 2e-6, "p_vsup = 1e-3\n")
+    with pytest.raises(MeasureError):
+        run("power", str(tmp_path), VDD)
+
+
+def test_ladder_known_answer(tmp_path):
+    charges = [1, 2, 3, 4, 5, 6, 7, 8]
+    times = [1e-6 + 1.25e-6 * i for i in range(8)]
+    edges = [pulse_for(t, q + (0.04 if q == 4 else 0)) for t, q in zip(times, charges)]
+    lines = [f"xc{i} a b qtc_calstep q={q} t0={t}" for i, (t, q) in enumerate(zip(times, charges))]
+    write_run(tmp_path, lines, edges, 12e-6)
+    figures = run("ladder", str(tmp_path), VDD)
+    # 0.04 pC off, less the fit's share, against 8 pC
+    assert 0.3 < figures["nonlin_pct"] < 0.5
+
+
+def test_garbled_wave_fails(tmp_path):
+    write_run(tmp_path, [hit(1, 2, 1e-6)], [pulse_for(1e-6, 2)], 2e-6)
+    (tmp_path / "out.txt").write_text(" 0 0\n 1e-6 nonsense\n")
+    with pytest.raises(MeasureError):
+        read_wave(str(tmp_path / "out.txt"))
+
+
+def test_missing_wave_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wave(str(tmp_path / "none.txt"))
+
+
+def test_deck_without_hits_fails():
+    with pytest.raises(MeasureError):
+        deck_hits("bench\n.end\n")
+
+
+def test_hit_without_time_fails():
+    with pytest.raises(MeasureError):
+        deck_hits("x1 pmt 0 qtc_hit q=2\n")
+
+
+def test_missing_hit_pulse_fails(tmp_path):
+    hits = [(1e-6, 2), (3e-6, 10), (5e-6, 50)]
+    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)],
+              [pulse_for(1e-6, 2), pulse_for(5e-6, 50)], 7e-6)
+    with pytest.raises(MeasureError):
+        run("func", str(tmp_path), VDD)
+
+
+def test_log_figures_reads_meas_lines():
+    text = "ready_w             =  5.012e-07 targ=  1e-06\nError: nothing\nx = y\n"
+    assert log_figures(text) == {"ready_w": pytest.approx(5.012e-07)}
+
+
+def test_command_line_fails_without_run_folder(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "none"), SIGNOFF_VDD="1.2")
+    result = subprocess.run([sys.executable, "-m", "measure", "func"], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+def test_command_line_prints_figures(tmp_path):
+    hits = [(1e-6, 2), (3e-6, 10), (5e-6, 50)]
+    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)],
+              [pulse_for(t, q) for t, q in hits], 7e-6)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2")
+    result = subprocess.run([sys.executable, "-m", "measure", "func"], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "q10_err_pc = " in result.stdout
+
+
+def test_late_hit_reading_and_its_missing_pulse(tmp_path):
+    hits = [(1e-6, 2), (2e-6, 10), (3e-6, 2), (3.43e-6, 50), (4.6e-6, 2)]
+    # the running 2 pC reading grows by 0.5 pC; the late hit gives no pulse
+    edges = [pulse_for(1e-6, 2), pulse_for(2e-6, 10), pulse_for(3e-6, 2.5), pulse_for(4.6e-6, 2)]
+    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 5.6e-6)
+    figures = run("late", str(tmp_path), VDD)
+    assert figures["dq_pc"] == pytest.approx(0.5, abs=0.01)
+    assert figures["late_pulses"] == 0
+    assert figures["recovery_dq_pc"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_late_hit_that_starts_a_pulse_is_counted(tmp_path):
+    hits = [(1e-6, 2), (2e-6, 10), (3e-6, 2), (3.43e-6, 50), (4.6e-6, 2)]
+    edges = [pulse_for(1e-6, 2), pulse_for(2e-6, 10), (3.005e-6, 3.2e-6),
+             pulse_for(3.43e-6, 50), pulse_for(4.6e-6, 2)]
+    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 5.6e-6)
+    figures = run("late", str(tmp_path), VDD)
+    assert figures["late_pulses"] == 1
