@@ -7,13 +7,13 @@ VTEST test_pin 0 0
 VSTROBE strobe_pin 0 0
 VCAL cal_pin 0 0
 
-xh1 pmt 0 qtc_hit q=2 t0=1u
-xh2 pmt 0 qtc_hit q=10 t0=3u
-xh3 pmt 0 qtc_hit q=50 t0=5u
+xh1 pmt 0 qtc_hit q=2 t0=0.5u
+xh2 pmt 0 qtc_hit q=10 t0=2u
+xh3 pmt 0 qtc_hit q=50 t0=3.5u
 
 .control
 save v(out_pin)
-tran 0.2n 7u
+tran 0.2n 5u
 wrdata out.txt v(out_pin)
 .endc
 .end

@@ -7,18 +7,18 @@ VTEST test_pin 0 0
 VSTROBE strobe_pin 0 0
 VCAL cal_pin 0 0
 
-xh1 pmt 0 qtc_hit q=0.5 t0=1u
-xh2 pmt 0 qtc_hit q=1 t0=3u
-xh3 pmt 0 qtc_hit q=2 t0=5u
-xh4 pmt 0 qtc_hit q=5 t0=7u
-xh5 pmt 0 qtc_hit q=10 t0=9u
-xh6 pmt 0 qtc_hit q=20 t0=11u
-xh7 pmt 0 qtc_hit q=35 t0=13u
-xh8 pmt 0 qtc_hit q=50 t0=15u
+xh1 pmt 0 qtc_hit q=0.5 t0=0.5u
+xh2 pmt 0 qtc_hit q=1 t0=2u
+xh3 pmt 0 qtc_hit q=2 t0=3.5u
+xh4 pmt 0 qtc_hit q=5 t0=5u
+xh5 pmt 0 qtc_hit q=10 t0=6.5u
+xh6 pmt 0 qtc_hit q=20 t0=8u
+xh7 pmt 0 qtc_hit q=35 t0=9.5u
+xh8 pmt 0 qtc_hit q=50 t0=11u
 
 .control
 save v(out_pin)
-tran 0.2n 17u
+tran 0.2n 12.5u
 wrdata out.txt v(out_pin)
 .endc
 .end

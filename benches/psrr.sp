@@ -2,24 +2,24 @@ ibaqt psrr: 20 mVpp 50 MHz square ripple on VDD through 1 ohm and 1 nH
 .include benches/include/channel.inc
 .include benches/include/logic.inc
 
-* ripple from 2.5 us on, 1 ns edges
-VSUP vsup vsup_dc pulse(0 20m 2.5u 1n 1n 9n 20n)
+* ripple from 2.3 us on, 1 ns edges
+VSUP vsup vsup_dc pulse(0 20m 2.3u 1n 1n 9n 20n)
 VSUPDC vsup_dc 0 {vdd-10m}
 VTEST test_pin 0 0
 VSTROBE strobe_pin 0 0
 VCAL cal_pin 0 0
 
 * clean 2 and 10 pC hits, then 2 pC hits 5 ns apart in ripple phase
-xh1 pmt 0 qtc_hit q=2 t0=0.6u
+xh1 pmt 0 qtc_hit q=2 t0=0.5u
 xh2 pmt 0 qtc_hit q=10 t0=1.6u
-xh3 pmt 0 qtc_hit q=2 t0=2.6u
-xh4 pmt 0 qtc_hit q=2 t0=3.605u
-xh5 pmt 0 qtc_hit q=2 t0=4.61u
-xh6 pmt 0 qtc_hit q=2 t0=5.615u
+xh3 pmt 0 qtc_hit q=2 t0=2.7u
+xh4 pmt 0 qtc_hit q=2 t0=3.905u
+xh5 pmt 0 qtc_hit q=2 t0=5.11u
+xh6 pmt 0 qtc_hit q=2 t0=6.315u
 
 .control
 save v(out_pin)
-tran 0.2n 8.6u
+tran 0.2n 9.5u
 wrdata out.txt v(out_pin)
 .endc
 .end

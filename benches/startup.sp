@@ -8,9 +8,9 @@ VTEST test_pin 0 0
 VSTROBE strobe_pin 0 0
 VCAL cal_pin 0 0
 
-xh1 pmt 0 qtc_hit q=2 t0=2u
-xh2 pmt 0 qtc_hit q=10 t0=3u
-xh3 pmt 0 qtc_hit q=2 t0=4u
+xh1 pmt 0 qtc_hit q=2 t0=1.5u
+xh2 pmt 0 qtc_hit q=10 t0=2.7u
+xh3 pmt 0 qtc_hit q=2 t0=3.9u
 
 .control
 save v(out_pin)

@@ -4,6 +4,9 @@
 
 .subckt qtc_channel VDD VSS IN VMID VTH CAL IREF OUT DISC_D BELOW_D OUT_D RELEASE_D ARM_D CALEN_D
 
+* supply decoupling
+XDECAP VDD VSS qtc_decap
+
 * bias
 XBIAS IREF IB_LNA IB_LPF IB_DISC IB_INT IB_WC IB_VREF VDD VSS qtc_bias
 

@@ -47,7 +47,8 @@ XMG2 d2 vbn c2 VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=
 XMU2 d2 pbias VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMT2 s2 pbias VDD VDD sg13_lv_pmos w=24u l=2u ng=2 as=6.1p ad=6.1p ps=49u pd=49u
 XMF2 s2 d2 VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCF2 d2 VSS cap_cmim w=8u l=8u
+* sized for 45+ deg with the full-scale current in XMF2
+XCF2 d2 VSS cap_cmim w=14u l=14u
 
 * Gm: 850 ohm between the followers, output mirror 1:1
 XRG s1 s2 VSS rppd w=2u l=6.4u b=0

@@ -9,10 +9,11 @@ XMbias_p bias_p bias_p VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=
 XMbias_cp bias_casc bias_p VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMbias_cn bias_casc bias_casc VSS VSS sg13_lv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* input pair, 100 uA tail, bulk on the common source
+* input pair, 100 uA tail, bulk on the common source; the large gate
+* area keeps its flicker below the resistors' noise at 1 MHz
 XMtail tail bias_p VDD VDD sg13_lv_pmos w=40u l=1u ng=10 as=8p ad=8p ps=88u pd=88u
-XMin_m fold_m INM tail tail sg13_lv_pmos w=80u l=0.3u ng=16 as=13.6p ad=13.6p ps=165u pd=165u
-XMin_p fold_p INP tail tail sg13_lv_pmos w=80u l=0.3u ng=16 as=13.6p ad=13.6p ps=165u pd=165u
+XMin_m fold_m INM tail tail sg13_lv_pmos w=400u l=0.5u ng=40 as=68p ad=68p ps=820u pd=820u
+XMin_p fold_p INP tail tail sg13_lv_pmos w=400u l=0.5u ng=40 as=68p ad=68p ps=820u pd=820u
 
 * folded cascode, 70 uA sinks and 20 uA branches
 XMsink_m fold_m IBN VSS VSS sg13_lv_nmos w=14u l=1u ng=4 as=2.8p ad=2.8p ps=31u pd=31u
@@ -43,12 +44,13 @@ XCcomp comp drive cap_cmim w=32u l=32u
 
 .subckt qtc_lpf IN OUT IBN VDD VSS
 
-* R 1 kOhm each, C4 24.7 pF (to OUT), C3 22.7 pF (to VSS); the buffer's own
-* delay raises Q and lowers fc, so the caps sit below the ideal 30.8 and 22.8 pF
-XR1 IN node1 VSS rppd w=2u l=7.423u b=0
-XR2 node1 node2 VSS rppd w=2u l=7.423u b=0
-XC4 node1 OUT cap_cmim w=128.3u l=128.3u
-XC3 node2 VSS cap_cmim w=123u l=123u
+* R 500 ohm each for low noise, C4 49.4 pF (to OUT), C3 45.4 pF (to VSS);
+* the buffer's own delay raises Q and lowers fc, so the caps sit below the
+* ideal 61.6 and 45.6 pF
+XR1 IN node1 VSS rppd w=4u l=7.423u b=0
+XR2 node1 node2 VSS rppd w=4u l=7.423u b=0
+XC4 node1 OUT cap_cmim w=181.4u l=181.4u
+XC3 node2 VSS cap_cmim w=174u l=174u
 
 XAmp node2 OUT OUT IBN VDD VSS qtc_lpf_amp
 

@@ -3,24 +3,36 @@
 * VMID op-amp: PMOS pair, NMOS mirror load
 .subckt qtc_vref_ota INP INM OUT PBIAS VDD VSS
 XMA0 atail PBIAS VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMA1 adiode INP atail atail sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMA2 OUT INM atail atail sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMA1 adiode INP atail atail sg13_lv_pmos w=16u l=1u ng=2 as=4.1p ad=4.1p ps=33u pd=33u
+XMA2 OUT INM atail atail sg13_lv_pmos w=16u l=1u ng=2 as=4.1p ad=4.1p ps=33u pd=33u
 XMA3 adiode adiode VSS VSS sg13_lv_nmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMA4 OUT adiode VSS VSS sg13_lv_nmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 .ends
 
 * VSTART buffer: NMOS pair, PMOS load, PMOS common-source output
 .subckt qtc_vref_buf INP INM OUT NBIAS VDD VSS
-XMS0 stail NBIAS VSS VSS sg13_lv_nmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+
+* 100 uA tail, 4u fingers to match the 10 uA bias diode
+XMS0 stail NBIAS VSS VSS sg13_lv_nmos w=40u l=2u ng=10 as=7.5p ad=7.5p ps=48u pd=48u
 XMS1 sdiode INM stail VSS sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMS2 sgate INP stail VSS sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMS3 sdiode sdiode VDD VDD sg13_lv_pmos w=48u l=1u ng=4 as=10p ad=10p ps=60u pd=60u
 XMS4 sgate sdiode VDD VDD sg13_lv_pmos w=48u l=1u ng=4 as=10p ad=10p ps=60u pd=60u
-XMS5 OUT sgate VDD VDD sg13_lv_pmos w=80u l=0.5u ng=8 as=15p ad=15p ps=100u pd=100u
-XMS6 OUT NBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* output, about 130 uA idle, wide for gm near weak inversion
+XMS5 OUT sgate VDD VDD sg13_lv_pmos w=320u l=0.13u ng=32 as=57p ad=57p ps=350u pd=350u
+
+* 100 uA pull-down; its gate follows OUT through CAB so a fall of Cint onto VSTART is sunk fast
+XMS6 OUT ngate VSS VSS sg13_lv_nmos w=40u l=2u ng=10 as=7.5p ad=7.5p ps=48u pd=48u
+XRBa NBIAS rb1 VSS rppd w=0.5u l=96u b=0
+XRBb rb1 rb2 VSS rppd w=0.5u l=96u b=0
+XRBc rb2 rb3 VSS rppd w=0.5u l=96u b=0
+XRBd rb3 ngate VSS rppd w=0.5u l=96u b=0
+XCAB OUT ngate cap_cmim w=44.7u l=44.7u
+
 * Miller compensation with nulling resistor
-XRC OUT scomp VSS rppd w=1u l=4u b=0
-XCC scomp sgate cap_cmim w=15u l=15u
+XRC OUT scomp VSS rppd w=1u l=9.5u b=0
+XCC scomp sgate cap_cmim w=31.6u l=31.6u
 .ends
 
 .subckt qtc_vref VMID VREF VSTART IBN VDD VSS
@@ -33,8 +45,9 @@ XMB2 pbias pbias VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u
 * VMID across R1
 XOTA VMID rsense aout pbias VDD VSS qtc_vref_ota
 * dominant pole of the VMID loop
-XCA aout VSS cap_cmim w=10u l=10u
-XMF mirror aout rsense VSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XCA aout VSS cap_cmim w=20u l=20u
+* wide follower so its gate stays below the pair's tail at the slow corner
+XMF mirror aout rsense VSS sg13_lv_nmos w=40u l=0.5u ng=4 as=7.5p ad=7.5p ps=50u pd=50u
 
 * R1: 7 units of 5 kOhm
 XR1a rsense r1b VSS rppd w=1u l=18.5u b=0

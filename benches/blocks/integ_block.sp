@@ -31,14 +31,124 @@ IBI2 vdd ibi2 10u
 XI2 vmid vmid vstart vdd 0 cint2 ibi2 vdd 0 qtc_integrator
 ICK 0 cint2 dc 0 ac 1
 
+* V/I follower loops, each broken between cascode drain and feedback gate, at idle and at full scale
+* V/I core as in qtc_integrator, with the two follower loops brought out. D1 and D2
+* are the cascode drains with their compensation caps, D1G and D2G the gates of the
+* feedback devices. Dummy gates on D1 and D2, their drains following s1 and s2,
+* keep the real load on the drain side when a loop is broken there.
+.subckt qtc_vi_probe IN VMID VI D1 D1G D2 D2G IBN VDD VSS
+XMN0a IBN IBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN0b IBN IBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN1a pbias IBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN1b pbias IBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMP0 pbias pbias VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMBC vbn pbias VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMBD1 vbn vbn vbm VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBD2 vbm vbm VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* IN follower
+XMI1 c1 IN s1 s1 sg13_lv_pmos w=40u l=0.5u ng=4 as=7.5p ad=7.5p ps=50u pd=50u
+XMS1 c1 IBN VSS VSS sg13_lv_nmos w=12u l=4u ng=6 as=2.3p ad=2.3p ps=17u pd=17u
+XMG1 D1 vbn c1 VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMU1 D1 pbias VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMF1a s1 D1G VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=41u pd=41u
+XMF1b s1 D1G VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=41u pd=41u
+XCF1 D1 VDD cap_cmim w=8u l=8u
+EF1 s1d VSS s1 VSS 1
+XMF1da s1d D1 VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=41u pd=41u
+XMF1db s1d D1 VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=41u pd=41u
+
+* VMID follower
+XMI2 c2 VMID s2 s2 sg13_lv_pmos w=40u l=0.5u ng=4 as=7.5p ad=7.5p ps=50u pd=50u
+XMS2 c2 IBN VSS VSS sg13_lv_nmos w=12u l=4u ng=6 as=2.3p ad=2.3p ps=17u pd=17u
+XMG2 D2 vbn c2 VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMU2 D2 pbias VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMT2 s2 pbias VDD VDD sg13_lv_pmos w=24u l=2u ng=2 as=6.1p ad=6.1p ps=49u pd=49u
+XMF2 s2 D2G VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCF2 D2 VSS cap_cmim w=14u l=14u
+EF2 s2d VSS s2 VSS 1
+XMF2d s2d D2 VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Gm resistor and output mirror into VI
+XRG s1 s2 VSS rppd w=2u l=6.4u b=0
+XMOa VI D1 VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=41u pd=41u
+XMOb VI D1 VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=41u pd=41u
+XMQ VI IBN VSS VSS sg13_lv_nmos w=8u l=4u ng=4 as=1.5p ad=1.5p ps=11u pd=11u
+.ends
+
+IBP1 vdd ibp1 10u
+VVIP vip 0 0.6
+VINFS infs 0 0.443
+XP1 vmid vmid vip d1p1 d1g1 d2p1 d2p1 ibp1 vdd 0 qtc_vi_probe
+LP1 d1p1 d1g1 1g
+CP1 d1g1 inj1 1g
+VINJ1 inj1 0 dc 0 ac 1
+IBP2 vdd ibp2 10u
+XP2 vmid vmid vip d1p2 d1p2 d2p2 d2g2 ibp2 vdd 0 qtc_vi_probe
+LP2 d2p2 d2g2 1g
+CP2 d2g2 inj2 1g
+VINJ2 inj2 0 dc 0 ac 1
+IBP3 vdd ibp3 10u
+XP3 infs vmid vip d1p3 d1g3 d2p3 d2p3 ibp3 vdd 0 qtc_vi_probe
+LP3 d1p3 d1g3 1g
+CP3 d1g3 inj3 1g
+VINJ3 inj3 0 dc 0 ac 1
+IBP4 vdd ibp4 10u
+XP4 infs vmid vip d1p4 d1p4 d2p4 d2g4 ibp4 vdd 0 qtc_vi_probe
+LP4 d2p4 d2g4 1g
+CP4 d2g4 inj4 1g
+VINJ4 inj4 0 dc 0 ac 1
+
 .control
-save v(cint) v(below) v(vstart) v(vref) i(vddi) v(cint2)
+save v(cint) v(below) v(vstart) v(vref) i(vddi) v(cint2) v(d1p1) v(d1g1) v(d2p2) v(d2g2) v(d1p3) v(d1g3) v(d2p4) v(d2g4)
 op
 let idis_ua=1e6*(@n.xi.xmd1.nsg13_lv_nmos[ids]+@n.xi.xmd2.nsg13_lv_nmos[ids]+@n.xi.xmd3.nsg13_lv_nmos[ids]+@n.xi.xmd4.nsg13_lv_nmos[ids]+@n.xi.xmd5.nsg13_lv_nmos[ids]+@n.xi.xmd6.nsg13_lv_nmos[ids])
 print idis_ua
 ac lin 1 1meg 1meg
 let cint_pf=abs(imag(1/v(cint2)))/(2*pi*1e6)*1e12
 print cint_pf
+
+* follower loop gains
+alter ICK ac=0
+ac dec 50 1k 10g
+let t1=-v(d1p1)/v(d1g1)
+let t2=-v(d2p2)/v(d2g2)
+let t3=-v(d1p3)/v(d1g3)
+let t4=-v(d2p4)/v(d2g4)
+meas ac fv1 when vdb(t1)=0 fall=1
+meas ac fv2 when vdb(t2)=0 fall=1
+meas ac fv3 when vdb(t3)=0 fall=1
+meas ac fv4 when vdb(t4)=0 fall=1
+meas ac pv1 find vp(t1) at=fv1
+meas ac pv2 find vp(t2) at=fv2
+meas ac pv3 find vp(t3) at=fv3
+meas ac pv4 find vp(t4) at=fv4
+let vi1_pm_deg=180+pv1*180/pi
+let vi2_pm_deg=180+pv2*180/pi
+let vi1_fs_pm_deg=180+pv3*180/pi
+let vi2_fs_pm_deg=180+pv4*180/pi
+let vi1_fc_mhz=fv1/1e6
+let vi2_fc_mhz=fv2/1e6
+let vi1_fs_fc_mhz=fv3/1e6
+let vi2_fs_fc_mhz=fv4/1e6
+echo "vi1_pm_deg = $&vi1_pm_deg"
+echo "vi2_pm_deg = $&vi2_pm_deg"
+echo "vi1_fs_pm_deg = $&vi1_fs_pm_deg"
+echo "vi2_fs_pm_deg = $&vi2_fs_pm_deg"
+echo "vi1_fc_mhz = $&vi1_fc_mhz"
+echo "vi2_fc_mhz = $&vi2_fc_mhz"
+echo "vi1_fs_fc_mhz = $&vi1_fs_fc_mhz"
+echo "vi2_fs_fc_mhz = $&vi2_fs_fc_mhz"
+
+* close the probe loops for the transient
+alter LP1 = 1e-12
+alter CP1 = 1e-18
+alter LP2 = 1e-12
+alter CP2 = 1e-18
+alter LP3 = 1e-12
+alter CP3 = 1e-18
+alter LP4 = 1e-12
+alter CP4 = 1e-18
 tran 0.5n 14000n
 meas tran tb0 when v(below)=0.5 rise=1 from=9e-07
 let w0=(tb0-5e-07)*1e9
@@ -82,9 +192,10 @@ let slope=mean((qa-mq)*(wa-mw))/mean((qa-mq)*(qa-mq))
 let res=wa-(mw+slope*(qa-mq))
 let inl_pct=100*vecmax(abs(res))/(w7-w1)
 let late_hit_dq_pc=(w8-w2)/ns_per_pc
-meas tran vs_rst find v(vstart) at=1.195e-05
+* against the idle level just before the next release, which holds the Idis drop in the switch
+meas tran vc_idle find v(cint) at=1.249e-05
 meas tran vc_rst find v(cint) at=1.195e-05
-let reset_err_mv=(vc_rst-vs_rst)*1e3
+let reset_err_mv=(vc_rst-vc_idle)*1e3
 meas tran iavg avg i(vddi) from=3e-07 to=4.9e-07
 let gm_ms=ns_per_pc*op1.idis_ua/125
 echo "gm_ms = $&gm_ms"

@@ -50,6 +50,11 @@ XWfout_s fout_s 0 cparasitic c=50f
 .control
 save v(in) v(vmid) v(lout) v(lout_s) v(amp_s) i(vsense_lna) i(vloop_lna)
 
+* resting output against VMID
+op
+let lna_base_mv = 1000*(v(lout) - v(vmid))
+print lna_base_mv
+
 * signal path
 ac dec 20 1k 1g
 let gain = (v(lout)-v(vmid))/(v(in)-v(vmid))
@@ -94,10 +99,17 @@ print lna_ugf_mhz
 alter @iloop_lna[acmag]=0
 alter @ipmt[acmag]=1
 delete all
-noise v(lout) ipmt dec 10 1meg 1.1meg
+noise v(lout) ipmt dec 1 100k 10meg
 setplot previous
-let lna_noise_nv = onoise_spectrum/ac1.sig_1m*1e9
-print lna_noise_nv
+let density = onoise_spectrum/ac1.sig_1m*1e9
+let lna_noise_100k_nv = density[0]
+let lna_noise_nv = density[1]
+let lna_noise_10m_nv = density[2]
+print lna_noise_100k_nv lna_noise_nv lna_noise_10m_nv
+
+* flicker corner, taking the 10 MHz density as the white floor
+let lna_fcorner_khz = 100*(lna_noise_100k_nv^2 - lna_noise_10m_nv^2)/lna_noise_10m_nv^2
+print lna_fcorner_khz
 save v(lout) i(vsense_lna)
 
 * idle current and the 2 pC pulse

@@ -23,10 +23,10 @@ XWfout fout 0 cparasitic c=50f
 Ibias_lpf_s vdd ib_lpf_s 10u
 Vsig_s sig_src_s 0 0.35
 Rsig_s sig_src_s fin_s 10
-XR1_s fin_s node1_s 0 rppd w=2u l=7.423u b=0
-XR2_s node1_s node2_s 0 rppd w=2u l=7.423u b=0
-XC4_s node1_s fout_s cap_cmim w=128.3u l=128.3u
-XC3_s node2_s 0 cap_cmim w=123u l=123u
+XR1_s fin_s node1_s 0 rppd w=4u l=7.423u b=0
+XR2_s node1_s node2_s 0 rppd w=4u l=7.423u b=0
+XC4_s node1_s fout_s cap_cmim w=181.4u l=181.4u
+XC3_s node2_s 0 cap_cmim w=174u l=174u
 XAmp_s node2_s fout_s amp_s ib_lpf_s vdd 0 qtc_lpf_amp
 Vloop_lpf fout_s amp_s dc 0 ac 0
 Iloop_lpf 0 fout_s dc 0 ac 0
@@ -80,10 +80,11 @@ print lpf_ugf_mhz
 alter @iloop_lpf[acmag]=0
 alter @vsig[acmag]=1
 delete all
-noise v(fout) vsig dec 10 1meg 1.1meg
+noise v(fout) vsig dec 1 100k 1meg
 setplot previous
-let lpf_noise_nv = onoise_spectrum*1e9
-print lpf_noise_nv
+let lpf_noise_100k_nv = onoise_spectrum[0]*1e9
+let lpf_noise_nv = onoise_spectrum[1]*1e9
+print lpf_noise_100k_nv lpf_noise_nv
 save v(fout) i(vsense_lpf)
 
 * idle current and the 50 pC shape

@@ -30,12 +30,15 @@ XOUTL out_load out_pin vdd_pin vss_pin sg13g2_buf_1
 
 * logic pins: 50 ohm, 0.5 ns (clock) and 1 ns edges
 VCLK clk_s 0 pulse(0 {vdd} 5n 0.5n 0.5n 4.5n 10n)
-RCLK clk_s clk_pin 50
+RCLK clk_s clk_d 50
 VRSTN rstn_s 0 pwl(0 0 20n 0 21n {vdd})
 RRSTN rstn_s rstn_pin 50
 
-* clock and reset enter the logic through kit buffers
-XCLKB clk_d clk_pin vdd_pin vss_pin sg13g2_buf_1
+* The clock pin feeds the logic's bridge directly, with a gate's load. A kit buffer
+* there made every clock edge a supply transient and cost half the run time.
+XCLKW clk_d vss_pin cparasitic c=10f
+
+* reset, test and strobe enter the logic through kit buffers
 XRSTB rstn_d rstn_pin vdd_pin vss_pin sg13g2_buf_1
 XTSTB test_d test_pin vdd_pin vss_pin sg13g2_buf_1
 XSTRB strobe_d strobe_pin vdd_pin vss_pin sg13g2_buf_1

@@ -1,0 +1,153 @@
+ibaqt stability: loop gain of every feedback loop with its real load
+* LNA and filter buffer: Middlebrook's voltage and current injection at the amplifier
+* output, so the loop's own loading is kept. VSTART and VMID loops: broken at the minus
+* input with 1 GH and 1 GF, where the input is a small gate.
+
+VSUP vdd 0 {vdd}
+VMIDS vmid_s 0 0.35
+RMID vmid_s vmid 10
+CMID vmid 0 1u
+
+* LNA loop: amplifier and network as in qtc_lna, loaded by the filter and discriminator
+ILNA vdd ib_lna 10u
+ILPF vdd ib_lpf 10u
+IDISC vdd ib_disc 10u
+CPMT pmt 0 5p
+LPMT pmt in 1n
+XRTERM in vmid 0 rppd w=10u l=2.296u b=0
+XRIN in inm 0 rppd w=4u l=2.808u b=0
+XRF inm lout 0 rppd w=4u l=7.423u b=0
+XLNA vmid inm lamp ib_lna vdd 0 qtc_lna_amp
+VLNA lout lamp dc 0 ac 0
+ILNAI 0 lout dc 0 ac 0
+XLPFL lout fload ib_lpf vdd 0 qtc_lpf
+XDISCL lout vth disc ib_disc vdd 0 qtc_disc
+VTH vth vmid 1.5m
+XW1 lout 0 cparasitic c=50f
+XW2 fload 0 cparasitic c=30f
+
+* filter buffer loop: amplifier and network as in qtc_lpf, loaded by the integrator's input
+ILPF2 vdd ib_lpf2 10u
+IINT vdd ib_int 10u
+VFIN fin vmid 0
+XR1 fin node1 0 rppd w=4u l=7.423u b=0
+XR2 node1 node2 0 rppd w=4u l=7.423u b=0
+XC4 node1 fout cap_cmim w=181.4u l=181.4u
+XC3 node2 0 cap_cmim w=174u l=174u
+XBUF node2 fout famp ib_lpf2 vdd 0 qtc_lpf_amp
+VLPF fout famp dc 0 ac 0
+ILPFI 0 fout dc 0 ac 0
+XINTL fout vmid vstart_i rel_i arm_i cint_i ib_int vdd 0 qtc_integrator
+VREL rel_i 0 {vdd}
+VARM arm_i 0 0
+VCINT cint_i 0 0.45
+VVST vstart_i 0 0.64
+XW3 fout 0 cparasitic c=30f
+
+* VSTART loop, reset switch closed and open
+IVR2 vdd ibn2 10u
+XB2 ibn2 ibn2 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+VTOP top 0 0.64
+XBUFC top inm2 out2 ibn2 vdd 0 qtc_vref_buf
+XCS2 out2 0 cap_cmim w=60u l=60u
+XSW2 cint2 0 out2 vdd sg13_lv_pmos w=160u l=0.13u ng=16 as=17p ad=17p ps=180u pd=180u
+XC2 cint2 0 cap_cmim w=163u l=163u
+IDIS2 cint2 0 31u
+LB2 out2 inm2 1g
+CB2 inm2 inj2 1g
+VINJ2 inj2 0 dc 0 ac 0
+XBUFO top inm4 out4 ibn2 vdd 0 qtc_vref_buf
+XCS4 out4 0 cap_cmim w=60u l=60u
+XSW4 cint4 vdd out4 vdd sg13_lv_pmos w=160u l=0.13u ng=16 as=17p ad=17p ps=180u pd=180u
+XC4B cint4 0 cap_cmim w=163u l=163u
+IDIS4 cint4 0 31u
+LB4 out4 inm4 1g
+CB4 inm4 inj4 1g
+VINJ4 inj4 0 dc 0 ac 0
+
+* VMID op-amp loop
+IVR3 vdd ibn3 10u
+XB3 ibn3 ibn3 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XB4 pb3 ibn3 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XB5 pb3 pb3 vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XOTA vmid inm3 aout3 pb3 vdd 0 qtc_vref_ota
+XCA3 aout3 0 cap_cmim w=20u l=20u
+XMF3 mir3 aout3 rs3 0 sg13_lv_nmos w=40u l=0.5u ng=4 as=7.5p ad=7.5p ps=50u pd=50u
+XMM3 mir3 mir3 vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XR3 rs3 0 0 rppd w=1u l=129.5u b=0
+LB3 rs3 inm3 1g
+CB3 inm3 inj3 1g
+VINJ3 inj3 0 dc 0 ac 0
+
+* the blocks as the channel uses them, beside their opened copies
+ILNAC vdd ib_lnac 10u
+IVREFC vdd ib_vrefc 10u
+CPMTC pmtc 0 5p
+LPMTC pmtc inc 1n
+XLNAC inc vmid loutc ib_lnac vdd 0 qtc_lna
+XVREFC vmid vrefc vstartc ib_vrefc vdd 0 qtc_vref
+
+.control
+save v(lout) v(lamp) i(vlna) v(fout) v(famp) i(vlpf) v(out2) v(inm2) v(out4) v(inm4) v(rs3) v(inm3)
+
+* Phase margin is 180 less the phase lost between 1 kHz and the crossover, so the
+* sign convention of each probe drops out.
+
+* Middlebrook: voltage injection, then current injection
+alter @vlna[acmag]=1
+alter @vlpf[acmag]=1
+ac dec 40 1k 3g
+let tv_lna = -v(lamp)/v(lout)
+let tv_lpf = -v(famp)/v(fout)
+alter @vlna[acmag]=0
+alter @vlpf[acmag]=0
+alter @ilnai[acmag]=1
+alter @ilpfi[acmag]=1
+ac dec 40 1k 3g
+let ti_lna = i(vlna)/(1 - i(vlna))
+let ti_lpf = i(vlpf)/(1 - i(vlpf))
+let t_lna = -({ac1.tv_lna}*ti_lna - 1)/({ac1.tv_lna} + ti_lna + 2)
+let t_lpf = -({ac1.tv_lpf}*ti_lpf - 1)/({ac1.tv_lpf} + ti_lpf + 2)
+meas ac f_lna when vdb(t_lna)=0 fall=1
+meas ac p_lna find vp(t_lna) at=f_lna
+meas ac q_lna find vp(t_lna) at=1k
+meas ac f_lpf when vdb(t_lpf)=0 fall=1
+meas ac p_lpf find vp(t_lpf) at=f_lpf
+meas ac q_lpf find vp(t_lpf) at=1k
+let d_lna = p_lna - q_lna
+let pm_lna_deg = 180 - abs(d_lna - 2*pi*floor((d_lna + pi)/(2*pi)))*180/pi
+let d_lpf = p_lpf - q_lpf
+let pm_lpf_deg = 180 - abs(d_lpf - 2*pi*floor((d_lpf + pi)/(2*pi)))*180/pi
+let pm_amps = min(pm_lna_deg, pm_lpf_deg)
+print pm_lna_deg pm_lpf_deg
+
+* broken loops
+alter @ilnai[acmag]=0
+alter @ilpfi[acmag]=0
+alter @vinj2[acmag]=1
+alter @vinj4[acmag]=1
+alter @vinj3[acmag]=1
+ac dec 40 1k 3g
+let t_vst = -v(out2)/v(inm2)
+let t_vso = -v(out4)/v(inm4)
+let t_mid = -v(rs3)/v(inm3)
+meas ac f_vst when vdb(t_vst)=0 fall=1
+meas ac p_vst find vp(t_vst) at=f_vst
+meas ac q_vst find vp(t_vst) at=1k
+meas ac f_vso when vdb(t_vso)=0 fall=1
+meas ac p_vso find vp(t_vso) at=f_vso
+meas ac q_vso find vp(t_vso) at=1k
+meas ac f_mid when vdb(t_mid)=0 fall=1
+meas ac p_mid find vp(t_mid) at=f_mid
+meas ac q_mid find vp(t_mid) at=1k
+
+let d_vst = p_vst - q_vst
+let pm_vstart_deg = 180 - abs(d_vst - 2*pi*floor((d_vst + pi)/(2*pi)))*180/pi
+let d_vso = p_vso - q_vso
+let pm_vstart_open_deg = 180 - abs(d_vso - 2*pi*floor((d_vso + pi)/(2*pi)))*180/pi
+let d_mid = p_mid - q_mid
+let pm_vmid_deg = 180 - abs(d_mid - 2*pi*floor((d_mid + pi)/(2*pi)))*180/pi
+let pm_min_deg = min(min({ac2.pm_amps}, pm_vstart_deg), min(pm_vstart_open_deg, pm_vmid_deg))
+print pm_vstart_deg pm_vstart_open_deg pm_vmid_deg pm_min_deg
+.endc
+.end
