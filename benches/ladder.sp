@@ -9,11 +9,13 @@ VSTROBE strobe_pin 0 0
 VTESTS test_s 0 pwl(0 0 0.3u 0 0.301u {vdd})
 RTEST test_s test_pin 50
 
-* one step of 125 mV a pC each 1.25 us, 15 ns edges, back to zero after the conversion
+* CAL rests at 1 V and falls by 125 mV a pC, which pulls the charge out of IN as the
+* anode does. One step each 1.25 us, 15 ns edges, back up after the conversion.
 .subckt qtc_calstep p n q=1 t0=1u
-VSTEP p n pwl(0 0 {t0} 0 {t0+15n} {q*0.125} {t0+0.8u} {q*0.125} {t0+0.815u} 0)
+VSTEP p n pwl(0 0 {t0} 0 {t0+15n} {-q*0.125} {t0+0.8u} {-q*0.125} {t0+0.815u} 0)
 .ends
-xc1 cal_s c1 qtc_calstep q=1 t0=1u
+VCALREST cal_s cal_r 1
+xc1 cal_r c1 qtc_calstep q=1 t0=1u
 xc2 c1 c2 qtc_calstep q=2 t0=2.25u
 xc3 c2 c3 qtc_calstep q=3 t0=3.5u
 xc4 c3 c4 qtc_calstep q=4 t0=4.75u

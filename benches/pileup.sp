@@ -10,26 +10,31 @@ VCAL cal_pin 0 0
 xh1 pmt 0 qtc_hit q=2 t0=0.5u
 xh2 pmt 0 qtc_hit q=50 t0=1.7u
 xh3 pmt 0 qtc_hit q=2 t0=2.7u
+xh4 pmt 0 qtc_hit q=50 t0=3.9u
 
-* Second pass: a 50 pC hit at 3.9 us and a 2 pC hit 10 ns after the channel is ready again.
-* The ready time comes from the first pass: reset start (ARM falling) plus 10 cycles.
-.param tready=5.5u
-IR50 pmt 0 pwl(0 0 3.9u 0 3.91u 3.33333m 3.93u 0)
-IR2 pmt 0 pwl(0 0 {tready} 0 {tready+10n} 133.333u {tready+30n} 0)
+* The 2 pC hit after the second 50 pC hit starts 110 ns after ARM falls, which is 10 ns
+* after the 10-cycle reset has ended. TRG rises 110 ns after each fall of ARM, THOLD holds
+* the time (in us) at which it rose, and BREADY draws the bench pulse from then on.
+ATRGIN [arm_d] [arm_l] to_logic
+ATRGDLY arm_l trg_l trg_delay
+.model trg_delay d_inverter rise_delay=110n fall_delay=110n
+ATRGOUT [trg_l] [trg] to_analog
+BTNOW tnow 0 V=time*1e6
+STRACK tnow thold 0 trg strack
+.model strack sw vt=-0.5 vh=0.05 ron=1 roff=1e15
+CHOLD thold 0 1p
+BREADY pmt 0 I=(time > 3.9u && v(trg) > 0.5) ? 133.333u*((v(tnow) - v(thold) < 0.01) ?
++ (v(tnow) - v(thold))/0.01 : ((v(tnow) - v(thold) < 0.03) ? (0.03 - v(tnow) + v(thold))/0.02 : 0)) : 0
 
 .control
-save v(out_pin) v(arm_d)
-tran 0.2n 3.7u
+save v(out_pin) v(arm_d) v(trg)
+tran 0.2n 5.6u
 wrdata out.txt v(out_pin)
-meas tran armfall when v(arm_d)=0.5 fall=1 from=1.7u
-let tnext = armfall + 110n + 2.2u
-print tnext
-alterparam tready = $&tnext
-reset
-tran 0.2n 5.7u
-meas tran ready_rise when v(out_pin)=0.5 rise=1 from=$&tnext
-meas tran ready_fall when v(out_pin)=0.5 fall=1 from=$&tnext
-let ready_w = ready_fall - ready_rise
-print ready_w
+meas tran ready_armfall when v(arm_d)=0.5 fall=1 from=4.3u
+meas tran ready_hit when v(trg)=0.5 rise=1 from=4.3u
+let ready_after_arm_ns = (ready_hit - ready_armfall)*1e9
+print ready_after_arm_ns
+* the first fall after 4.3 us ends the 50 pC conversion, the second ends the hit after it
+meas tran ready_w trig v(out_pin) val=0.5 rise=1 from=4.3u targ v(out_pin) val=0.5 fall=2 from=4.3u
 .endc
 .end

@@ -35,6 +35,34 @@ Shared VMID in a two-copy bench
    Two LNA copies sharing one VMID node corrupted the 2 pC reference of the loop probe. Each
    copy now has its own 10 ohm and 1 uF.
 
+LNA noise of 11 nV/rtHz at IN
+   The first LNA (200 uA tail, 200u/0.5u input pair) gave 11.3 nV/rtHz at IN at 1 MHz, with
+   input-pair flicker, folding sinks and loads each near the top. The pair is now 2 x 1600u/1u
+   on an 840 uA tail with long sinks, which gives 4.3 nV/rtHz at 1 MHz and 6.1 at 100 kHz.
+   Phase margin fell to 15 deg on the way, because the fold node's 1/gm times the larger pair
+   capacitance moved in. The compensation went from 1.5 to 12 pF.
+
+LNA lost its operating point at fast
+   The long sinks were mirrored from a short diode, so at fast they took more than half the
+   tail and the branches starved. The diode and its copy now have the sinks' length.
+
+LNA systematic offset of 1.3 to 3.7 mV
+   The LNA's output sat 1.3 mV (typical) and 3.7 mV (slow) above VMID, against a trigger level
+   of 1.5 mV, so at slow the channel fired for ever. The output PMOS needed a gate voltage 70 to
+   100 mV away from the load mirror's diode, and the first stage had a gain of only 100 to 200.
+   The class-AB pull source now takes its gate from the mirror node, the output device and its
+   replica are sized so that their gate sits on the mirror voltage, and the first stage has
+   more gain. The output now rests within 0.06 mV of VMID at every corner.
+
+LNA supply rejection after the noise rework
+   Ripple reached the cascode bias node and the class-AB pull node. Two 1.35 pF capacitors
+   hold them to VSS, which gives 32 to 35 dB at 50 MHz referred to IN.
+
+Filter resistor noise
+   With 1 kOhm resistors the filter gave 14 nV/rtHz at its output. The resistors are now
+   500 ohm with twice the capacitance (about 95 pF in all), and the buffer's input pair is
+   400u/0.5u, which gives 9.9 nV/rtHz.
+
 Discriminator preamp gain of 2 to 3
    The first cut had strong-inversion input devices and loads so large that the pair ran in
    triode (76 mV across it). A wide input pair in weak inversion, smaller rppd loads, and a
@@ -64,6 +92,38 @@ V/I zero-input offset
    The VMID-side sink NMOS was too wide, so its gate sat at 0.26 V and the common-gate stage
    went into triode. It is now 4u/1u.
 
+Reset too slow for the 100 ns window
+   The first VSTART buffer had a 50 uA output stage, a 20 uA first stage that slewed, and a
+   class-A pull-down of 51 uA, so 0.45 V on Cint took 242 ns to settle to 0.3 mV. The buffer now
+   has a 100 uA first stage, a 320u/0.13u output PMOS and a pull-down whose gate follows the
+   output through 3 pF, which settles in 77 ns at typical and 120 ns at slow.
+
+VSTART loop with the switch open
+   With the reset switch open the VSTART buffer had 9 deg of phase margin. Its Miller
+   compensation is now 1.5 pF with 2.5 kOhm of nulling, for 79 to 89 deg open and 53 to 87 deg
+   closed.
+
+VMID loop dead at slow
+   At ss, 1.08 V and -20 C the follower's gate sat within 0.11 V of the op-amp's tail, the
+   output device went into triode and the loop gain stayed below 0 dB. A wider follower with
+   a lower Vgs and a wider input pair fixed it.
+
+Narrow-width effect in mirrors
+   A 60u NMOS mirrored from a 4u/2u diode carried twice its ratio. Mirror devices now use
+   fingers of the diode's width.
+
+V/I follower loop at full scale
+   The VMID-side follower loop had 35 deg of margin at full scale, because its feedback device
+   carries the whole signal current and its crossover rose to 270 MHz. XCF2 went from 8u by 8u
+   to 14u by 14u, for 73 deg or more.
+
+Width comparator noise
+   The first comparator had a first-stage gain of 34 with its pole near 75 MHz, so wideband
+   thermal noise gave 131 uV at its input. A 60 uA tail, a 40u/0.5u pair, long low-gm loads and
+   a capacitor that puts the first-stage pole near 6 MHz give 39 uV at typical. The pole adds a
+   constant 34 ns to every width, and the larger pair kicks VREF by 0.7 to 2.3 mV at the
+   decision, which is still open.
+
 Gain and W0
    The first V/I gave 3.4 ns/pC with W0 of 580 ns. The degeneration resistor went from 1 kOhm
    to 850 ohm and R2 from 8 to 7 units.
@@ -82,3 +142,27 @@ X after reset at time zero
 Icarus and ``$isunknown`` of a concatenation
    Icarus 13 returns 1 for ``$isunknown({a, b})`` with every bit known. The test gathers the
    outputs into one vector wire before it checks them.
+
+Channel and benches
+-------------------
+
+Channel fired for ever at reset
+   With the first LNA the discriminator's output was high at the operating point, because the
+   LNA's systematic offset put its output above VTH. The LNA was fixed (above), and the func
+   bench now fails if a hit gives no pulse.
+
+Supply ringing and run time
+   The bare channel on a 1 nH bond wire rang by 4 mVpp on every clock edge, and a kit buffer on
+   the clock pin made each edge a supply transient. A 1.3 us run took 411 s. The channel now has
+   about 200 pF of MOS decoupling (qtc_decap), and the clock pin feeds the sequencer's bridge
+   with a gate's load, which brought the run to about 60 s per simulated us. The remaining cost
+   is about nine time points in every clock period.
+
+Second pass of the pileup bench
+   The ready-time hit was first placed by a second transient after ``alterparam`` and ``reset``,
+   but ``reset`` leaves the Icarus co-simulation with no ports. The bench now starts that pulse
+   from the circuit itself: a delayed copy of ARM's fall triggers a pulse source 110 ns later.
+
+Offset bench ramp
+   The ramp started with IN at VMID, so 6 of 50 mismatch samples were already tripped at rest
+   and gave no figure. It now starts 2 mV above VMID.

@@ -24,6 +24,10 @@ module qtc_seq (
   localparam int BOUND_CYCLES = 83;
   localparam int RESET_CYCLES = 10;
 
+  // Closing the CAL switch pulls about 2.8 pC out of IN, and the filter takes 320 ns to settle,
+  // so no hit is taken for 500 ns after a mode change.
+  localparam int MODE_SETTLE_CYCLES = 50;
+
   // HIT is held clear from here to the end of the reset, which leaves two cycles to drain its
   // synchroniser before the channel is ready again.
   localparam int HIT_CLEAR_CYCLE = RESET_CYCLES - 3;
@@ -42,6 +46,7 @@ module qtc_seq (
   logic clear_hit;
   logic clear_end;
   logic bound;
+  logic [5:0] settle;
 
   // Hit flop
   logic hit;
@@ -101,8 +106,11 @@ module qtc_seq (
       arm <= 1'b0;
       strobe_hit <= 1'b0;
       calen <= 1'b0;
+      settle <= '0;
     end else begin
       calen <= test_sync[1];
+      if (mode_change) settle <= 6'(MODE_SETTLE_CYCLES - 1);
+      else if (settle != 0) settle <= settle - 6'd1;
 
       case (state)
         IDLE: begin
@@ -114,8 +122,7 @@ module qtc_seq (
             strobe_hit <= 1'b1;
             ready <= 1'b0;
           end else begin
-            // The CAL switch moves charge onto IN when the mode changes, so no hit is taken for a cycle.
-            ready <= !mode_change;
+            ready <= !mode_change && (settle <= 6'd1);
           end
         end
 

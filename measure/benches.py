@@ -91,7 +91,6 @@ def pileup(hits, paired, spare):
     return {
         "dq_pc": abs(width(paired[after]) - reference) / slope,
         "ns_per_pc": slope * 1e9,
-        "false_hits": len(spare),
     }
 
 

@@ -227,7 +227,7 @@ module qtc_seq_test;
       int rises_before;
       realtime strobe_time;
       test = 1'b1;
-      #100;
+      #600;
       check(calen, "CALEN follows TEST");
       rises_before = out_rises;
       @(posedge clk);
@@ -243,11 +243,11 @@ module qtc_seq_test;
       check(in_range(arm_rise_time - out_rise_time, 390, 410), "STROBE gate length");
       check(in_range(out_fall_time - strobe_time, 519.9, 520.5), "STROBE width ends on BELOW");
       test = 1'b0;
-      #100;
+      #600;
       check(!calen, "CALEN clears with TEST");
     end
 
-    // Mode change holds the channel busy for a moment
+    // Mode change holds the channel busy while the CAL switch's charge settles
     begin
       int rises_before;
       rises_before = out_rises;
@@ -256,10 +256,12 @@ module qtc_seq_test;
       @(posedge calen);
       #3 disc = 1'b1;
       #3 disc = 1'b0;
+      #300 disc = 1'b1;
+      #3 disc = 1'b0;
       #1200;
-      check(out_rises == rises_before, "DISC right after a mode change ignored");
+      check(out_rises == rises_before, "DISC within 500 ns of a mode change ignored");
       test = 1'b0;
-      #100;
+      #600;
     end
 
     // RST_N during a conversion
