@@ -1,7 +1,8 @@
 ibaqt stability: loop gain of every feedback loop with its real load
 * LNA and filter buffer: Middlebrook's voltage and current injection at the amplifier
 * output, so the loop's own loading is kept. VSTART and VMID loops: broken at the minus
-* input with 1 GH and 1 GF, where the input is a small gate.
+* input with 1 GH and 1 GF, where the input is a small gate. V/I followers: broken at the
+* gate of each feedback device, with a dummy gate keeping the drain's load.
 
 VSUP vdd 0 {vdd}
 VMIDS vmid_s 0 0.35
@@ -49,7 +50,7 @@ IVR2 vdd ibn2 10u
 XB2 ibn2 ibn2 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 VTOP top 0 0.64
 XBUFC top inm2 out2 ibn2 vdd 0 qtc_vref_buf
-XCS2 out2 0 cap_cmim w=60u l=60u
+XCS2 out2 0 cap_cmim w=163u l=163u
 XSW2 cint2 0 out2 vdd sg13_lv_pmos w=160u l=0.13u ng=16 as=17p ad=17p ps=180u pd=180u
 XC2 cint2 0 cap_cmim w=163u l=163u
 IDIS2 cint2 0 31u
@@ -57,7 +58,7 @@ LB2 out2 inm2 1g
 CB2 inm2 inj2 1g
 VINJ2 inj2 0 dc 0 ac 0
 XBUFO top inm4 out4 ibn2 vdd 0 qtc_vref_buf
-XCS4 out4 0 cap_cmim w=60u l=60u
+XCS4 out4 0 cap_cmim w=163u l=163u
 XSW4 cint4 vdd out4 vdd sg13_lv_pmos w=160u l=0.13u ng=16 as=17p ad=17p ps=180u pd=180u
 XC4B cint4 0 cap_cmim w=163u l=163u
 IDIS4 cint4 0 31u
@@ -79,6 +80,31 @@ LB3 rs3 inm3 1g
 CB3 inm3 inj3 1g
 VINJ3 inj3 0 dc 0 ac 0
 
+* V/I follower loops, idle and at full scale, each broken at its feedback gate
+.include benches/include/vi_probe.inc
+VVIP vip 0 0.6
+VINFS infs 0 0.443
+IBP1 vdd ibp1 10u
+XP1 vmid vmid vip d1p1 d1g1 d2p1 d2p1 ibp1 vdd 0 qtc_vi_probe
+LP1 d1p1 d1g1 1g
+CP1 d1g1 inj5 1g
+VINJ5 inj5 0 dc 0 ac 0
+IBP2 vdd ibp2 10u
+XP2 vmid vmid vip d1p2 d1p2 d2p2 d2g2 ibp2 vdd 0 qtc_vi_probe
+LP2 d2p2 d2g2 1g
+CP2 d2g2 inj6 1g
+VINJ6 inj6 0 dc 0 ac 0
+IBP3 vdd ibp3 10u
+XP3 infs vmid vip d1p3 d1g3 d2p3 d2p3 ibp3 vdd 0 qtc_vi_probe
+LP3 d1p3 d1g3 1g
+CP3 d1g3 inj7 1g
+VINJ7 inj7 0 dc 0 ac 0
+IBP4 vdd ibp4 10u
+XP4 infs vmid vip d1p4 d1p4 d2p4 d2g4 ibp4 vdd 0 qtc_vi_probe
+LP4 d2p4 d2g4 1g
+CP4 d2g4 inj8 1g
+VINJ8 inj8 0 dc 0 ac 0
+
 * the blocks as the channel uses them, beside their opened copies
 ILNAC vdd ib_lnac 10u
 IVREFC vdd ib_vrefc 10u
@@ -89,6 +115,7 @@ XVREFC vmid vrefc vstartc ib_vrefc vdd 0 qtc_vref
 
 .control
 save v(lout) v(lamp) i(vlna) v(fout) v(famp) i(vlpf) v(out2) v(inm2) v(out4) v(inm4) v(rs3) v(inm3)
++ v(d1p1) v(d1g1) v(d2p2) v(d2g2) v(d1p3) v(d1g3) v(d2p4) v(d2g4)
 
 * Phase margin is 180 less the phase lost between 1 kHz and the crossover, so the
 * sign convention of each probe drops out.
@@ -127,10 +154,18 @@ alter @ilpfi[acmag]=0
 alter @vinj2[acmag]=1
 alter @vinj4[acmag]=1
 alter @vinj3[acmag]=1
+alter @vinj5[acmag]=1
+alter @vinj6[acmag]=1
+alter @vinj7[acmag]=1
+alter @vinj8[acmag]=1
 ac dec 40 1k 3g
 let t_vst = -v(out2)/v(inm2)
 let t_vso = -v(out4)/v(inm4)
 let t_mid = -v(rs3)/v(inm3)
+let t_vi1 = -v(d1p1)/v(d1g1)
+let t_vi2 = -v(d2p2)/v(d2g2)
+let t_vi1f = -v(d1p3)/v(d1g3)
+let t_vi2f = -v(d2p4)/v(d2g4)
 meas ac f_vst when vdb(t_vst)=0 fall=1
 meas ac p_vst find vp(t_vst) at=f_vst
 meas ac q_vst find vp(t_vst) at=1k
@@ -141,13 +176,34 @@ meas ac f_mid when vdb(t_mid)=0 fall=1
 meas ac p_mid find vp(t_mid) at=f_mid
 meas ac q_mid find vp(t_mid) at=1k
 
+meas ac f_vi1 when vdb(t_vi1)=0 fall=1
+meas ac p_vi1 find vp(t_vi1) at=f_vi1
+meas ac q_vi1 find vp(t_vi1) at=1k
+meas ac f_vi2 when vdb(t_vi2)=0 fall=1
+meas ac p_vi2 find vp(t_vi2) at=f_vi2
+meas ac q_vi2 find vp(t_vi2) at=1k
+meas ac f_vi1f when vdb(t_vi1f)=0 fall=1
+meas ac p_vi1f find vp(t_vi1f) at=f_vi1f
+meas ac q_vi1f find vp(t_vi1f) at=1k
+meas ac f_vi2f when vdb(t_vi2f)=0 fall=1
+meas ac p_vi2f find vp(t_vi2f) at=f_vi2f
+meas ac q_vi2f find vp(t_vi2f) at=1k
 let d_vst = p_vst - q_vst
 let pm_vstart_deg = 180 - abs(d_vst - 2*pi*floor((d_vst + pi)/(2*pi)))*180/pi
 let d_vso = p_vso - q_vso
 let pm_vstart_open_deg = 180 - abs(d_vso - 2*pi*floor((d_vso + pi)/(2*pi)))*180/pi
 let d_mid = p_mid - q_mid
 let pm_vmid_deg = 180 - abs(d_mid - 2*pi*floor((d_mid + pi)/(2*pi)))*180/pi
-let pm_min_deg = min(min({ac2.pm_amps}, pm_vstart_deg), min(pm_vstart_open_deg, pm_vmid_deg))
-print pm_vstart_deg pm_vstart_open_deg pm_vmid_deg pm_min_deg
+let d_vi1 = p_vi1 - q_vi1
+let pm_vi1_deg = 180 - abs(d_vi1 - 2*pi*floor((d_vi1 + pi)/(2*pi)))*180/pi
+let d_vi2 = p_vi2 - q_vi2
+let pm_vi2_deg = 180 - abs(d_vi2 - 2*pi*floor((d_vi2 + pi)/(2*pi)))*180/pi
+let d_vi1f = p_vi1f - q_vi1f
+let pm_vi1_fs_deg = 180 - abs(d_vi1f - 2*pi*floor((d_vi1f + pi)/(2*pi)))*180/pi
+let d_vi2f = p_vi2f - q_vi2f
+let pm_vi2_fs_deg = 180 - abs(d_vi2f - 2*pi*floor((d_vi2f + pi)/(2*pi)))*180/pi
+let pm_vi = min(min(pm_vi1_deg, pm_vi2_deg), min(pm_vi1_fs_deg, pm_vi2_fs_deg))
+let pm_min_deg = min(min({ac2.pm_amps}, pm_vstart_deg), min(min(pm_vstart_open_deg, pm_vmid_deg), pm_vi))
+print pm_vstart_deg pm_vstart_open_deg pm_vmid_deg pm_vi1_deg pm_vi2_deg pm_vi1_fs_deg pm_vi2_fs_deg pm_min_deg
 .endc
 .end

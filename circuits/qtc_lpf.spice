@@ -23,17 +23,14 @@ XMcasc_p drive bias_casc fold_p VSS sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.
 XMload_m mirror mirror VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMload_p drive mirror VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* output, PMOS source driven directly
-XMout_p OUT drive VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6 as=6p ad=6p ps=66u pd=66u
-
-* class-AB sink: NMOS output carries 10 x (45 uA - replica of the PMOS output / 5),
-* so it idles at 150 uA and sinks up to 450 uA while C4 pulls on the output
-XMrep_p replica drive VDD VDD sg13_lv_pmos w=6u l=0.5u ng=2 as=1.2p ad=1.2p ps=13.2u pd=13.2u
-XMrep_n replica replica VSS VSS sg13_lv_nmos w=6u l=1u ng=2 as=1.2p ad=1.2p ps=13.2u pd=13.2u
-XMsub pull replica VSS VSS sg13_lv_nmos w=6u l=1u ng=2 as=1.2p ad=1.2p ps=13.2u pd=13.2u
-XMpull_src pull bias_p VDD VDD sg13_lv_pmos w=18u l=1u ng=4 as=3.6p ad=3.6p ps=40u pd=40u
-XMpull_d pull pull VSS VSS sg13_lv_nmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMout_n OUT pull VSS VSS sg13_lv_nmos w=15u l=0.3u ng=3 as=3p ad=3p ps=33u pd=33u
+* output: NMOS common source under a fixed 375 uA PMOS pull-up. A PMOS
+* output with its gate held to OUT by the Miller cap passes VDD ripple
+* straight into the filter; here the ripple only reaches OUT through the
+* pull-up's drain. The NMOS idles at the pull-up current, and its gm holds
+* OUT against the signal that C4 feeds through from the input, so at 300 uA
+* the 50 pC peak already grows by a fifth.
+XMout_n OUT drive VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4 as=4p ad=4p ps=44u pd=44u
+XMout_p OUT bias_p VDD VDD sg13_lv_pmos w=150u l=1u ng=15 as=30p ad=30p ps=330u pd=330u
 
 * Miller compensation; the cascode-source variant used in qtc_lna_amp rings
 * near 500 MHz here, where the output sees C4 rather than a resistor

@@ -19,8 +19,9 @@ XMS2 sgate INP stail VSS sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68
 XMS3 sdiode sdiode VDD VDD sg13_lv_pmos w=48u l=1u ng=4 as=10p ad=10p ps=60u pd=60u
 XMS4 sgate sdiode VDD VDD sg13_lv_pmos w=48u l=1u ng=4 as=10p ad=10p ps=60u pd=60u
 
-* output, about 130 uA idle, wide for gm near weak inversion
-XMS5 OUT sgate VDD VDD sg13_lv_pmos w=320u l=0.13u ng=32 as=57p ad=57p ps=350u pd=350u
+* output, about 130 uA idle, wide for gm near weak inversion; L 0.3u
+* because its drain conductance passes VDD ripple straight to OUT
+XMS5 OUT sgate VDD VDD sg13_lv_pmos w=640u l=0.3u ng=64 as=114p ad=114p ps=700u pd=700u
 
 * 100 uA pull-down; its gate follows OUT through CAB so a fall of Cint onto VSTART is sunk fast
 XMS6 OUT ngate VSS VSS sg13_lv_nmos w=40u l=2u ng=10 as=7.5p ad=7.5p ps=48u pd=48u
@@ -30,9 +31,18 @@ XRBc rb2 rb3 VSS rppd w=0.5u l=96u b=0
 XRBd rb3 ngate VSS rppd w=0.5u l=96u b=0
 XCAB OUT ngate cap_cmim w=44.7u l=44.7u
 
-* Miller compensation with nulling resistor
-XRC OUT scomp VSS rppd w=1u l=9.5u b=0
-XCC scomp sgate cap_cmim w=31.6u l=31.6u
+* cascode (Ahuja) compensation through a common-gate NMOS into sgate.
+* With the Miller cap on sgate, XMS5's Vsg carried the whole VDD ripple;
+* here XCX holds sgate on VDD at 50 MHz instead. XMCD takes the same
+* 20 uA from sdiode to keep the mirror balanced.
+XRG NBIAS gbias VSS rppd w=0.5u l=96u b=0
+XCG gbias VSS cap_cmim w=20u l=20u
+XMCG sgate gbias xcomp VSS sg13_lv_nmos w=40u l=0.5u ng=4 as=7.5p ad=7.5p ps=50u pd=50u
+XMCS xcomp NBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMCD sdiode NBIAS VSS VSS sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRC OUT scomp VSS rppd w=2u l=1u b=0
+XCC scomp xcomp cap_cmim w=63.2u l=63.2u
+XCX VDD sgate cap_cmim w=31.6u l=31.6u
 .ends
 
 .subckt qtc_vref VMID VREF VSTART IBN VDD VSS
@@ -64,14 +74,13 @@ XMM2 vtop mirror VDD VDD sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u
 * gate follows VDD at the ripple frequency
 XCM VDD mirror cap_cmim w=6u l=6u
 
-* R2: 7 units, VSTART - VREF
+* R2: 6 units, VSTART - VREF = 6/7 VMID, for W0 near 500 ns
 XR2a vtop r2b VSS rppd w=1u l=18.5u b=0
 XR2b r2b r2c VSS rppd w=1u l=18.5u b=0
 XR2c r2c r2d VSS rppd w=1u l=18.5u b=0
 XR2d r2d r2e VSS rppd w=1u l=18.5u b=0
 XR2e r2e r2f VSS rppd w=1u l=18.5u b=0
-XR2f r2f r2g VSS rppd w=1u l=18.5u b=0
-XR2g r2g VREF VSS rppd w=1u l=18.5u b=0
+XR2f r2f VREF VSS rppd w=1u l=18.5u b=0
 
 * R3: 6 units, VREF
 XR3a VREF r3b VSS rppd w=1u l=18.5u b=0
@@ -83,10 +92,11 @@ XR3f r3f VSS VSS rppd w=1u l=18.5u b=0
 
 * filter the ladder and hold VREF against comparator kickback
 XCT vtop VSS cap_cmim w=50u l=50u
-XCR VREF VSS cap_cmim w=70u l=70u
+XCR VREF VSS cap_cmim w=100u l=100u
 
 * VSTART buffer in unity gain
 XBUF vtop VSTART VSTART IBN VDD VSS qtc_vref_buf
-* local reservoir at the output
-XCS VSTART VSS cap_cmim w=60u l=60u
+* local reservoir at the output, about Cint in size, so it also takes
+* most of the 50 MHz ripple current of XMS5
+XCS VSTART VSS cap_cmim w=163u l=163u
 .ends

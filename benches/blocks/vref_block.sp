@@ -29,7 +29,7 @@ IB2 vdd2 ibn2 10u
 XB2 ibn2 ibn2 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 VTOP top 0 0.64
 XBUF2 top inm2 out2 ibn2 vdd2 0 qtc_vref_buf
-XCS2 out2 0 cap_cmim w=60u l=60u
+XCS2 out2 0 cap_cmim w=163u l=163u
 XSW2 cint2 0 out2 vdd2 sg13_lv_pmos w=160u l=0.13u ng=16 as=17p ad=17p ps=180u pd=180u
 XC2 cint2 0 cap_cmim w=163u l=163u
 IDIS2 cint2 0 31u
@@ -39,7 +39,7 @@ VINJ2 inj2 0 dc 0 ac 1
 
 * VSTART loop with the switch open
 XBUF4 top inm4 out4 ibn2 vdd2 0 qtc_vref_buf
-XCS4 out4 0 cap_cmim w=60u l=60u
+XCS4 out4 0 cap_cmim w=163u l=163u
 XSW4 cint4 vdd2 out4 vdd2 sg13_lv_pmos w=160u l=0.13u ng=16 as=17p ad=17p ps=180u pd=180u
 XC4 cint4 0 cap_cmim w=163u l=163u
 IDIS4 cint4 0 31u
