@@ -14,14 +14,15 @@ xh4 pmt 0 qtc_hit q=50 t0=3.9u
 
 * The 2 pC hit after the second 50 pC hit starts 110 ns after ARM falls, which is 10 ns
 * after the 10-cycle reset has ended. TRG rises 110 ns after each fall of ARM, THOLD holds
-* the time (in us) at which it rose, and BREADY draws the bench pulse from then on.
+* the time (in us) at which it rose, and BREADY draws the bench pulse from then on. The
+* tracking switch has 100 ohm: with 1 ohm its 1 ps edge stopped the run at typical.
 ATRGIN [arm_d] [arm_l] to_logic
 ATRGDLY arm_l trg_l trg_delay
 .model trg_delay d_inverter rise_delay=110n fall_delay=110n
 ATRGOUT [trg_l] [trg] to_analog
 BTNOW tnow 0 V=time*1e6
 STRACK tnow thold 0 trg strack
-.model strack sw vt=-0.5 vh=0.05 ron=1 roff=1e15
+.model strack sw vt=-0.5 vh=0.05 ron=100 roff=1e15
 CHOLD thold 0 1p
 BREADY pmt 0 I=(time > 3.9u && v(trg) > 0.5) ? 133.333u*((v(tnow) - v(thold) < 0.01) ?
 + (v(tnow) - v(thold))/0.01 : ((v(tnow) - v(thold) < 0.03) ? (0.03 - v(tnow) + v(thold))/0.02 : 0)) : 0

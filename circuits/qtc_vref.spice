@@ -25,10 +25,9 @@ XMS5 OUT sgate VDD VDD sg13_lv_pmos w=640u l=0.3u ng=64 as=114p ad=114p ps=700u 
 
 * 100 uA pull-down; its gate follows OUT through CAB so a fall of Cint onto VSTART is sunk fast
 XMS6 OUT ngate VSS VSS sg13_lv_nmos w=40u l=2u ng=10 as=7.5p ad=7.5p ps=48u pd=48u
-XRBa NBIAS rb1 VSS rppd w=0.5u l=96u b=0
-XRBb rb1 rb2 VSS rppd w=0.5u l=96u b=0
-XRBc rb2 rb3 VSS rppd w=0.5u l=96u b=0
-XRBd rb3 ngate VSS rppd w=0.5u l=96u b=0
+* one 200 kOhm body: split in four, the inner nodes stopped the run with a timestep
+* too small when the reset kicks the gate
+XRB NBIAS ngate VSS rppd w=0.5u l=384u b=0
 XCAB OUT ngate cap_cmim w=44.7u l=44.7u
 
 * cascode (Ahuja) compensation through a common-gate NMOS into sgate.

@@ -63,6 +63,17 @@ Filter resistor noise
    500 ohm with twice the capacitance (about 95 pF in all), and the buffer's input pair is
    400u/0.5u, which gives 9.9 nV/rtHz.
 
+Filter buffer supply rejection of 8 dB
+   The Miller capacitor held the output PMOS's gate to OUT, so its Vsg carried the whole VDD
+   ripple at 50 MHz. Moving the capacitor onto the cascode node oscillated near 500 MHz with C4
+   as the load. The output is now an NMOS common source under a fixed 375 uA PMOS pull-up, with
+   the Miller network unchanged, which gives 34 to 36 dB. At a 300 uA pull-up the NMOS's gm was
+   too low to hold OUT against what C4 feeds through, and the 50 pC peak rose by 17%.
+
+LNA at 50 pC, slow corner
+   ``make lna-drive`` (the lna_drive block bench at slow, schematic) gives 1.22 mA sourced at
+   the 50 pC peak and 1.5% compression of the output's area against 25 times the 2 pC pulse.
+
 Discriminator preamp gain of 2 to 3
    The first cut had strong-inversion input devices and loads so large that the pair ran in
    triode (76 mV across it). A wide input pair in weak inversion, smaller rppd loads, and a
@@ -108,6 +119,18 @@ VMID loop dead at slow
    output device went into triode and the loop gain stayed below 0 dB. A wider follower with
    a lower Vgs and a wider input pair fixed it.
 
+VSTART rejection of 11 to 14 dB
+   The Miller capacitor of the VSTART buffer tied the output PMOS's gate to VSTART, so that
+   device turned VDD ripple into current into 45 pF. The buffer now has cascode compensation
+   through a common-gate NMOS, 1.5 pF from VDD to the output gate, a 640u/0.3u output device and
+   a 40 pF reservoir on VSTART, for 28 to 34 dB. The larger reservoir slows the reset to 124 to
+   142 ns. With the old 2.5 kOhm in series with the compensation capacitor, the open-switch
+   margin fell to 17 deg; 150 to 300 ohm restored it.
+
+W0 at the slow corner
+   With R2 of 7 units W0 was 626 ns at slow in the channel, and the 50 pC width ran into the
+   window bound. R2 is now 6 units, so VSTART - VREF is 6/7 of VMID.
+
 Narrow-width effect in mirrors
    A 60u NMOS mirrored from a 4u/2u diode carried twice its ratio. Mirror devices now use
    fingers of the diode's width.
@@ -123,6 +146,21 @@ Width comparator noise
    a capacitor that puts the first-stage pole near 6 MHz give 39 uV at typical. The pole adds a
    constant 34 ns to every width, and the larger pair kicks VREF by 0.7 to 2.3 mV at the
    decision, which is still open.
+
+Integrator noise
+   The integrator gave 0.128 pC of the channel's noise at typical, mostly flicker and thermal
+   noise of the follower inputs and the PMOS bias family, and 0.044 pC came from the bias
+   current through Idis. The follower inputs are now 80u/1u, the PMOS bias devices have four
+   times the area, and every mirror takes its gate through a 2 MOhm, 9.6 pF filter (about
+   8 kHz). That gave 0.097 pC for the integrator and 0.020 pC for the bias. Larger inputs
+   (240u/2u) slowed the followers below their loop crossing and left 1 deg of margin, and a
+   larger output mirror slewed too slowly at full scale (2.7% INL at slow).
+
+Bias filter at power-up
+   A 20 us bias filter would leave the mirrors unbiased for the first hits. A switch shorts the
+   filter until a slow node trips, 6 to 11 us after power-up. A first filter resistor made of
+   two MOS in triode leaked through its gates at 85 C and moved the filtered node by 15 mV, so
+   the resistor is rppd.
 
 Gain and W0
    The first V/I gave 3.4 ns/pC with W0 of 580 ns. The degeneration resistor went from 1 kOhm
@@ -162,6 +200,12 @@ Second pass of the pileup bench
    The ready-time hit was first placed by a second transient after ``alterparam`` and ``reset``,
    but ``reset`` leaves the Icarus co-simulation with no ports. The bench now starts that pulse
    from the circuit itself: a delayed copy of ARM's fall triggers a pulse source 110 ns later.
+
+Timestep too small in the VSTART pull-down bias
+   The pileup bench stopped at typical with "timestep too small" at an inner node of the
+   200 kOhm bias resistor of the VSTART pull-down, split in four rppd bodies, when the reset
+   after a 50 pC hit kicked the pull-down gate through its 3 pF. Trapezoidal integration only
+   moved the failure to the next reset. One 384 um body of the same resistance runs through.
 
 Offset bench ramp
    The ramp started with IN at VMID, so 6 of 50 mismatch samples were already tripped at rest

@@ -4,7 +4,8 @@ Design review
 The plan of the channel was reviewed before any circuit was drawn, by reading and hand
 calculation, against the specification and the kit's figures. Each row below is a case that
 broke the first plan, worked through to a number. The fixes are in the circuits and the
-sequencer. A second reading of the revised plan added rows 10 and 11. "Covered by" names the
+sequencer. A second reading of the revised plan added rows 10 and 11, and building the channel added
+row 12. "Covered by" names the
 bench or run that must show each fix, and a pending row where that part is not built yet.
 
 .. list-table::
@@ -52,7 +53,7 @@ bench or run that must show each fix, and a pending row where that part is not b
        ARM at fast and the 50 pC width past the bound at slow.
      - serious
      - W0 440 to 600 ns with 3-sigma offsets, bound at 850 ns, ready by 950 ns.
-     - func and inl on mismatch samples (pending: not run yet); pileup
+     - pileup; func and inl on mismatch samples are not run yet
    * - 6
      - The noise sum left out the width comparator, Idis and the V/I output devices, and
        integrated over 400 ns rather than the width (up to 600 ns): 0.077 pC against 0.05 pC.
@@ -86,12 +87,21 @@ bench or run that must show each fix, and a pending row where that part is not b
        readings see a hit in that interval.
      - serious
      - At ARM the V/I output is steered off Cint into a dummy node, and Idis stays on.
-     - the integrator block bench (late hit after ARM); a channel bench row is pending
+     - the late bench, with its own rows late_hit and late_hit_pulses (met at every corner)
    * - 11
      - A 1 kOhm reset switch with 40 pF settles 0.45 V to 0.3 mV in 290 ns, not in the 100 ns
        reset. At W0 of 600 ns a 50 pC hit leaves 6 mV on Cint for the next hit 1.0 us later
        (2 pC of error). The Idis drop across the switch was left out of W0.
      - serious
-     - Switch and VSTART buffer sized to about 200 ohm at slow, so the reset settles in the
-       100 ns. The Idis drop is part of W0.
-     - pileup with its ready-time hit; the integrator block bench (reset error after 100 ns)
+     - A 160u/0.13u PMOS switch (about 130 ohm) and a stronger VSTART buffer. The Idis drop is
+       part of W0. The reset still settles in 124 to 142 ns, so the case stays open.
+     - the pileup bench's hit 10 ns after the ready time (own row pileup_ready, pending). That
+       hit lands at the earliest time the sequencer accepts, so it is the worst case for any W0.
+   * - 12
+     - Test mode switched on: the CAL switch joins Ccal, held at VSS, to IN and pulls 2.8 pC out
+       of it. The discriminator fires some 20 ns later, after the one busy cycle of the plan, and
+       a conversion starts with no hit.
+     - minor
+     - The sequencer takes no hit for 500 ns after TEST changes, which also lets the filter
+       settle.
+     - the sequencer's directed test; the ladder bench (no false pulse)

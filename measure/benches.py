@@ -94,7 +94,8 @@ def pileup(hits, paired, spare):
     }
 
 
-def psrr(hits, paired, spare):
+def shift_of_2pc(hits, paired, spare):
+    """psrr and calisol: later 2 pC readings against the first, with the 2 to 10 pC gain."""
     slope = slope_between(hits, paired, 2.0, 10.0)
     return {
         "dq_pc": shift_from_first(hits, paired, 2.0, slope),
@@ -103,18 +104,15 @@ def psrr(hits, paired, spare):
     }
 
 
-def calisol(hits, paired, spare):
-    slope = slope_between(hits, paired, 2.0, 10.0)
-    return {
-        "dq_pc": shift_from_first(hits, paired, 2.0, slope),
-        "false_hits": len(spare),
-    }
-
-
 def startup(hits, paired, spare):
-    slope = slope_between(hits, paired, 2.0, 10.0)
+    """The first 2 pC hit after the ramp against the last, with the gain of the settled channel."""
     indices = [i for i, (_, q) in enumerate(hits) if q == 2.0]
+    if len(indices) < 2:
+        raise MeasureError("the deck needs two 2 pC hits")
     first, last = width(paired[indices[0]]), width(paired[indices[-1]])
+    slope = (width(paired[first_of(hits, 10.0)]) - last) / 8.0
+    if slope <= 0:
+        raise MeasureError("the width does not grow with charge")
     return {
         "first_hit_err_pc": abs(first - last) / slope,
         "false_hits": len(spare),
@@ -152,8 +150,8 @@ BENCHES = {
     "inl": inl,
     "ladder": ladder,
     "pileup": pileup,
-    "psrr": psrr,
-    "calisol": calisol,
+    "psrr": shift_of_2pc,
+    "calisol": shift_of_2pc,
     "startup": startup,
     "late": late,
     "power": power,

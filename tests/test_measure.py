@@ -238,3 +238,22 @@ def test_late_hit_that_starts_a_pulse_is_counted(tmp_path):
     write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 5.6e-6)
     figures = run("late", str(tmp_path), VDD)
     assert figures["late_pulses"] == 1
+
+
+def test_psrr_reading_shift_and_false_hit(tmp_path):
+    hits = [(0.5e-6, 2), (1.6e-6, 10), (2.7e-6, 2), (3.9e-6, 2)]
+    # the last 2 pC hit reads 0.25 pC high, and one pulse comes with no hit
+    edges = [pulse_for(0.5e-6, 2), pulse_for(1.6e-6, 10), pulse_for(2.7e-6, 2),
+             pulse_for(3.9e-6, 2.25), (6.0e-6, 6.3e-6)]
+    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 7e-6)
+    for bench in ("psrr", "calisol"):
+        figures = run(bench, str(tmp_path), VDD)
+        assert figures["dq_pc"] == pytest.approx(0.25, abs=0.01)
+        assert figures["false_hits"] == 1
+
+
+def test_startup_first_hit_against_the_last(tmp_path):
+    hits = [(4e-6, 2), (5.2e-6, 10), (6.4e-6, 2)]
+    edges = [pulse_for(4e-6, 1.5), pulse_for(5.2e-6, 10), pulse_for(6.4e-6, 2)]
+    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 7.4e-6)
+    assert run("startup", str(tmp_path), VDD)["first_hit_err_pc"] == pytest.approx(0.5, abs=0.01)

@@ -23,7 +23,36 @@ a production tester read the pedestal and the gain.
        [qtc_bias: mirrors IREF]      [qtc_vref: VREF, buffered VSTART]
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from the schematic (transistors, kit resistors and capacitors, estimated
+wire loads, the sequencer in Icarus), from the sign-off run `signoff run signoff/ibaqt.toml` of
+2026-12-20, except the two pileup rows, which are from `signoff sim signoff/ibaqt.toml pileup`
+at each corner after the VSTART buffer's bias resistor was mended (the sign-off run stopped
+there with a timestep too small). Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C
+with worst-case resistors and capacitors; fast is ff, 1.32 V, 85 C with best-case ones. Rows that
+are not met stand in signoff/pending with their reasons. Nothing has been drawn or extracted yet.
+
+| Row | Limit | Typical | Slow | Fast | Met |
+|---|---|---|---|---|---|
+| 10 pC read back through the 2 and 50 pC line | 0.3 pC | 0.080 | 0.302 | 0.042 | typical only |
+| OUT rise after the 2 pC pulse starts | 15 ns | 9.4 | 9.6 | 9.7 | yes |
+| INL, 0.5 to 50 pC, share of full scale | 1.5 % (0.75 stretch) | 0.53 | 0.53 | 1.07 | yes (stretch no) |
+| 2 pC hit 1.0 us after 50 pC | 0.1 pC | 0.0001 | 20 short (run void) | 0.048 | no |
+| 2 pC hit 10 ns after the channel is ready | 0.1 pC (own row) | 0.21 | over 785 ns wide | 0.53 | no |
+| 50 pC hit 430 ns into a 2 pC conversion | 0.1 pC (own row) | 0.006 | 0.005 | 0.025 | yes |
+| input-referred charge noise, .noise estimate | 0.05 pC | 0.137 | 0.121 | | no |
+| trigger offset sigma at IN, 50 samples | 0.5 mV | 0.46 | | | yes |
+| 2 pC shift under 20 mVpp 50 MHz VDD ripple | 0.1 pC | 0.41 | 2.01 | 0.36 | no |
+| false triggers under the same ripple | 0 | 0 | 0 | 0 | yes |
+| 2 pC shift from a 1 V CAL step, test mode off | 0.05 pC | 0.009 | 0.016 | 0.039 | yes |
+| power, hits at 1 MHz | 4 mW | 3.44 | | | yes |
+| CAL ladder 1 to 8 pC, deviation from a line | 0.5 % (stretch) | 0.18 | | | yes |
+| least phase margin of every loop | 45 deg | 59.4 | 62.5 | 48.9 | yes |
+| first 2 pC hit after a supply ramp | 0.1 pC | 0.38 | 2.16 | 0.35 | no |
+
+The model's agreement, the sequencer's self-checking bench and reset test, and its OpenROAD
+flow are not built yet.
 
 ## How it works
 
@@ -46,10 +75,31 @@ again.
 |---|---|
 | OUT rises, Cint released | at once (asynchronous) |
 | ARM, end of the gate | 400 to 410 ns |
-| OUT falls at 0 pC (W0) | about 540 ns |
-| OUT falls at 50 pC | about 740 ns |
+| OUT falls at 0 pC (W0) | about 490 ns (450 to 540 over the corners) |
+| OUT falls at 50 pC | about 700 ns (640 to 770) |
 | window bound, OUT forced low | 840 to 850 ns |
 | reset of Cint | 100 ns, from 20 to 30 ns after OUT falls |
+
+Test mode (TEST high) closes the CAL switch, so a falling step on CAL draws 8 pF times the
+step out of IN, 1 pC for each 125 mV. Closing the switch itself draws about 2.8 pC, so the
+sequencer takes no hit for 500 ns after TEST changes. A STROBE edge in test mode starts a
+conversion with no charge, which gives the pedestal.
+
+A hit that arrives while the channel is busy is lost, and without a clock a hit leaves OUT high.
+A supply ramp can start a conversion, which runs to the window bound.
+
+## Changes from the plan
+
+| Plan | Now | Reason |
+|---|---|---|
+| LNA 0.75 mA | 1.48 mA, input pair 2 x 1600u/1u | noise and flicker at IN (design notes: LNA noise) |
+| filter R 1 kOhm, C3 22.8 pF, C4 30.8 pF | R 500 ohm, C3 45 pF, C4 49 pF | resistor noise; the buffer's delay raises Q |
+| filter buffer with a class-AB PMOS output | NMOS output under a 375 uA pull-up | supply rejection at 50 MHz |
+| VSTART - VREF = VMID R2/R1, about 0.45 V | 6/7 of VMID, 0.30 V | W0 ran into the window bound at slow |
+| reset switch about 1 kOhm | 160u/0.13u PMOS, about 130 ohm | reset in 100 ns (second review, row 11) |
+| one busy cycle after TEST changes | 500 ns | the CAL switch's own charge fired a conversion |
+| no decoupling | about 200 pF of MOS capacitance | bond-wire ringing on every clock edge |
+| integrator 0.25 mA, vref 0.15 mA | 0.12 mA, 0.30 mA | the VSTART buffer needs the current for its reset |
 
 ## Ports
 
