@@ -210,3 +210,8 @@ Timestep too small in the VSTART pull-down bias
 Offset bench ramp
    The ramp started with IN at VMID, so 6 of 50 mismatch samples were already tripped at rest
    and gave no figure. It now starts 2 mV above VMID.
+
+Operating point of psrr and calisol (open)
+   In the CI run of 2026-12-20, signoff noted that the operating points of the psrr and calisol
+   benches converged only through ngspice's transient fallback, so a node may start unsettled.
+   Both benches give the channel 0.5 us before the first hit. The cause has not been traced.
