@@ -3,14 +3,7 @@ ibaqt noise: .noise of the front end and the V/I into a held Cint
 * mid level by VSENSE, and HSENSE turns the current into it into a voltage.
 
 VSUP vdd_pin 0 {vdd}
-VMIDS vmid_s 0 0.35
-RMID vmid_s vmid_pin 10
-CMID vmid_pin 0 1u
-VTHS vth_s vmid_s 1.5m
-RTH vth_s vth_pin 1k
-CTH vth_pin 0 10n
-IREF 0 iref_pin 10u
-RIREF iref_pin 0 1meg
+.include benches/include/pins.inc
 
 * PMT: ac current out of IN, 5 pF, 1 nH
 IPMT pmt 0 dc 0 ac 1

@@ -2,14 +2,7 @@ ibaqt offset: discriminator trip point referred to the 50 ohm input, slow ramp a
 .include sg13g2_stdcell.spice
 
 VSUP vdd_pin 0 {vdd}
-VMIDS vmid_s 0 0.35
-RMID vmid_s vmid_pin 10
-CMID vmid_pin 0 1u
-VTHS vth_s vmid_s 1.5m
-RTH vth_s vth_pin 1k
-CTH vth_pin 0 10n
-IREF 0 iref_pin 10u
-RIREF iref_pin 0 1meg
+.include benches/include/pins.inc
 
 * front end as in the channel, with the filter as the LNA's load
 XBIAS iref_pin ib_lna ib_lpf ib_disc ib_int ib_wc ib_vref vdd_pin 0 qtc_bias

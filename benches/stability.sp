@@ -3,6 +3,8 @@ ibaqt stability: loop gain of every feedback loop with its real load
 * output, so the loop's own loading is kept. VSTART and VMID loops: broken at the minus
 * input with 1 GH and 1 GF, where the input is a small gate. V/I followers: broken at the
 * gate of each feedback device, with a dummy gate keeping the drain's load.
+* The feedback networks below are copies of those in qtc_lna, qtc_lpf and qtc_vref, and
+* must change with them.
 
 VSUP vdd 0 {vdd}
 VMIDS vmid_s 0 0.35

@@ -94,7 +94,8 @@ bench or run that must show each fix, and a pending row where that part is not b
        (2 pC of error). The Idis drop across the switch was left out of W0.
      - serious
      - A 160u/0.13u PMOS switch (about 130 ohm) and a stronger VSTART buffer. The Idis drop is
-       part of W0. The reset still settles in 124 to 142 ns, so the case stays open.
+       part of W0. The reset still settles in 124 to 142 ns (vref_block, schematic, at the
+       three corners), so the case stays open.
      - the pileup bench's hit 10 ns after the ready time (own row pileup_ready, pending). That
        hit lands at the earliest time the sequencer accepts, so it is the worst case for any W0.
    * - 12
