@@ -1,8 +1,14 @@
-ibaqt noise: .noise of the front end and the V/I into a held Cint
-* The reset switch is open and the V/I charges Cint, as in the gate. Cint is held at a
-* mid level by VSENSE, and HSENSE turns the current into it into a voltage.
+ibaqt noise: input-referred charge noise of the channel, each part over its own window
+* Three .noise runs go into noise.raw, and measure/noise.py refers each to IN.
+* Currents into Cint: Cint held by VHOLD, the reset open and the gate running. The front end
+* and the V/I count over the gate, the discharge over the width of a 2 pC hit.
+* Sampled levels: the reset loop holds Cint, and the output is VREF at the crossing less
+* CINT at the release, which TDELAY puts one width earlier.
+* Width comparator: a second comparator on its own bias copy, held at its trip point.
+.option sparse
 
 VSUP vdd_pin 0 {vdd}
+.include circuits/qtc_channel.spice
 .include benches/include/pins.inc
 
 * PMT: ac current out of IN, 5 pF, 1 nH
@@ -10,27 +16,74 @@ IPMT pmt 0 dc 0 ac 1
 CPMT pmt 0 5p
 LPMT pmt in_pin 1n
 
-xbias iref_pin ib_lna ib_lpf ib_disc ib_int ib_wc ib_vref vdd_pin 0 qtc_bias
-xlna in_pin vmid_pin lna_out ib_lna vdd_pin 0 qtc_lna
-xdisc lna_out vth_pin disc ib_disc vdd_pin 0 qtc_disc
-xlpf lna_out lpf_out ib_lpf vdd_pin 0 qtc_lpf
-xvref vmid_pin vref vstart ib_vref vdd_pin 0 qtc_vref
-xint lpf_out vmid_pin vstart rel arm cint ib_int vdd_pin 0 qtc_integrator
-XDWC ib_wc ib_wc 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XW1 in_pin 0 cparasitic c=100f
-XW2 lna_out 0 cparasitic c=50f
-XW3 lpf_out 0 cparasitic c=30f
+* pins at rest
+VCAL cal_s 0 0
+RCAL cal_s cal_pin 50
+COUT out_pin 0 50f
 
-* released, V/I on Cint
-VREL rel 0 {vdd}
-VARM arm 0 0
-VSENSE cint 0 0.45
-HSENSE nout 0 VSENSE 1k
+* logic nets: released, gate open, calibration off
+VREL release_d 0 {vdd}
+VARM arm_d 0 0
+VCALEN calen_d 0 0
+VOUT out_d 0 {vdd}
+
+XDUT vdd_pin 0 in_pin vmid_pin vth_pin cal_pin iref_pin out_pin
++ disc_d below_d out_d release_d arm_d calen_d qtc_channel
+
+* Cint held at the gate's mid level, current sensed in VHOLD
+* LHOLD and RHOLD are altered between the runs: short for the currents, 1 GH for the
+* conversion to charge, and open for the sampled levels.
+VHOLD hold 0 0.45
+LHOLD hold hold_l 1p
+RHOLD hold_l xdut.cint 1m noisy=0
+HSENSE current 0 VHOLD 1k
+
+* VREF less CINT one 2 pC width earlier
+ECINT cint_now 0 xdut.cint 0 1
+TDELAY cint_now 0 cint_late 0 z0=50 td=500n
+GMATCH cint_late 0 cint_late 0 20m
+ESAMPLE sample 0 xdut.vref cint_late 1
+
+* width comparator at its trip point: VREF from an ideal source, so only its own noise
+* counts here, and a 1 GH servo from its first stage back to its CINT input
+IREFC 0 iref_c 10u
+RIREFC iref_c 0 1meg
+XBIASC iref_c 0 0 0 0 ib_c 0 vdd_pin 0 qtc_bias
+VREFC vref_c 0 0.3
+XWCC trip vref_c below_c ib_c vdd_pin 0 qtc_wcomp
+LSERVO xwcc.o1 trip 1g
+CSERVO trip drive_c 1g
+VDRIVE drive_c 0 dc 0 ac 1
 
 .control
-noise v(nout) ipmt dec 20 1k 1g 1
+* currents into Cint over the gate and the width
+noise v(current) ipmt dec 20 1k 1g 1
+setplot previous
+let gate_s = 0*frequency + 405n
+let width_s = 0*frequency + 500n
 set filetype=ascii
-setplot noise1
+write noise.raw
+set appendwrite
+
+* Cint volts per pC at IN, at 100 kHz with Cint free
+alter lhold = 1g
+ac lin 1 100k 100k
+let volts_per_pc = 2*pi*frequency*mag(v(xdut.cint))*1e-12
+print volts_per_pc
+set conversion = "$&volts_per_pc"
+
+* sampled levels, reset loop closed
+alter @vrel[dc] = 0
+alter rhold = 1e12
+noise v(sample) ipmt dec 20 1k 1g 1
+setplot previous
+let sample_volts_per_pc = 0*frequency + $conversion
+write noise.raw
+
+* width comparator, input-referred
+noise v(xwcc.o1) vdrive dec 20 1k 1g 1
+setplot previous
+let input_volts_per_pc = 0*frequency + $conversion
 write noise.raw
 .endc
 .end

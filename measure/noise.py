@@ -1,19 +1,43 @@
-"""Input-referred charge noise over a window, from an ngspice .noise raw file."""
+"""Input-referred charge noise of the channel from the noise bench's .noise plots."""
 
 import math
+import re
+
+import numpy
 
 from .pulses import MeasureError
 
-# width of a 2 pC hit at its longest (the timing plan's 600 ns)
-WINDOW = 600e-9
+# Devices of qtc_integrator that carry the discharge current or bias it. Their noise is
+# counted over the width; the bias filter also feeds the V/I's sinks, and counting that
+# path over the longer window too errs high.
+DISCHARGE = re.compile(r"^(xmd\d+|xmn0[a-z]?|xrf|xmsw|xmpr|xmip|xmin)$")
+
+# channel instance to block
+BLOCKS = {"xlna": "lna", "xlpf": "lpf", "xvref": "vref", "xwc": "wcomp", "xbias": "bias",
+          "xdisc": "disc", "xcal": "cal", "xdecap": "decap"}
+
+# substeps of each analysis step, and the window products above which the window's
+# kernel is replaced by its mean
+SUBSTEPS = 16
+KERNEL_MEAN_ABOVE = 4.0
+
+# the sums of device terms must match ngspice's own total to this fraction
+TOTAL_TOLERANCE = 0.02
 
 
-def read_raw(path):
-    """Names and columns of an ASCII raw file of one real plot."""
+def read_plots(path):
+    """Every plot of an ASCII raw file, as a list of (names, columns)."""
     try:
-        lines = open(path).read().split("\n")
+        text = open(path).read()
     except OSError as error:
         raise MeasureError(f"no noise record: {error}")
+    chunks = [chunk for chunk in re.split(r"^Title:", text, flags=re.MULTILINE)[1:]]
+    if not chunks:
+        raise MeasureError(f"{path}: not an ASCII raw file")
+    return [read_plot(path, chunk.split("\n")) for chunk in chunks]
+
+
+def read_plot(path, lines):
     try:
         count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
         points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
@@ -33,68 +57,164 @@ def read_raw(path):
         if not fields:
             continue
         try:
-            numbers.append(float(fields[-1]))
+            numbers.append(float(fields[-1].split(",")[0]))
         except ValueError:
             raise MeasureError(f"{path}: garbled value line {line!r}")
     if len(numbers) != count * points or points < 2:
         raise MeasureError(f"{path}: {len(numbers)} values for {count} x {points}")
-    columns = {name: numbers[index::count] for index, name in enumerate(names)}
+    table = numpy.array(numbers).reshape(points, count)
+    if not numpy.all(numpy.isfinite(table)):
+        raise MeasureError(f"{path}: values that are not finite")
+    columns = {}
+    for index, name in enumerate(names):
+        columns.setdefault(name, table[:, index])
     return names, columns
 
 
-def window_kernel(frequency, window):
-    """|H|^2 of integration over the window; the sine's mean above 2/T."""
+def kernel(frequency, window):
+    """|H|^2 of integration over the window, or 1 for a sample (window 0)."""
+    if window == 0:
+        return numpy.ones_like(frequency)
     x = math.pi * frequency
-    if frequency * window < 2:
-        return (math.sin(x * window) / x) ** 2
-    return 0.5 / x ** 2
+    exact = (numpy.sin(x * window) / x) ** 2
+    return numpy.where(frequency * window < KERNEL_MEAN_ABOVE, exact, 0.5 / x ** 2)
 
 
 def integrate(frequencies, density, window):
-    """Integral of a one-sided V/rtHz density squared times the window kernel."""
-    total = 0.0
-    for i in range(1, len(frequencies)):
-        f0, f1 = frequencies[i - 1], frequencies[i]
-        if f1 <= f0:
-            raise MeasureError("frequencies do not rise")
-        y0 = density[i - 1] ** 2 * window_kernel(f0, window)
-        y1 = density[i] ** 2 * window_kernel(f1, window)
-        total += 0.5 * (y0 + y1) * (f1 - f0)
-    return total
+    """Integral of a one-sided density squared times the window's kernel.
 
-
-def block_of(name):
-    """lna from onoise_n.xlna.xm1.nsg13_lv_nmos; bench for the bench's own parts."""
-    path = name[len("onoise_"):]
-    if path.startswith("n."):
-        path = path[2:]
-    parts = path.split(".")
-    if len(parts) > 1 and parts[0].startswith("x"):
-        return parts[0][1:]
-    return "bench"
+    The density is interpolated on a log-log scale between the analysis points, so
+    that the kernel's ripple is resolved without a dense analysis.
+    """
+    frequencies = numpy.asarray(frequencies, dtype=float)
+    power = numpy.asarray(density, dtype=float) ** 2
+    if numpy.any(numpy.diff(frequencies) <= 0):
+        raise MeasureError("frequencies do not rise")
+    fraction = (numpy.arange(SUBSTEPS) + 0.5) / SUBSTEPS
+    low, high = frequencies[:-1, None], frequencies[1:, None]
+    fine = low * (high / low) ** fraction
+    width = fine * numpy.log(high / low) / SUBSTEPS
+    floor = 1e-300
+    slope = numpy.log((power[1:] + floor) / (power[:-1] + floor))[:, None]
+    fine_power = (power[:-1, None] + floor) * numpy.exp(slope * fraction) - floor
+    return float(numpy.sum(fine_power * kernel(fine, window) * width))
 
 
 def device_totals(names):
     """Per-device total vectors, leaving out each device's own generators."""
     devices = [n for n in names if n.startswith("onoise_") and n != "onoise_spectrum"]
-    return [n for n in devices if not any(n != m and n.startswith(m + "_") for m in devices)]
+    found = set(devices)
+    totals = []
+    for name in devices:
+        parent = name
+        while "_" in parent:
+            parent = parent.rsplit("_", 1)[0]
+            if parent in found:
+                break
+        else:
+            totals.append(name)
+    return list(dict.fromkeys(totals))
 
 
-def figures(path, window=WINDOW):
-    names, columns = read_raw(path)
-    for needed in ("frequency", "onoise_spectrum", "inoise_spectrum"):
-        if needed not in columns:
-            raise MeasureError(f"{path}: no {needed}")
-    frequencies = columns["frequency"]
-    if columns["inoise_spectrum"][0] <= 0:
+def block_of(name):
+    """Block of a device vector, as onoise_n.xdut.xint.xmd1.nsg13_lv_nmos gives discharge."""
+    path = name[len("onoise_"):]
+    if path.startswith("n."):
+        path = path[2:]
+    parts = path.split(".")
+    if len(parts) < 2:
+        return "bench"
+    if parts[0] == "xdut":
+        parts = parts[1:]
+    if parts[0] in ("xwcc", "xbiasc"):
+        return "wcomp"
+    if parts[0] == "xint":
+        return "discharge" if len(parts) > 2 and DISCHARGE.match(parts[1]) else "vi"
+    if parts[0] in BLOCKS:
+        return BLOCKS[parts[0]]
+    return "buffers" if len(parts) > 2 else "bench"
+
+
+def constant(columns, name):
+    value = float(columns[name][0])
+    if not value > 0:
+        raise MeasureError(f"{name} is {value}")
+    return value
+
+
+def low_frequency_gain(columns):
+    if "inoise_spectrum" not in columns or "onoise_spectrum" not in columns:
+        raise MeasureError("a plot without its noise spectra")
+    if not columns["inoise_spectrum"][0] > 0:
         raise MeasureError("no gain at the lowest frequency")
-    gain = columns["onoise_spectrum"][0] / columns["inoise_spectrum"][0]
-    total = integrate(frequencies, columns["onoise_spectrum"], window)
-    shares = {}
-    for name in device_totals(names):
+    return columns["onoise_spectrum"][0] / columns["inoise_spectrum"][0]
+
+
+def part_terms(names, columns):
+    """Kind of one plot and, per block, its variance in pC^2 at IN."""
+    frequencies = columns.get("frequency")
+    if frequencies is None:
+        raise MeasureError("a plot without frequencies")
+    devices = device_totals(names)
+    if not devices:
+        raise MeasureError("a plot without device terms")
+
+    if "gate_s" in columns and "width_s" in columns:
+        kind = "currents"
+        scale = 1e12 / low_frequency_gain(columns)
+        gate, width = constant(columns, "gate_s"), constant(columns, "width_s")
+        windows = {}
+        for name in devices:
+            windows[name] = width if block_of(name) in ("discharge", "bias") else gate
+    elif "sample_volts_per_pc" in columns:
+        kind = "sampled"
+        scale = 1 / constant(columns, "sample_volts_per_pc")
+        windows = dict.fromkeys(devices, 0)
+    elif "input_volts_per_pc" in columns:
+        kind = "comparator"
+        scale = 1 / (low_frequency_gain(columns) * constant(columns, "input_volts_per_pc"))
+        windows = dict.fromkeys(devices, 0)
+    else:
+        raise MeasureError("a plot of no known part")
+
+    terms = {}
+    check = 0.0
+    for name in devices:
+        variance = integrate(frequencies, columns[name], windows[name]) * scale ** 2
         block = block_of(name)
-        shares[block] = shares.get(block, 0.0) + integrate(frequencies, columns[name], window)
-    result = {"q_rms_pc": math.sqrt(total) / gain * 1e12}
-    for block in sorted(shares):
-        result[f"share_{block}_pc"] = math.sqrt(shares[block]) / gain * 1e12
+        terms[block] = terms.get(block, 0.0) + variance
+        check += integrate(frequencies, columns[name], gate if kind == "currents" else 0)
+    reference = integrate(frequencies, columns["onoise_spectrum"], gate if kind == "currents" else 0)
+    if not abs(check - reference) <= TOTAL_TOLERANCE * reference:
+        raise MeasureError(f"{kind}: device terms sum to {check:.4g}, the total is {reference:.4g}")
+    return kind, terms
+
+
+def figures(path):
+    plots = read_plots(path)
+    parts, blocks = {}, {}
+    for names, columns in plots:
+        kind, terms = part_terms(names, columns)
+        if kind in parts:
+            raise MeasureError(f"two plots of the {kind} part")
+        parts[kind] = terms
+        for block, variance in terms.items():
+            blocks[block] = blocks.get(block, 0.0) + variance
+    missing = {"currents", "sampled", "comparator"} - set(parts)
+    if missing:
+        raise MeasureError(f"no {', '.join(sorted(missing))} part")
+    if not any(name.endswith(".nr1") and numpy.any(columns[name] > 0)
+               for names, columns in plots for name in device_totals(names)):
+        raise MeasureError("no rppd resistor made noise")
+
+    currents = parts["currents"]
+    result = {"q_rms_pc": math.sqrt(sum(blocks.values()))}
+    result["q_gate_pc"] = math.sqrt(sum(v for b, v in currents.items()
+                                        if b not in ("discharge", "bias")))
+    result["q_discharge_pc"] = math.sqrt(sum(v for b, v in currents.items()
+                                             if b in ("discharge", "bias")))
+    result["q_sampled_pc"] = math.sqrt(sum(parts["sampled"].values()))
+    result["q_comparator_pc"] = math.sqrt(sum(parts["comparator"].values()))
+    for block in sorted(blocks):
+        result[f"share_{block}_pc"] = math.sqrt(blocks[block])
     return result
