@@ -4,8 +4,8 @@
 
 * bias from the 10 uA at IBN
 * IBN diode drawn at the sinks' length, so the sink to tail ratio holds over corners
-XMbias_n IBN IBN VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMbias_pn bias_p IBN VSS VSS sg13_lv_nmos w=6u l=3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMbias_n IBN IBN VSS VSS sg13_lv_nmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=17u pd=17u
+XMbias_pn bias_p IBN VSS VSS sg13_lv_nmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=17u pd=17u
 XMbias_p bias_p bias_p VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMbias_cp bias_casc bias_p VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * long diode holds the folding nodes about 0.27 V above VSS, which keeps the
@@ -21,24 +21,24 @@ XCtail_vdd VDD bias_p cap_cmim w=40u l=40u
 XMtail tail bias_p VDD VDD sg13_lv_pmos w=320u l=1u ng=80 as=54p ad=54p ps=660u pd=660u
 * bulk tied to the common source, because with body effect the pair runs out of headroom at ss, 1.08 V
 * large gate area for flicker, weak inversion for gm (7.6 mS each)
-XMin_m fold_m INM tail tail sg13_lv_pmos w=1600u l=1u ng=160 as=272p ad=272p ps=3280u pd=3280u
-XMin_p fold_p INP tail tail sg13_lv_pmos w=1600u l=1u ng=160 as=272p ad=272p ps=3280u pd=3280u
+XMin_m fold_m INM tail tail sg13_lv_pmos w=1600u l=1u ng=320 as=272p ad=272p ps=3280u pd=3280u
+XMin_p fold_p INP tail tail sg13_lv_pmos w=1600u l=1u ng=320 as=272p ad=272p ps=3280u pd=3280u
 
 * folded cascode, 555 uA sinks and 135 uA branches; long sinks keep their
 * gm, and so their noise at the input, low
-XMsink_m fold_m IBN VSS VSS sg13_lv_nmos w=264u l=3u ng=16 as=45p ad=45p ps=544u pd=544u
-XMsink_p fold_p IBN VSS VSS sg13_lv_nmos w=264u l=3u ng=16 as=45p ad=45p ps=544u pd=544u
+XMsink_m fold_m IBN VSS VSS sg13_lv_nmos w=440u l=4u ng=88 as=74.8p ad=74.8p ps=902u pd=902u
+XMsink_p fold_p IBN VSS VSS sg13_lv_nmos w=440u l=4u ng=88 as=74.8p ad=74.8p ps=902u pd=902u
 XMcasc_m mirror bias_casc fold_m VSS sg13_lv_nmos w=20u l=0.3u ng=4 as=3.4p ad=3.4p ps=41u pd=41u
 XMcasc_p drive bias_casc fold_p VSS sg13_lv_nmos w=20u l=0.3u ng=4 as=3.4p ad=3.4p ps=41u pd=41u
-XMload_m mirror mirror VDD VDD sg13_lv_pmos w=90u l=1u ng=9 as=15.3p ad=15.3p ps=189u pd=189u
-XMload_p drive mirror VDD VDD sg13_lv_pmos w=90u l=1u ng=9 as=15.3p ad=15.3p ps=189u pd=189u
+XMload_m mirror mirror VDD VDD sg13_lv_pmos w=90u l=1u ng=18 as=15.3p ad=15.3p ps=189u pd=189u
+XMload_p drive mirror VDD VDD sg13_lv_pmos w=90u l=1u ng=18 as=15.3p ad=15.3p ps=189u pd=189u
 
 * output, PMOS source driven directly
 * Its idle current is a fixed multiple of the branch current (through
 * XMpull_src), and it is sized so its gate then sits at the mirror diode's
 * voltage. Both sides of the folded cascode are then balanced at rest, which
 * removes the systematic offset at every corner.
-XMout_p OUT drive VDD VDD sg13_lv_pmos w=99u l=0.5u ng=18 as=19.8p ad=19.8p ps=216u pd=216u
+XMout_p OUT drive VDD VDD sg13_lv_pmos w=99u l=0.5u ng=20 as=19.8p ad=19.8p ps=216u pd=216u
 
 * class-AB sink: NMOS output carries 10 x (pull source - replica of the PMOS output / 10),
 * so it idles at 265 uA, turns off while sourcing and sinks up to 530 uA
@@ -46,7 +46,7 @@ XMrep_p replica drive VDD VDD sg13_lv_pmos w=9.9u l=0.5u ng=2 as=1.98p ad=1.98p 
 XMrep_n replica replica VSS VSS sg13_lv_nmos w=6u l=1u ng=2 as=1.2p ad=1.2p ps=13.2u pd=13.2u
 XMsub pull replica VSS VSS sg13_lv_nmos w=6u l=1u ng=2 as=1.2p ad=1.2p ps=13.2u pd=13.2u
 * pull source mirrors the branch current from the load diode
-XMpull_src pull mirror VDD VDD sg13_lv_pmos w=33u l=1u ng=6 as=5.6p ad=5.6p ps=72u pd=72u
+XMpull_src pull mirror VDD VDD sg13_lv_pmos w=33u l=1u ng=8 as=5.6p ad=5.6p ps=72u pd=72u
 XMpull_d pull pull VSS VSS sg13_lv_nmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * pull node held to VSS against ripple from XMpull_src
 XCpull pull VSS cap_cmim w=30u l=30u
