@@ -1,10 +1,5 @@
 ibaqt noise: input-referred charge noise of the channel, each part over its own window
-* Three .noise runs go into noise.raw, and measure/noise.py refers each to IN.
-* Currents into Cint: Cint held by VHOLD, the reset open and the gate running. The front end
-* and the V/I count over the gate, the discharge over the width of a 2 pC hit.
-* Sampled levels: the reset loop holds Cint, and the output is VREF at the crossing less
-* CINT at the release, which TDELAY puts one width earlier.
-* Width comparator: a second comparator on its own bias copy, held at its trip point.
+* ngspice runs .noise only with the sparse solver, not with KLU
 .option sparse
 
 VSUP vdd_pin 0 {vdd}
@@ -38,7 +33,7 @@ LHOLD hold hold_l 1p
 RHOLD hold_l xdut.cint 1m noisy=0
 HSENSE current 0 VHOLD 1k
 
-* VREF less CINT one 2 pC width earlier
+* sampled levels: VREF at the crossing less CINT at the release, one 2 pC width earlier
 ECINT cint_now 0 xdut.cint 0 1
 TDELAY cint_now 0 cint_late 0 z0=50 td=500n
 GMATCH cint_late 0 cint_late 0 20m
@@ -56,7 +51,10 @@ CSERVO trip drive_c 1g
 VDRIVE drive_c 0 dc 0 ac 1
 
 .control
-* currents into Cint over the gate and the width
+* currents into Cint, counted over the gate (front end and V/I, ARM at 400 to 410 ns)
+* and over the 2 pC width (discharge)
+* The width is fixed at 500 ns, the 2 pC width at typical (507 ns) and inside the 440 to
+* 600 ns that the timing allows; a white term grows by only 5% at 550 ns.
 noise v(current) ipmt dec 20 1k 1g 1
 setplot previous
 let gate_s = 0*frequency + 405n
