@@ -35,8 +35,8 @@ IINT vdd ib_int 10u
 VFIN fin vmid 0
 XR1 fin node1 0 rppd w=4u l=7.423u b=0
 XR2 node1 node2 0 rppd w=4u l=7.423u b=0
-XC4 node1 fout cap_cmim w=183.2u l=183.2u
-XC3 node2 0 cap_cmim w=172.3u l=172.3u
+XC4 node1 fout cap_cmim w=184.6u l=184.6u
+XC3 node2 0 cap_cmim w=171u l=171u
 XBUF node2 fout famp ib_lpf2 vdd 0 qtc_lpf_amp
 VLPF fout famp dc 0 ac 0
 ILPFI 0 fout dc 0 ac 0

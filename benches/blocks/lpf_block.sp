@@ -25,8 +25,8 @@ Vsig_s sig_src_s 0 0.35
 Rsig_s sig_src_s fin_s 10
 XR1_s fin_s node1_s 0 rppd w=4u l=7.423u b=0
 XR2_s node1_s node2_s 0 rppd w=4u l=7.423u b=0
-XC4_s node1_s fout_s cap_cmim w=183.2u l=183.2u
-XC3_s node2_s 0 cap_cmim w=172.3u l=172.3u
+XC4_s node1_s fout_s cap_cmim w=184.6u l=184.6u
+XC3_s node2_s 0 cap_cmim w=171u l=171u
 XAmp_s node2_s fout_s amp_s ib_lpf_s vdd 0 qtc_lpf_amp
 Vloop_lpf fout_s amp_s dc 0 ac 0
 Iloop_lpf 0 fout_s dc 0 ac 0
