@@ -24,8 +24,9 @@ XMtail tail bias_p VDD VDD sg13_lv_pmos w=320u l=1u ng=80 as=54p ad=54p ps=660u 
 XMin_m fold_m INM tail tail sg13_lv_pmos w=1600u l=1u ng=320 as=272p ad=272p ps=3280u pd=3280u
 XMin_p fold_p INP tail tail sg13_lv_pmos w=1600u l=1u ng=320 as=272p ad=272p ps=3280u pd=3280u
 
-* folded cascode, 555 uA sinks and 135 uA branches; long sinks keep their
-* gm, and so their noise at the input, low
+* folded cascode, 560 uA sinks and 140 uA branches; 4 um sinks for low flicker
+* The branch current sets how fast the drive node slews, so it stays at 140 uA.
+* With 70 uA branches the LNA sourced only 0.94 to 1.15 mA at 50 pC at slow.
 XMsink_m fold_m IBN VSS VSS sg13_lv_nmos w=440u l=4u ng=88 as=74.8p ad=74.8p ps=902u pd=902u
 XMsink_p fold_p IBN VSS VSS sg13_lv_nmos w=440u l=4u ng=88 as=74.8p ad=74.8p ps=902u pd=902u
 XMcasc_m mirror bias_casc fold_m VSS sg13_lv_nmos w=20u l=0.3u ng=4 as=3.4p ad=3.4p ps=41u pd=41u
