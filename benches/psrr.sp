@@ -3,8 +3,11 @@ ibaqt psrr: 20 mVpp 50 MHz square ripple on VDD through 1 ohm and 1 nH
 .include benches/include/logic.inc
 
 * ripple from 2.3 us on, 1 ns edges
+* VSTEP lowers the base by half the swing as the ripple starts, so the supply's mean stays
+* at the corner's VDD before and during the ripple, and the bench sees no DC step.
+VSUPDC vsup_base 0 {vdd}
+VSTEP vsup_dc vsup_base pulse(0 -10m 2.3u 1n 1n 10 20)
 VSUP vsup vsup_dc pulse(0 20m 2.3u 1n 1n 9n 20n)
-VSUPDC vsup_dc 0 {vdd-10m}
 VTEST test_pin 0 0
 VSTROBE strobe_pin 0 0
 VCAL cal_pin 0 0

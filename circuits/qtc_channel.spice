@@ -11,7 +11,7 @@ XDECAP VDD VSS qtc_decap
 XBIAS IREF IB_LNA IB_LPF IB_DISC IB_INT IB_WC IB_VREF VDD VSS qtc_bias
 
 * front end
-XCAL CAL IN CALEN VDD VSS qtc_cal
+XCAL CAL IN CALEN VMID VDD VSS qtc_cal
 XLNA IN VMID LNA_OUT IB_LNA VDD VSS qtc_lna
 XDISC LNA_OUT VTH DISC IB_DISC VDD VSS qtc_disc
 XLPF LNA_OUT LPF_OUT IB_LPF VDD VSS qtc_lpf

@@ -24,8 +24,8 @@ module qtc_seq (
   localparam int BOUND_CYCLES = 83;
   localparam int RESET_CYCLES = 10;
 
-  // Closing the CAL switch pulls about 2.8 pC out of IN, and the filter takes 320 ns to settle,
-  // so no hit is taken for 500 ns after a mode change.
+  // The CAL switch's own charge and the filter's 320 ns settling follow a mode change, so no hit
+  // is taken for 500 ns after one.
   localparam int MODE_SETTLE_CYCLES = 50;
 
   // HIT is held clear from here to the end of the reset, which leaves two cycles to drain its
@@ -47,6 +47,7 @@ module qtc_seq (
   logic clear_end;
   logic bound;
   logic [5:0] settle;
+  logic [1:0] calen_wait;
 
   // Hit flop
   logic hit;
@@ -107,10 +108,22 @@ module qtc_seq (
       strobe_hit <= 1'b0;
       calen <= 1'b0;
       settle <= '0;
+      calen_wait <= '0;
     end else begin
-      calen <= test_sync[1];
-      if (mode_change) settle <= 6'(MODE_SETTLE_CYCLES - 1);
-      else if (settle != 0) settle <= settle - 6'd1;
+      // Mode change, only while idle
+      // Closing the CAL switch inside a gate would add its charge to the reading. CALEN therefore
+      // waits until the channel has stopped taking hits and two cycles have shown no HIT in the
+      // synchroniser, so a hit set just before READY fell is seen first.
+      if (state == IDLE && !ready && mode_change && !hit_sync[0] && !hit_sync[1] && !strobe_hit) begin
+        if (calen_wait == 2'd2) begin
+          calen <= test_sync[1];
+          calen_wait <= '0;
+          settle <= 6'(MODE_SETTLE_CYCLES - 1);
+        end else calen_wait <= calen_wait + 2'd1;
+      end else begin
+        calen_wait <= '0;
+        if (settle != 0) settle <= settle - 6'd1;
+      end
 
       case (state)
         IDLE: begin
@@ -155,7 +168,7 @@ module qtc_seq (
           if (count >= 7'(RESET_CYCLES - 1) && !hit_sync[1]) begin
             state <= IDLE;
             count <= '0;
-            ready <= 1'b1;
+            ready <= !mode_change;
             resetting <= 1'b0;
             clear_hit <= 1'b0;
             clear_end <= 1'b0;

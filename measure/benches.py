@@ -141,6 +141,29 @@ def late(hits, paired, spare):
     }
 
 
+def phase(hits, paired, spare):
+    """Spread of the 2 pC readings over the clock phases at which the hits land."""
+    slope = slope_between(hits, paired, 2.0, 10.0)
+    widths = [width(paired[i]) for i, (_, q) in enumerate(hits) if q == 2.0]
+    if len(widths) < 2:
+        raise MeasureError("the deck needs two 2 pC hits")
+    return {
+        "spread_pc": (max(widths) - min(widths)) / slope,
+        "false_hits": len(spare),
+        "ns_per_pc": slope * 1e9,
+    }
+
+
+def overload(hits, paired, spare):
+    """The 2 pC reading after a hit far past full scale, and how long that hit held OUT."""
+    figures = shift_of_2pc(hits, paired, spare)
+    big = max(range(len(hits)), key=lambda i: hits[i][1])
+    if hits[big][1] <= 50.0:
+        raise MeasureError("the deck has no hit past full scale")
+    figures["overload_width_ns"] = width(paired[big]) * 1e9
+    return figures
+
+
 def power(hits, paired, spare):
     return {"false_hits": len(spare)}
 
@@ -154,5 +177,8 @@ BENCHES = {
     "calisol": shift_of_2pc,
     "startup": startup,
     "late": late,
+    "phase": phase,
+    "testedge": shift_of_2pc,
+    "overload": overload,
     "power": power,
 }

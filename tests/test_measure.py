@@ -257,3 +257,49 @@ def test_startup_first_hit_against_the_last(tmp_path):
     edges = [pulse_for(4e-6, 1.5), pulse_for(5.2e-6, 10), pulse_for(6.4e-6, 2)]
     write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 7.4e-6)
     assert run("startup", str(tmp_path), VDD)["first_hit_err_pc"] == pytest.approx(0.5, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [(2.0, 2.3, 1.9), (1.9, 2.3, 2.0)])
+def test_phase_spread_is_highest_less_lowest_in_either_order(tmp_path, order):
+    times = [0.5e-6, 1.7025e-6, 2.905e-6]
+    hits = [(t, 2) for t in times] + [(4.1e-6, 10)]
+    # readings of 2.0, 2.3 and 1.9 pC in some order: the spread is 0.4 pC
+    edges = [pulse_for(t, q) for t, q in zip(times, order)] + [pulse_for(4.1e-6, 10)]
+    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 5.2e-6)
+    figures = run("phase", str(tmp_path), VDD)
+    assert figures["spread_pc"] == pytest.approx(0.4, abs=0.01)
+    assert figures["ns_per_pc"] == pytest.approx(4.0, abs=0.1)
+
+
+def test_phase_without_a_pulse_fails(tmp_path):
+    hits = [(0.5e-6, 2), (1.7e-6, 2), (2.9e-6, 10)]
+    edges = [pulse_for(0.5e-6, 2), pulse_for(2.9e-6, 10)]
+    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 4e-6)
+    with pytest.raises(MeasureError):
+        run("phase", str(tmp_path), VDD)
+
+
+def test_overload_reading_after_the_big_hit(tmp_path):
+    hits = [(0.5e-6, 2), (1.7e-6, 10), (2.9e-6, 500), (3.9e-6, 2)]
+    # the big hit ends at the bound, 845 ns; the 2 pC hit after it reads 0.2 pC low
+    edges = [pulse_for(0.5e-6, 2), pulse_for(1.7e-6, 10), (2.905e-6, 3.75e-6),
+             pulse_for(3.9e-6, 1.8)]
+    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 4.9e-6)
+    figures = run("overload", str(tmp_path), VDD)
+    assert figures["dq_pc"] == pytest.approx(0.2, abs=0.01)
+    assert figures["overload_width_ns"] == pytest.approx(845, abs=0.5)
+
+
+def test_overload_without_a_big_hit_fails(tmp_path):
+    hits = [(0.5e-6, 2), (1.7e-6, 10), (2.9e-6, 50), (3.9e-6, 2)]
+    edges = [pulse_for(t, q) for t, q in hits]
+    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 4.9e-6)
+    with pytest.raises(MeasureError):
+        run("overload", str(tmp_path), VDD)
+
+
+def test_testedge_reads_the_shift_of_the_edge_hit(tmp_path):
+    hits = [(0.5e-6, 2), (1.7e-6, 10), (2.9e-6, 2)]
+    edges = [pulse_for(0.5e-6, 2), pulse_for(1.7e-6, 10), pulse_for(2.9e-6, 4.3)]
+    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 4.4e-6)
+    assert run("testedge", str(tmp_path), VDD)["dq_pc"] == pytest.approx(2.3, abs=0.01)

@@ -264,6 +264,29 @@ module qtc_seq_test;
       #600;
     end
 
+    // TEST edges inside a conversion wait for the channel to go idle
+    for (int edge_case = 0; edge_case < 2; edge_case++) begin
+      realtime start;
+      realtime calen_time;
+      bit level;
+      level = (edge_case == 0);
+      @(posedge clk);
+      #3 start = $realtime;
+      fork
+        #520 below = 1'b1;
+      join_none
+      disc = 1'b1;
+      #3 disc = 1'b0;
+      #297 test = level;
+      @(calen);
+      calen_time = $realtime;
+      check(!release_cint && !out && calen == level,
+            $sformatf("TEST edge %0d: CALEN moves only once the reset has ended", edge_case));
+      check(calen_time - start > 600,
+            $sformatf("TEST edge %0d: CALEN moved %0.1f ns after the hit", edge_case, calen_time - start));
+      #600;
+    end
+
     // RST_N during a conversion
     begin
       int rises_before;

@@ -1,0 +1,20 @@
+ibaqt overload: a hit of ten times full scale, then a 2 pC hit 1.0 us later
+.include benches/include/channel.inc
+.include benches/include/logic.inc
+
+VSUP vsup 0 {vdd}
+VTEST test_pin 0 0
+VSTROBE strobe_pin 0 0
+VCAL cal_pin 0 0
+
+xh1 pmt 0 qtc_hit q=2 t0=0.5u
+xh2 pmt 0 qtc_hit q=10 t0=1.7u
+xh3 pmt 0 qtc_hit q=500 t0=2.9u
+xh4 pmt 0 qtc_hit q=2 t0=3.9u
+
+.control
+save v(out_pin)
+tran 0.2n 4.9u
+wrdata out.txt v(out_pin)
+.endc
+.end
