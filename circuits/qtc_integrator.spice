@@ -31,15 +31,17 @@ XMD4 CINT nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XMD5 CINT nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMD6 CINT nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* folding bias, two NMOS diodes on 10 uA
+* folding bias on 10 uA: a copy of the common-gate device over 200 mV of rppd
+* The sinks under the common-gate stages then sit near 0.2 V at every corner, which
+* leaves the VMID side's common-gate device out of triode against XMF2's low gate.
 XMBC vbn pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2 as=4.1p ad=2.7p ps=33u pd=17u
-XMBD1 vbn vbn vbm VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMBD2 vbm vbm VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBD vbn vbn vbm VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRBD vbm VSS VSS rppd w=0.5u l=38.2u b=0
 
 * input follower, IN side: folded flipped voltage follower, sources the signal current
 * Gate area of XMI1 and XMI2 is set by flicker noise. Larger devices pull their fT
 * down toward the 40 MHz loop crossing, so 80u/1u is the limit here.
-XMI1 c1 IN s1 s1 sg13_lv_pmos w=80u l=1u ng=8 as=15p ad=14p ps=100u pd=92u
+XMI1 c1 vin s1 s1 sg13_lv_pmos w=80u l=1u ng=8 as=15p ad=14p ps=100u pd=92u
 XMS1a c1 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS1b c1 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS1c c1 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -69,24 +71,22 @@ XCF2 d2 VSS cap_cmim w=21u l=21u
 
 * Gm: 850 ohm between the followers, output mirror 1:1
 XRG s1 s2 VSS rppd w=2u l=6.4u b=0
-XMOa vi d1 VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=41u pd=41u
-XMOb vi d1 VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=41u pd=41u
-* take the quiescent current back out ahead of the steering pair
-XMQa vi nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMQb vi nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMQc vi nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMQd vi nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOa CINT d1 VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=41u pd=41u
+XMOb CINT d1 VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=41u pd=41u
+* take the quiescent current back out
+XMQa CINT nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMQb CINT nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMQc CINT nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMQd CINT nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* steering: Cint while ARM is low, dummy load after
+* input gate: the filter while ARM is low, VMID after
+* Only the signal leaves Cint at ARM. The V/I's own zero-input current stays on Cint through
+* the whole conversion, so the clock edge that raises ARM moves no charge.
 XINVP armb ARM VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XINVN armb ARM VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSCP vi ARM CINT VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSCN vi armb CINT VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSDN vi ARM dummy VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSDP vi armb dummy VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* dummy held near the Cint level
-XMDB dummy pbias VDD VDD sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMDD dummy dummy VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* about 100 ohm at slow, under a tenth of the follower input's noise
+XSIN IN armb vin VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=3.4p ad=2.8p ps=23.4u pd=21.2u
+XSSH vin ARM VMID VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Cint, 40 pF
 XCI CINT VSS cap_cmim w=163u l=163u

@@ -215,3 +215,44 @@ Operating point of psrr and calisol (open)
    In the CI run of 2026-12-20, signoff noted that the operating points of the psrr and calisol
    benches converged only through ngspice's transient fallback, so a node may start unsettled.
    Both benches give the channel 0.5 us before the first hit. The cause has not been traced.
+
+Corners and supply
+------------------
+
+Pedestal current followed the clock phase
+   2 pC hits at four phases of the clock read 0.277 pC apart at typical (phase bench,
+   schematic), because ARM steered the V/I's whole output off Cint, and with it a zero-input
+   current of 3.8 uA, at a clock edge 400 to 410 ns after the hit. ARM now opens a series
+   switch at the V/I's input and ties the follower's gate to VMID, so only the signal leaves
+   Cint and the zero-input current stays on Cint for the whole conversion. The steering pair
+   and its dummy load are gone. The spread fell to 0.024 pC at typical, 0.031 at slow and
+   0.024 at fast (phase bench, schematic).
+
+V/I zero-input current of 3.8 uA
+   The VMID side's common-gate device (XMG2) sat in deep triode with 14 mV across it at every
+   corner, because its source was set by two stacked diodes and its drain by XMF2's low gate.
+   The two followers then ran at different drain voltages and currents, 3 mV apart. The folding
+   bias is now a copy of the common-gate device over 200 mV of rppd, which leaves 0.17 to
+   0.21 V across XMG2. The zero-input current fell from 3.8, 3.0 and 5.7 uA to 0.07, -0.8 and
+   3.7 uA (typical, slow, fast; an operating point of the integrator with both inputs at VMID).
+   What is left at fast comes from the two followers' load devices at different drain voltages.
+   Because the current stays on Cint, it lowers the net discharge and moves the gain and W0,
+   not the clock-phase figure.
+
+Supply pin above the source
+   With 200 pF of bare MOS decoupling the pin rang to 36 mVpp under the 20 mVpp square wave.
+   At 1 nF behind 0.41 ohm the pin still saw 21.7 mVpp, because the network passes the square
+   wave's fundamental but not its harmonics. qtc_decap is now 1.2 nF behind 1.0 ohm in eight
+   sections, and the pin sees 19.9 mVpp at every corner (decap_block, schematic).
+
+DC step in the supply-rejection bench
+   The ripple source sat at VDD - 10 mV before its ripple started and at VDD on average during
+   it, so the bench read a DC supply step as well as the ripple. A step source now lowers the
+   base by half the swing as the ripple starts.
+
+CAL switch closing inside a gate
+   CALEN followed TEST at once, so a TEST edge inside a conversion closed the CAL switch there.
+   CALEN now moves only while the channel is idle and has stopped taking hits, two cycles after
+   the synchroniser last showed no hit, and the CAL shunt holds Ccal's inner plate at VMID. A
+   TEST edge 0.3 us into a 2 pC conversion moves its reading by 0.009 pC at typical (testedge
+   bench, schematic).

@@ -2,11 +2,12 @@ Design review
 =============
 
 The plan of the channel was reviewed before any circuit was drawn, by reading and hand
-calculation, against the specification and the kit's figures. Each row below is a case that
-broke the first plan, worked through to a number. The fixes are in the circuits and the
-sequencer. A second reading of the revised plan added rows 10 and 11, and building the channel added
-row 12. "Covered by" names the
-bench or run that must show each fix, and a pending row where that part is not built yet.
+calculation, against the specification and the kit's figures (rows 1 to 9). The first cut was
+then simulated on its schematic at typical, slow and fast, and the revised plan read once more
+against the first cut's netlists (rows 10 to 22). Rows 23 to 25 were met while building the
+channel. Each row is a case that broke the plan or the circuit, worked through to a number.
+"Covered by" names the bench or run that must show each fix; where the fix does not yet meet
+its figure, the row stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -82,13 +83,116 @@ bench or run that must show each fix, and a pending row where that part is not b
      - 1 uF at the VMID pin in every bench, and the V/I refers to VMID.
      - pileup
    * - 10
+     - At ss, 1.08 V and -20 C the PMOS reset switch passes VSTART (0.58 V) with its gate at
+       VSS, below its threshold. Idle Cint sits 16 mV below VSTART and is still 96 mV low 1.0 us
+       after a 50 pC hit, so the next 2 pC hit reads about 20 pC short.
+     - fatal
+     - Active reset. An amplifier with an NMOS pair compares CINT with VSTART, and its own
+       cascoded output devices drive Cint while idle. RELEASE turns them off at the cascode
+       gates, which swing from rail to rail, so no device in the Cint path relies on a threshold
+       near the level it passes.
+     - reset_block (Cint after a 50 pC conversion and after an overload, 100 ns into the reset)
+       and the stability bench's reset loop at every corner; pileup and pileup_ready at every
+       corner
+   * - 11
+     - The supply-rejection bench sat at VDD - 10 mV before its ripple and at VDD on average
+       during it, and VSTART moved 0.32 mV and VREF 0.07 mV for each mV of VDD at slow, about
+       0.8 pC of the bench's figure.
+     - serious
+     - The ripple source keeps the mean at the corner's VDD from the start. VSTART - VREF comes
+       from VMID through R1, a mirror and R2, with both mirror drains referred to ground.
+     - psrr_charge at every corner; the DC sensitivity figures of reset_block
+   * - 12
+     - 20 mVpp of square ripple through 1 ohm and 1 nH rings against 200 pF of decoupling near
+       350 MHz and reaches 36 mVpp at the pin.
+     - serious
+     - qtc_decap is 1.2 nF in eight sections, each behind 8.3 ohm of rppd (1.0 ohm in all). The
+       pin sees 19.9 mVpp against the source's 20 (decap_block, schematic, at the three
+       corners), and a 10 mV supply step does not overshoot.
+     - decap_block; psrr_false_hits and psrr_charge at every corner
+   * - 13
+     - Noise over the gate was 0.102 pC at typical (0.137 pC over 600 ns) against 0.05 pC, with
+       the V/I's follower inputs, the LNA's pair and the filter buffer's devices on top, and
+       VREF and the width comparator left out.
+     - serious
+     - The noise bench counts each part over its own window: the currents into Cint over the 405
+       ns gate, the discharge over the 2 pC width, CINT at the release and VREF at the crossing
+       as samples from 1 kHz, and the width comparator. The filter buffer was rebuilt for a
+       third of its noise.
+     - noise at typical and slow, with each block's share (pending)
+   * - 14
+     - The start-up bench fired its first hit 2.9 us after the supply ramp, while the
+       integrator's bias filter was still bypassed until 6 to 11 us, so the first 2 pC hit read
+       2.17 pC off at slow.
+     - serious
+     - A shorter power-up bypass, a stated power-up time of at most 5 us, and a start-up bench
+       whose first hit comes right after it.
+     - startup at every corner
+   * - 15
+     - A 10 pC hit read back through the 2 and 50 pC line at slow gave 0.303 pC against 0.3 pC,
+       because the filtered charge that passes before Cint is released depends on the amplitude.
+     - minor
+     - No change of its own. With the V/I's zero-input current on Cint through the whole
+       conversion (row 17) the slow figure fell to 0.14 pC.
+     - func_corners at every corner
+   * - 16
+     - TEST rising 0.3 us into a 2 pC conversion closed the CAL switch at once, with Ccal's
+       inner plate held at VSS, and drew 2.8 pC from IN inside the gate (2.3 pC on the reading).
+     - serious
+     - CALEN moves only while the channel is idle, two cycles after the synchroniser has shown
+       no hit, and the CAL shunt holds Ccal's inner plate at VMID, the level of IN.
+     - testedge (own row mode_change) at every corner; the sequencer's directed test
+   * - 17
+     - 2 pC hits at four clock phases read 1.1 ns apart (0.27 pC), because steering the V/I off
+       Cint at ARM also steered its zero-input current of about 4 uA, and ARM follows the clock.
+     - serious
+     - Nothing is steered at ARM. ARM opens the V/I's input switch and ties the follower's gate
+       to VMID, so only the signal leaves Cint and the V/I's zero-input current stays on Cint.
+       The folding bias was moved so that the VMID side's common-gate device leaves triode,
+       which brought that current from 3.8 to 0.07 uA at typical (3.7 uA at fast).
+     - phase (own row clock_phase) at every corner; late_hit
+   * - 18
+     - A hit of ten times full scale ends at the window bound, and a 2 pC hit 1.0 us later read
+       0.13 pC low at typical. Nothing stated the channel's overload behaviour.
+     - minor
+     - The overload bench runs at every corner and the datasheet states what it shows.
+     - overload (own row overload_recovery) at every corner
+   * - 19
+     - 0.1 pC at IN is 0.30 mV on Cint, so a reset that just meets 0.37 mV leaves 0.12 pC.
+       VSTART as a bare ladder node settled in 86 ns and VREF in 589 ns, and the width
+       comparator kicks VREF by 0.7 to 2.3 mV at each decision.
+     - serious
+     - The reset settles to 0.15 mV in 100 ns. VSTART is only the reset amplifier's input and
+       carries no current, and VREF is held by a large capacitor.
+     - reset_block at every corner; pileup and pileup_ready
+   * - 20
+     - The discharge, references and comparator line (0.012 pC) was exceeded by its own parts
+       (0.025 pC), and sampled levels read through a window are under-counted.
+     - serious
+     - Sampled terms count with their full variance from 1 kHz, and the reset amplifier and the
+       comparator have lines of their own.
+     - noise at typical and slow
+   * - 21
+     - Resistors alone take 0.026 pC and the input devices another 0.031 pC, and the plan's 2.7
+       mW power table was stale.
+     - serious
+     - Noise and power are sized together against a power table from measured currents.
+     - noise and power
+   * - 22
+     - With the VSTART reservoir gone, the reset amplifier holds CINT against ripple with 40 pF
+       alone, and 0.84 to 1.7 mVpp on CINT frozen at the release is 0.14 to 0.28 pC.
+     - serious
+     - The reset amplifier's output PMOS has its gate referred to VDD and is cascoded, for 36.5
+       dB at CINT at 50 MHz while idle.
+     - reset_block's idle ripple on CINT; psrr_charge at every corner
+   * - 23
      - The gate never closed. A 50 pC hit 30 ns after ARM adds its whole charge to the running
        2 pC conversion, which then reads 52 pC. At 1 MHz Poisson rate about 11% of 2 pC
        readings see a hit in that interval.
      - serious
      - At ARM the V/I output is steered off Cint into a dummy node, and Idis stays on.
      - the late bench, with its own rows late_hit and late_hit_pulses (met at every corner)
-   * - 11
+   * - 24
      - A 1 kOhm reset switch with 40 pF settles 0.45 V to 0.3 mV in 290 ns, not in the 100 ns
        reset. At W0 of 600 ns a 50 pC hit leaves 6 mV on Cint for the next hit 1.0 us later
        (2 pC of error). The Idis drop across the switch was left out of W0.
@@ -98,7 +202,7 @@ bench or run that must show each fix, and a pending row where that part is not b
        three corners), so the case stays open.
      - the pileup bench's hit 10 ns after the ready time (own row pileup_ready, pending). That
        hit lands at the earliest time the sequencer accepts, so it is the worst case for any W0.
-   * - 12
+   * - 25
      - Test mode switched on: the CAL switch joins Ccal, held at VSS, to IN and pulls 2.8 pC out
        of it. The discriminator fires some 20 ns later, after the one busy cycle of the plan, and
        a conversion starts with no hit.
