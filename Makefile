@@ -46,3 +46,14 @@ lna-drive:
 
 clean:
 	rm -rf build
+
+# the integrator's layout from its script, and a picture of it
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: layout layout-png
+
+layout:
+	$(KLAYOUT_ENV) klayout -zz -r layout/qtc_integrator.py
+
+layout-png: layout
+	$(KLAYOUT_ENV) klayout -zz -rd gds=build/gds/qtc_integrator.gds -rd png=doc/qtc_integrator_layout.png -r layout/picture.py
