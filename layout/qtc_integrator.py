@@ -374,7 +374,7 @@ for (net, ty), right in reach.items():
 
 for net, sx in spine_x.items():
     levels = [ty for name, ty in reach if name == net]
-    low, high = min(levels) - 0.15, max(levels) + 0.15
+    low, high = min(levels) - 0.15, max(max(levels) + 0.15, min(levels) + 0.6)
     if net in PORTS:
         high = cursor + 2.0
         rect("Metal3.pin", sx - TRACK / 2, high - 1.0, sx + TRACK / 2, high)
