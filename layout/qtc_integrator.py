@@ -336,7 +336,9 @@ def channel(nets, y):
 
 
 nets = set(CINT.sides()["down"]).union(*(row.nets(side) for row in ROWS for side in ("up", "down")))
-spine_x = {net: 0.5 + index * PITCH for index, net in enumerate(PORTS + sorted(nets - set(PORTS)))}
+# CINT's spine runs between the supplies', away from RELEASE and ARM, which swing rail to rail.
+ORDER = ["IN", "VMID", "VDD", "CINT", "VSS", "VSTART", "IBN", "RELEASE", "ARM"]
+spine_x = {net: 0.5 + index * PITCH for index, net in enumerate(ORDER + sorted(nets - set(ORDER)))}
 x0 = max(spine_x.values()) + 9.0
 
 tracks = []     # (net, track y, stub x)
