@@ -315,10 +315,10 @@ ROWS = [
     # follower inputs side by side, each in its own well tied to its source
     Row([Mos("XMI1"), Mos("XMI2")], "ntap1", own_wells=True),
 
-    Row([Rppd("XRG"), Rppd("XRF"), Cap("XCNF"), Cap("XCPR"), Cap("XCF2"), Cap("XCF1")]),
-
-    # reset devices, next to Cint
+    # reset devices, under Cint
     pmos_row("XMR"),
+
+    Row([Rppd("XRG"), Rppd("XRF"), Cap("XCNF"), Cap("XCPR"), Cap("XCF2"), Cap("XCF1")]),
 ]
 CINT = Cap("XCI")
 
@@ -353,16 +353,20 @@ def stubs(terminals, side, table):
             tracks.append((net, ty, x))
 
 
-cursor = 0.0
+# Cint lies over the transistor rows, which use nothing above Metal3 there, and its
+# bottom plate on VSS shields them. Rows with other MIMs go above it.
+below, cursor = channel(CINT.sides()["down"], 0.0)
+stubs(CINT.draw(x0, cursor + 4.0), "down", below)
+cursor += 1.9
+
 for row in ROWS:
+    if any(isinstance(device, Cap) for device in row.devices):
+        cursor = max(cursor, CINT.bbox.top + 1.0)
     below, cursor = channel(row.nets("down"), cursor)
     terminals, outline = row.draw(x0, cursor + 2.95)
     above, cursor = channel(row.nets("up"), outline.top + 0.3)
     stubs(terminals, "down", below)
     stubs(terminals, "up", above)
-
-below, cursor = channel(CINT.sides()["down"], cursor)
-stubs(CINT.draw(x0, cursor + 4.0), "down", below)
 
 
 # Tracks, spines and port labels
