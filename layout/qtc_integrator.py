@@ -329,17 +329,38 @@ assert not missing, f"not placed: {missing}"
 
 # Placement and channels
 
+channels = []   # (tracks, VSS shield levels)
+
+
 def channel(nets, y):
-    """Tracks for the nets from y up: {net: track y}, and the channel's top."""
-    tracks = {net: y + 0.5 + index * PITCH for index, net in enumerate(sorted(nets))}
-    return tracks, y + 0.7 + len(nets) * PITCH
+    """Tracks for the nets from y up: {net: track y}, and the channel's top.
+
+    The follower nodes' tracks get a VSS track on each side.
+    """
+    order = sorted(net for net in nets if net not in SHIELDED)
+    for net in SHIELDED:
+        if net in nets:
+            order += [None, net]
+    if order and order[-1] in SHIELDED:
+        order.append(None)
+    levels = [y + 0.5 + index * PITCH for index in range(len(order))]
+    tracks = {net: level for net, level in zip(order, levels) if net}
+    channels.append((tracks, [level for net, level in zip(order, levels) if net is None]))
+    return tracks, y + 0.7 + len(order) * PITCH
 
 
 nets = set(CINT.sides()["down"]).union(*(row.nets(side) for row in ROWS for side in ("up", "down")))
-# CINT's spine runs between the supplies', away from RELEASE and ARM, which swing rail to rail.
-ORDER = ["IN", "VMID", "VDD", "CINT", "VSS", "VSTART", "IBN", "RELEASE", "ARM"]
-spine_x = {net: 0.5 + index * PITCH for index, net in enumerate(ORDER + sorted(nets - set(ORDER)))}
-x0 = max(spine_x.values()) + 9.0
+# Spines run some 300 um side by side. CINT's lies between the supplies', away from
+# RELEASE and ARM, which swing rail to rail, and VSS spines part IN from VMID and the
+# follower nodes from each other.
+ORDER = ["IN", "VSS", "VMID", "VDD", "CINT", "VSS", "VSTART", "IBN", "RELEASE", "ARM"]
+SHIELDED = ["s1", "c1", "d1", "vi", "d2", "c2", "s2", "nbf"]
+spines = ORDER + [name for net in SHIELDED for name in ("VSS", net)] + ["VSS"]
+spines += sorted(nets - set(spines))
+spine_x = {}
+for index, net in enumerate(spines):
+    spine_x.setdefault(net, []).append(0.5 + index * PITCH)
+x0 = len(spines) * PITCH + 9.0
 
 tracks = []     # (net, track y, stub x)
 
@@ -374,18 +395,23 @@ for row in ROWS:
 reach = {}
 for net, ty, x in tracks:
     reach[net, ty] = max(reach.get((net, ty), x), x)
+for table, shields in channels:
+    for level in shields:
+        reach["VSS", level] = max(reach[net, ty] for net, ty in table.items())
 for (net, ty), right in reach.items():
-    rect("Metal2", spine_x[net] - TRACK / 2, ty - TRACK / 2, right + 0.15, ty + TRACK / 2)
-    square("Via2", spine_x[net], ty, VIA)
+    rect("Metal2", spine_x[net][0] - TRACK / 2, ty - TRACK / 2, right + 0.15, ty + TRACK / 2)
+    for sx in spine_x[net]:
+        square("Via2", sx, ty, VIA)
 
-for net, sx in spine_x.items():
+for net, places in spine_x.items():
     levels = [ty for name, ty in reach if name == net]
     low, high = min(levels) - 0.15, max(max(levels) + 0.15, min(levels) + 0.6)
     if net in PORTS:
         high = cursor + 2.0
-        rect("Metal3.pin", sx - TRACK / 2, high - 1.0, sx + TRACK / 2, high)
-        top.shapes(layer["Metal3.label"]).insert(pya.DText(net, sx, high - 0.5))
-    rect("Metal3", sx - TRACK / 2, low, sx + TRACK / 2, high)
+        rect("Metal3.pin", places[0] - TRACK / 2, high - 1.0, places[0] + TRACK / 2, high)
+        top.shapes(layer["Metal3.label"]).insert(pya.DText(net, places[0], high - 0.5))
+    for sx in places:
+        rect("Metal3", sx - TRACK / 2, low, sx + TRACK / 2, high)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
