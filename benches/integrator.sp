@@ -27,6 +27,10 @@ XI in vmid vstart rel arm cint ibi vdd 0 qtc_integrator
 XW cint vref below ibw vdd 0 qtc_wcomp
 XWL below 0 cparasitic c=20f
 
+* The operating point failed to converge at ss and -20 C on one extraction, and the
+* transient's own start then left VMID and CINT far off, so guess them.
+.nodeset v(vmid)=0.35 v(in)=0.35 v(cint)=0.6
+
 .control
 save v(cint) v(below) v(vref) v(vstart)
 tran 0.5n 14000n
