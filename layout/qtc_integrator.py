@@ -177,7 +177,8 @@ class Cap:
         return {"up": set(), "down": {self.top_net, self.bottom_net}}
 
     def draw(self, x, y):
-        x += 0.6
+        bx, by = x + 0.5, y - 2.6
+        x += 2.1
         pitch_x, pitch_y = self.w + 2.0, self.l + 2.0
         width, height = self.columns * pitch_x - 2.0, self.rows * pitch_y - 2.0
         for column in range(self.columns):
@@ -192,18 +193,17 @@ class Cap:
                 if row + 1 < self.rows:
                     rect("TopMetal1", ux + self.w / 2 - 1.0, uy + self.l - 1.0, ux + self.w / 2 + 1.0, uy + pitch_y + 1.0)
 
-        # bottom plate: a Metal5 tab down to Metal3
-        bx, by = x + 1.0, y - 2.6
-        rect("Metal5", bx - 0.5, y - 0.6, bx + 0.5, by - 0.4)
+        # bottom plate: a Metal5 tab off its left side, down to Metal3
+        rect("Metal5", bx - 0.5, by - 0.4, x - 0.5, y + 1.0)
         self.stack(bx, by)
 
         # top plate: a TopMetal1 tab past the bottom plate, then TopVia1 down to Metal5
-        tx, ty = x + width - 2.0, y - 2.6
+        tx, ty = x + min(width / 2, self.w / 2), y - 2.6
         rect("TopMetal1", tx - 1.0, y + 1.5, tx + 1.0, ty - 0.21 - 0.42)
         square("TopVia1", tx, ty, 0.42)
         square("Metal5", tx, ty, 1.0)
         self.stack(tx, ty)
-        self.bbox = pya.DBox(x - 0.6, ty - 0.9, x + width + 0.6, y + height + 0.6)
+        self.bbox = pya.DBox(bx - 0.5, ty - 0.9, x + width + 0.6, y + height + 0.6)
         return [(bx, by, self.bottom_net, "down"), (tx, ty, self.top_net, "down")]
 
     @staticmethod
@@ -252,7 +252,7 @@ class Row:
     def __init__(self, devices, ring=None, own_wells=False):
         self.devices, self.ring, self.own_wells = devices, ring, own_wells
         self.ring_net = None
-        if ring and not own_wells:
+        if ring and devices and not own_wells:
             bulks = {device.bulk for device in devices}
             assert len(bulks) == 1, f"one ring, one bulk: {bulks}"
             self.ring_net = bulks.pop()
@@ -302,24 +302,43 @@ ends = [Mos.dummy(name, "nmos", "2u", "4u", 1, "VSS") for name in ("mirror_left"
 for unit in ends:
     unit.x_gap = 0.6
 
+NMOS = ["XMBD1", "XMBD2", "XMG1", "XMG2", "XMF2", "XMDD", "XMSW", "XMIN", "XINVN", "XSCN", "XSDN"]
+PMOS = ["XMP0", "XMBC", "XMU1", "XMU2", "XMT2", "XMDB", "XMPR", "XMIP", "XINVP", "XSCP", "XSDP"]
+OUTPUT_MIRROR = ["XMF1a", "XMOa", "XMOb", "XMF1b"]
+INPUTS = ["XMI1", "XMI2"]
+PASSIVES = ["XRG", "XRF", "XCNF", "XCPR", "XCF2", "XCF1"]
+
+# The reset devices, and any other the lists leave out, take two rows under Cint in the
+# schematic's order, which keeps its pairs side by side. Their MIMs join the passives.
+LISTED = set(HALF + OTHER + NMOS + PMOS + OUTPUT_MIRROR + INPUTS + PASSIVES + ["XCI"])
+REST = [name for name in SCHEMATIC_DEVICES if name not in LISTED]
+
+
+def of_kind(names, model):
+    return [name for name in names if model in SCHEMATIC_DEVICES[name][0]]
+
+
+def passive(name):
+    return Rppd(name) if "rppd" in SCHEMATIC_DEVICES[name][0] else Cap(name)
+
+
 ROWS = [
     Row([ends[0]] + mirror + [ends[1]], "ptap1"),
-    nmos_row("XMBD1", "XMBD2", "XMG1", "XMG2", "XMF2", "XMDD", "XMSW", "XMIN", "XINVN", "XSCN", "XSDN"),
-    pmos_row("XMP0", "XMBC", "XMU1", "XMU2", "XMT2", "XMDB", "XMPR", "XMIP", "XINVP", "XSCP", "XSDP"),
+    nmos_row(*NMOS),
+    pmos_row(*PMOS),
 
     # V/I output mirror, common centroid with dummies
-    Row([Mos.dummy("output_left", "pmos", "20u", "1u", 2, "VDD")]
-        + [Mos(name) for name in ("XMF1a", "XMOa", "XMOb", "XMF1b")]
+    Row([Mos.dummy("output_left", "pmos", "20u", "1u", 2, "VDD")] + [Mos(name) for name in OUTPUT_MIRROR]
         + [Mos.dummy("output_right", "pmos", "20u", "1u", 2, "VDD")], "ntap1"),
 
     # follower inputs side by side, each in its own well tied to its source
-    Row([Mos("XMI1"), Mos("XMI2")], "ntap1", own_wells=True),
+    Row([Mos(name) for name in INPUTS], "ntap1", own_wells=True),
 
-    # reset devices, under Cint
-    pmos_row("XMR"),
-
-    Row([Rppd("XRG"), Rppd("XRF"), Cap("XCNF"), Cap("XCPR"), Cap("XCF2"), Cap("XCF1")]),
+    nmos_row(*of_kind(REST, "nmos")),
+    pmos_row(*of_kind(REST, "pmos")),
+    Row([passive(name) for name in PASSIVES + of_kind(REST, "rppd") + of_kind(REST, "cmim")]),
 ]
+ROWS = [row for row in ROWS if row.devices]
 CINT = Cap("XCI")
 
 placed = {device.name for row in ROWS for device in row.devices} | {CINT.name}
@@ -377,7 +396,7 @@ def stubs(terminals, side, table):
 # Cint lies over the transistor rows, which use nothing above Metal3 there, and its
 # bottom plate on VSS shields them. Rows with other MIMs go above it.
 below, cursor = channel(CINT.sides()["down"], 0.0)
-stubs(CINT.draw(x0, cursor + 4.0), "down", below)
+stubs(CINT.draw(x0 - 2.1, cursor + 4.0), "down", below)
 cursor += 1.9
 
 for row in ROWS:
