@@ -2,6 +2,7 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/ibaqt.toml
+DRAWN := signoff/qtc_integrator.toml
 PYTHON ?= python3
 CORNER ?= typ
 
@@ -15,24 +16,28 @@ deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # main job: the func bench at typical, widths and read-back charges
-func: logic
+func: logic layout
 	$(SIGNOFF) sim $(CONFIG) func --corner $(CORNER)
 
-# unit tests, the sequencer's directed test, then the whole sign-off run
-test: deps logic unit logic-test signoff pending
+# unit tests, the sequencer's directed test, then the whole sign-off run of both configurations
+test: deps logic unit logic-test signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
-	$(SIGNOFF) run $(CONFIG)
+signoff: logic layout
+	@status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run $(DRAWN) || status=1; \
+	$(MAKE) -s pending; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 # one bench at one corner while designing: make sim BENCH=psrr CORNER=slow
-sim: logic
+sim: logic layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # block benches at one corner

@@ -31,11 +31,10 @@ XBARM ARM ARM_D VDD VSS sg13g2_buf_2
 XBCAL CALEN CALEN_D VDD VSS sg13g2_buf_1
 XBOUT OUT OUT_D VDD VSS sg13g2_buf_4
 
-* estimated wire loads
+* estimated wire loads between blocks; the integrator's own come from its extraction
 XW1 IN VSS cparasitic c=100f
 XW2 LNA_OUT VSS cparasitic c=50f
 XW3 LPF_OUT VSS cparasitic c=30f
-XW4 CINT VSS cparasitic c=50f
 XW5 VSTART VSS cparasitic c=50f
 XW6 VREF VSS cparasitic c=30f
 XW7 VMID VSS cparasitic c=80f
