@@ -2,12 +2,13 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/ibaqt.toml
+DRAWN := signoff/qtc_integrator.toml
 PYTHON ?= python3
 CORNER ?= typ
 
 include logic/logic.mk
 
-.PHONY: all deps func test unit signoff pending blocks lna-drive clean
+.PHONY: all deps func test unit signoff pending blocks lna-drive mismatch crossings clean
 
 all: logic
 
@@ -15,30 +16,47 @@ deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # main job: the func bench at typical, widths and read-back charges
-func: logic
+func: logic layout
 	$(SIGNOFF) sim $(CONFIG) func --corner $(CORNER)
 
-# unit tests, the sequencer's directed test, then the whole sign-off run
-test: deps logic unit logic-test signoff pending
+# unit tests, the sequencer's directed test, then the whole sign-off run of both configurations
+test: deps logic unit logic-test signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
-	$(SIGNOFF) run $(CONFIG)
+signoff: logic layout
+	@status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run $(DRAWN) || status=1; \
+	$(MAKE) -s pending; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 # one bench at one corner while designing: make sim BENCH=psrr CORNER=slow
-sim: logic
+sim: logic layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # block benches at one corner
-BLOCK_BENCHES := lna_block lpf_block disc_block integ_block wcomp_block vref_block seq_cosim
+BLOCK_BENCHES := lna_block lpf_block disc_block integ_block wcomp_block vref_block decap_block seq_cosim
 blocks: logic
 	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+# func and inl on 20 fixed-seed mismatch samples at typical, outside CI
+SAMPLES ?= 20
+JOBS ?= 8
+mismatch: logic
+	$(SIGNOFF) sim $(CONFIG) func inl --corner typ --samples $(SAMPLES) --seed 1 -j $(JOBS)
+
+# block benches at the crossings of the ranges, outside CI
+CROSSINGS := slow fast_low ss_best_passives ff_worst_passives
+crossings: logic
+	for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim benches/crossings/crossings.toml $(BLOCK_BENCHES) --corner $$corner -j $(JOBS) || exit 1; \
+	done
 
 # the LNA alone at 50 pC and the slow corner, recorded in the design notes
 lna-drive:
@@ -46,3 +64,14 @@ lna-drive:
 
 clean:
 	rm -rf build
+
+# the integrator's layout from its script, and a picture of it
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: layout layout-png
+
+layout:
+	$(KLAYOUT_ENV) klayout -zz -r layout/qtc_integrator.py
+
+layout-png: layout
+	$(KLAYOUT_ENV) klayout -zz -rd gds=build/gds/qtc_integrator.gds -rd png=doc/qtc_integrator_layout.png -r layout/picture.py

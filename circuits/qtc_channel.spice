@@ -11,7 +11,7 @@ XDECAP VDD VSS qtc_decap
 XBIAS IREF IB_LNA IB_LPF IB_DISC IB_INT IB_WC IB_VREF VDD VSS qtc_bias
 
 * front end
-XCAL CAL IN CALEN VDD VSS qtc_cal
+XCAL CAL IN CALEN VMID VDD VSS qtc_cal
 XLNA IN VMID LNA_OUT IB_LNA VDD VSS qtc_lna
 XDISC LNA_OUT VTH DISC IB_DISC VDD VSS qtc_disc
 XLPF LNA_OUT LPF_OUT IB_LPF VDD VSS qtc_lpf
@@ -31,11 +31,10 @@ XBARM ARM ARM_D VDD VSS sg13g2_buf_2
 XBCAL CALEN CALEN_D VDD VSS sg13g2_buf_1
 XBOUT OUT OUT_D VDD VSS sg13g2_buf_4
 
-* estimated wire loads
+* estimated wire loads between blocks; the integrator's own come from its extraction
 XW1 IN VSS cparasitic c=100f
 XW2 LNA_OUT VSS cparasitic c=50f
 XW3 LPF_OUT VSS cparasitic c=30f
-XW4 CINT VSS cparasitic c=50f
 XW5 VSTART VSS cparasitic c=50f
 XW6 VREF VSS cparasitic c=30f
 XW7 VMID VSS cparasitic c=80f
