@@ -51,8 +51,8 @@ CSERVO trip drive_c 1g
 VDRIVE drive_c 0 dc 0 ac 1
 
 .control
-* currents into Cint, counted over the gate (front end and V/I, ARM at 400 to 410 ns)
-* and over the 2 pC width (discharge)
+* currents into Cint, counted over the gate for the front end (ARM at 400 to 410 ns) and over
+* the 2 pC width for the integrator's own devices and bias
 * The width is fixed at 500 ns, the 2 pC width at typical (507 ns) and inside the 440 to
 * 600 ns that the timing allows; a white term grows by only 5% at 550 ns.
 noise v(current) ipmt dec 20 1k 1g 1

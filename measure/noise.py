@@ -7,10 +7,14 @@ import numpy
 
 from .pulses import MeasureError
 
-# Devices of qtc_integrator that carry the discharge current or bias it. Their noise is
-# counted over the width; the bias filter also feeds the V/I's sinks, and counting that
-# path over the longer window too errs high.
+# Devices of qtc_integrator that carry the discharge current or bias it, reported apart
+# from the V/I
 DISCHARGE = re.compile(r"^(xmd\d+|xmn0[a-z]?|xrf|xmsw|xmpr|xmip|xmin)$")
+
+# Blocks whose noise reaches Cint until the crossing. ARM switches only the V/I's input to
+# VMID, so the V/I's own devices, the discharge and their bias keep feeding Cint after it.
+# The bias filter also feeds the V/I's sinks, and that path is counted over the width too.
+OVER_WIDTH = ("vi", "discharge", "bias")
 
 # channel instance to block
 BLOCKS = {"xlna": "lna", "xlpf": "lpf", "xvref": "vref", "xwc": "wcomp", "xbias": "bias",
@@ -165,7 +169,7 @@ def part_terms(names, columns):
         gate, width = constant(columns, "gate_s"), constant(columns, "width_s")
         windows = {}
         for name in devices:
-            windows[name] = width if block_of(name) in ("discharge", "bias") else gate
+            windows[name] = width if block_of(name) in OVER_WIDTH else gate
     elif "sample_volts_per_pc" in columns:
         kind = "sampled"
         scale = 1 / constant(columns, "sample_volts_per_pc")
@@ -209,10 +213,8 @@ def figures(path):
 
     currents = parts["currents"]
     result = {"q_rms_pc": math.sqrt(sum(blocks.values()))}
-    result["q_gate_pc"] = math.sqrt(sum(v for b, v in currents.items()
-                                        if b not in ("discharge", "bias")))
-    result["q_discharge_pc"] = math.sqrt(sum(v for b, v in currents.items()
-                                             if b in ("discharge", "bias")))
+    result["q_gate_pc"] = math.sqrt(sum(v for b, v in currents.items() if b not in OVER_WIDTH))
+    result["q_width_pc"] = math.sqrt(sum(v for b, v in currents.items() if b in OVER_WIDTH))
     result["q_sampled_pc"] = math.sqrt(sum(parts["sampled"].values()))
     result["q_comparator_pc"] = math.sqrt(sum(parts["comparator"].values()))
     for block in sorted(blocks):

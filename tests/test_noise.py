@@ -81,8 +81,8 @@ def test_parts_are_referred_to_the_input(tmp_path):
     gate = at_input * math.sqrt(405e-9 / 2) * 1e12
     width = at_input * math.sqrt(500e-9 / 2) * 1e12
     assert result["share_lpf_pc"] == pytest.approx(gate, rel=0.02)
-    assert result["q_gate_pc"] == pytest.approx(gate * math.sqrt(2), rel=0.02)
-    assert result["q_discharge_pc"] == pytest.approx(width, rel=0.02)
+    assert result["q_gate_pc"] == pytest.approx(gate, rel=0.02)
+    assert result["q_width_pc"] == pytest.approx(width * math.sqrt(2), rel=0.02)
 
     # 1 nV/rtHz from 1 kHz to 1 GHz is 31.6 uV, at 3 mV per pC
     sample = math.sqrt(1e-18 * 1e9) / 3e-3
@@ -93,8 +93,8 @@ def test_parts_are_referred_to_the_input(tmp_path):
     assert result["q_comparator_pc"] == pytest.approx(sample, rel=0.02)
 
     # a block's share adds its parts, and the total adds every share
-    assert result["share_vi_pc"] == pytest.approx(math.hypot(gate, sample), rel=0.02)
-    total = math.sqrt(2 * gate ** 2 + width ** 2 + 3 * sample ** 2)
+    assert result["share_vi_pc"] == pytest.approx(math.hypot(width, sample), rel=0.02)
+    total = math.sqrt(gate ** 2 + 2 * width ** 2 + 3 * sample ** 2)
     assert result["q_rms_pc"] == pytest.approx(total, rel=0.02)
 
 
