@@ -1,15 +1,17 @@
 """Input-referred charge noise of the channel from the noise bench's .noise plots."""
 
 import math
+import os
 import re
 
 import numpy
 
 from .pulses import MeasureError
 
-# Devices of qtc_integrator that carry the discharge current or bias it, reported apart
-# from the V/I
-DISCHARGE = re.compile(r"^(xmd\d+|xmn0[a-z]?|xrf|xmsw|xmpr|xmip|xmin)$")
+# Nets of qtc_integrator's bias filter and power-up bypass. A device on these alone, or a
+# sink on Cint with its gate on the filtered bias, belongs to the discharge. The split is made
+# from the run's netlist, because the extracted integrator numbers its devices afresh.
+BIAS_NETS = {"ibn", "nbf", "por", "porb", "vdd", "vss"}
 
 # Blocks whose noise reaches Cint until the crossing. ARM switches only the V/I's input to
 # VMID, so the V/I's own devices, the discharge and their bias keep feeding Cint after it.
@@ -120,12 +122,32 @@ def device_totals(names):
     return list(dict.fromkeys(totals))
 
 
-def block_of(name):
-    """Block of a device vector, as onoise_n.xdut.xint.xmd1.nsg13_lv_nmos gives discharge."""
+def discharge_devices(netlist):
+    """Instances of qtc_integrator in a netlist's text that carry or bias the discharge."""
+    found, inside = set(), False
+    for line in netlist.lower().split("\n"):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "qtc_integrator"
+            continue
+        if fields[0] == ".ends" or not inside or not fields[0].startswith("x"):
+            continue
+        words = [field for field in fields[1:] if "=" not in field]
+        nets, model = words[:-1], words[-1] if words else ""
+        sink = model.startswith("sg13_lv_") and nets[:2] == ["cint", "nbf"]
+        if sink or (nets and set(nets) <= BIAS_NETS):
+            found.add(fields[0])
+    return found
+
+
+def block_of(name, discharge=frozenset()):
+    """Block of a device vector, as onoise_n.xdut.xlna.xamp.xmin_p.nsg13_lv_pmos gives lna."""
     path = name[len("onoise_"):]
-    if path.startswith("n."):
-        path = path[2:]
     parts = path.split(".")
+    if len(parts[0]) == 1:
+        parts = parts[1:]
     if len(parts) < 2:
         return "bench"
     if parts[0] == "xdut":
@@ -133,7 +155,7 @@ def block_of(name):
     if parts[0] in ("xwcc", "xbiasc"):
         return "wcomp"
     if parts[0] == "xint":
-        return "discharge" if len(parts) > 2 and DISCHARGE.match(parts[1]) else "vi"
+        return "discharge" if len(parts) > 2 and parts[1] in discharge else "vi"
     if parts[0] in BLOCKS:
         return BLOCKS[parts[0]]
     return "buffers" if len(parts) > 2 else "bench"
@@ -154,7 +176,7 @@ def low_frequency_gain(columns):
     return columns["onoise_spectrum"][0] / columns["inoise_spectrum"][0]
 
 
-def part_terms(names, columns):
+def part_terms(names, columns, discharge=frozenset()):
     """Kind of one plot and, per block, its variance in pC^2 at IN."""
     frequencies = columns.get("frequency")
     if frequencies is None:
@@ -169,7 +191,7 @@ def part_terms(names, columns):
         gate, width = constant(columns, "gate_s"), constant(columns, "width_s")
         windows = {}
         for name in devices:
-            windows[name] = width if block_of(name) in OVER_WIDTH else gate
+            windows[name] = width if block_of(name, discharge) in OVER_WIDTH else gate
     elif "sample_volts_per_pc" in columns:
         kind = "sampled"
         scale = 1 / constant(columns, "sample_volts_per_pc")
@@ -185,7 +207,7 @@ def part_terms(names, columns):
     check = 0.0
     for name in devices:
         variance = integrate(frequencies, columns[name], windows[name]) * scale ** 2
-        block = block_of(name)
+        block = block_of(name, discharge)
         terms[block] = terms.get(block, 0.0) + variance
         check += integrate(frequencies, columns[name], gate if kind == "currents" else 0)
     reference = integrate(frequencies, columns["onoise_spectrum"], gate if kind == "currents" else 0)
@@ -195,10 +217,17 @@ def part_terms(names, columns):
 
 
 def figures(path):
+    """Figures of a run folder's noise record; its netlist (cells.spice) splits the integrator."""
     plots = read_plots(path)
+    try:
+        discharge = discharge_devices(open(os.path.join(os.path.dirname(path), "cells.spice")).read())
+    except OSError as error:
+        raise MeasureError(f"no netlist beside the noise record: {error}")
+    if not discharge:
+        raise MeasureError("no discharge devices in qtc_integrator")
     parts, blocks = {}, {}
     for names, columns in plots:
-        kind, terms = part_terms(names, columns)
+        kind, terms = part_terms(names, columns, discharge)
         if kind in parts:
             raise MeasureError(f"two plots of the {kind} part")
         parts[kind] = terms

@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from measure.noise import block_of, device_totals, figures, integrate, read_plots
+from measure.noise import (block_of, device_totals, discharge_devices, figures, integrate,
+                           read_plots)
 from measure.pulses import MeasureError
 
 RESISTOR = "onoise_n.xdut.xlpf.xr1.nr1"
@@ -12,6 +13,19 @@ DISCHARGE = "onoise_n.xdut.xint.xmd1.nsg13_lv_nmos"
 LADDER = "onoise_n.xdut.xvref.xr2a.nr1"
 COMPARATOR = "onoise_n.xwcc.xm1.nsg13_lv_pmos"
 SWITCH = "onoise_n.xdut.xint.xmr.nsg13_lv_pmos"
+
+NETLIST = """.subckt qtc_integrator IN VMID VSTART RELEASE ARM CINT IBN VDD VSS
+XMN0a IBN IBN VSS VSS sg13_lv_nmos w=2u l=4u
+XRF IBN nbf VSS rppd w=0.5u l=3850u b=0
+XMD1 CINT nbf VSS VSS sg13_lv_nmos w=2u l=4u
+XMS1a c1 nbf VSS VSS sg13_lv_nmos w=2u l=4u
+XMI1 c1 vin s1 s1 sg13_lv_pmos w=80u l=1u
+XMR CINT RELEASE VSTART VDD sg13_lv_pmos w=160u l=0.13u
+.ends
+.subckt qtc_vref VMID VREF VSTART IBN VDD VSS
+XMB0 IBN IBN VSS VSS sg13_lv_nmos w=4u l=2u
+.ends
+"""
 
 
 def plot_text(names, rows):
@@ -47,6 +61,7 @@ def bench_record(path, currents, sampled, comparator):
     text += noise_plot(sampled, 1.0, {"sample_volts_per_pc": 3e-3})
     text += noise_plot(comparator, 20.0, {"input_volts_per_pc": 3e-3})
     path.write_text(text)
+    (path.parent / "cells.spice").write_text(NETLIST)
     return str(path)
 
 
@@ -103,12 +118,30 @@ def test_devices_and_blocks():
              "onoise_n.xr.nr1", "onoise_n.xr.nr1_body thermal noise", "onoise_rmid",
              "onoise_spectrum"]
     assert device_totals(names) == ["onoise_n.x1.nsg13_lv_nmos", "onoise_n.xr.nr1", "onoise_rmid"]
-    assert block_of(DISCHARGE) == "discharge"
-    assert block_of("onoise_n.xdut.xint.xmdb.nsg13_lv_pmos") == "vi"
-    assert block_of(FOLLOWER) == "vi"
+    discharge = discharge_devices(NETLIST)
+    assert discharge == {"xmn0a", "xrf", "xmd1"}
+    assert block_of(DISCHARGE, discharge) == "discharge"
+    assert block_of(FOLLOWER, discharge) == "vi"
+    assert block_of("onoise_r.xdut.xint.xci.r1", discharge) == "vi"
     assert block_of(PAIR) == "lna"
     assert block_of(COMPARATOR) == "wcomp"
     assert block_of("onoise_rmid") == "bench"
+
+
+def test_extracted_devices_split_by_their_nets():
+    netlist = (".subckt qtc_integrator IN VMID VSTART RELEASE ARM CINT IBN VDD VSS\n"
+               "X0 CINT nbf VSS VSS sg13_lv_nmos ad=0.68p w=2u l=4u\n"
+               "X1 c1 nbf VSS VSS sg13_lv_nmos ad=0.68p w=2u l=4u\n"
+               "X2 nbf VSS cap_cmim l=40u w=40u\n.ends\n")
+    assert discharge_devices(netlist) == {"x0", "x2"}
+
+
+def test_missing_netlist_fails(tmp_path):
+    path = bench_record(tmp_path / "noise.raw", {RESISTOR: 1e-6}, {LADDER: 1e-9},
+                        {COMPARATOR: 20e-9})
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(MeasureError):
+        figures(path)
 
 
 def test_missing_part_fails(tmp_path):
@@ -116,6 +149,7 @@ def test_missing_part_fails(tmp_path):
     text += noise_plot({LADDER: 1e-9}, 1.0, {"sample_volts_per_pc": 3e-3})
     path = tmp_path / "noise.raw"
     path.write_text(text)
+    (tmp_path / "cells.spice").write_text(NETLIST)
     with pytest.raises(MeasureError):
         figures(str(path))
 
