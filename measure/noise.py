@@ -13,10 +13,14 @@ from .pulses import MeasureError
 # from the run's netlist, because the extracted integrator numbers its devices afresh.
 BIAS_NETS = {"ibn", "nbf", "por", "porb", "vdd", "vss"}
 
+# The reset of Cint is every device reached from VSTART or RELEASE without crossing these
+# nets, which it shares with the V/I and the discharge.
+SHARED_NETS = {"cint", "vdd", "vss", "pbias", "nbf", "ibn", "in", "vmid", "arm", "armb", "vin"}
+
 # Blocks whose noise reaches Cint until the crossing. ARM switches only the V/I's input to
 # VMID, so the V/I's own devices, the discharge and their bias keep feeding Cint after it.
 # The bias filter also feeds the V/I's sinks, and that path is counted over the width too.
-OVER_WIDTH = ("vi", "discharge", "bias")
+OVER_WIDTH = ("vi", "discharge", "reset", "bias")
 
 # channel instance to block
 BLOCKS = {"xlna": "lna", "xlpf": "lpf", "xvref": "vref", "xwc": "wcomp", "xbias": "bias",
@@ -122,9 +126,9 @@ def device_totals(names):
     return list(dict.fromkeys(totals))
 
 
-def discharge_devices(netlist):
-    """Instances of qtc_integrator in a netlist's text that carry or bias the discharge."""
-    found, inside = set(), False
+def integrator_devices(netlist):
+    """Instance name, nets and model of each device of qtc_integrator in a netlist's text."""
+    devices, inside = [], False
     for line in netlist.lower().split("\n"):
         fields = line.split()
         if not fields:
@@ -135,14 +139,33 @@ def discharge_devices(netlist):
         if fields[0] == ".ends" or not inside or not fields[0].startswith("x"):
             continue
         words = [field for field in fields[1:] if "=" not in field]
-        nets, model = words[:-1], words[-1] if words else ""
-        sink = model.startswith("sg13_lv_") and nets[:2] == ["cint", "nbf"]
-        if sink or (nets and set(nets) <= BIAS_NETS):
-            found.add(fields[0])
-    return found
+        if any(fields[0] == name for name, nets, model in devices):
+            raise MeasureError(f"two devices named {fields[0]} in qtc_integrator")
+        if words:
+            devices.append((fields[0], words[:-1], words[-1]))
+    return devices
 
 
-def block_of(name, discharge=frozenset()):
+def integrator_blocks(netlist):
+    """The discharge and reset devices of qtc_integrator, by their nets."""
+    devices = integrator_devices(netlist)
+    discharge = {name for name, nets, model in devices
+                 if (model.startswith("sg13_lv_") and nets[:2] == ["cint", "nbf"])
+                 or (nets and set(nets) <= BIAS_NETS)}
+
+    reached, reset = {"vstart", "release"}, set()
+    while True:
+        found = {name for name, nets, model in devices if name not in reset and reached & set(nets)}
+        if not found:
+            break
+        reset |= found
+        for name, nets, model in devices:
+            if name in found:
+                reached |= set(nets) - SHARED_NETS
+    return discharge - reset, reset
+
+
+def block_of(name, discharge=frozenset(), reset=frozenset()):
     """Block of a device vector, as onoise_n.xdut.xlna.xamp.xmin_p.nsg13_lv_pmos gives lna."""
     path = name[len("onoise_"):]
     parts = path.split(".")
@@ -155,7 +178,9 @@ def block_of(name, discharge=frozenset()):
     if parts[0] in ("xwcc", "xbiasc"):
         return "wcomp"
     if parts[0] == "xint":
-        return "discharge" if len(parts) > 2 and parts[1] in discharge else "vi"
+        if len(parts) > 2 and parts[1] in discharge:
+            return "discharge"
+        return "reset" if len(parts) > 2 and parts[1] in reset else "vi"
     if parts[0] in BLOCKS:
         return BLOCKS[parts[0]]
     return "buffers" if len(parts) > 2 else "bench"
@@ -176,7 +201,7 @@ def low_frequency_gain(columns):
     return columns["onoise_spectrum"][0] / columns["inoise_spectrum"][0]
 
 
-def part_terms(names, columns, discharge=frozenset()):
+def part_terms(names, columns, split=(frozenset(), frozenset())):
     """Kind of one plot and, per block, its variance in pC^2 at IN."""
     frequencies = columns.get("frequency")
     if frequencies is None:
@@ -191,7 +216,7 @@ def part_terms(names, columns, discharge=frozenset()):
         gate, width = constant(columns, "gate_s"), constant(columns, "width_s")
         windows = {}
         for name in devices:
-            windows[name] = width if block_of(name, discharge) in OVER_WIDTH else gate
+            windows[name] = width if block_of(name, *split) in OVER_WIDTH else gate
     elif "sample_volts_per_pc" in columns:
         kind = "sampled"
         scale = 1 / constant(columns, "sample_volts_per_pc")
@@ -207,7 +232,7 @@ def part_terms(names, columns, discharge=frozenset()):
     check = 0.0
     for name in devices:
         variance = integrate(frequencies, columns[name], windows[name]) * scale ** 2
-        block = block_of(name, discharge)
+        block = block_of(name, *split)
         terms[block] = terms.get(block, 0.0) + variance
         check += integrate(frequencies, columns[name], gate if kind == "currents" else 0)
     reference = integrate(frequencies, columns["onoise_spectrum"], gate if kind == "currents" else 0)
@@ -220,14 +245,14 @@ def figures(path):
     """Figures of a run folder's noise record; its netlist (cells.spice) splits the integrator."""
     plots = read_plots(path)
     try:
-        discharge = discharge_devices(open(os.path.join(os.path.dirname(path), "cells.spice")).read())
+        split = integrator_blocks(open(os.path.join(os.path.dirname(path), "cells.spice")).read())
     except OSError as error:
         raise MeasureError(f"no netlist beside the noise record: {error}")
-    if not discharge:
-        raise MeasureError("no discharge devices in qtc_integrator")
+    if not all(split):
+        raise MeasureError("no discharge or no reset devices in qtc_integrator")
     parts, blocks = {}, {}
     for names, columns in plots:
-        kind, terms = part_terms(names, columns, discharge)
+        kind, terms = part_terms(names, columns, split)
         if kind in parts:
             raise MeasureError(f"two plots of the {kind} part")
         parts[kind] = terms

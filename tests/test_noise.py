@@ -2,8 +2,7 @@ import math
 
 import pytest
 
-from measure.noise import (block_of, device_totals, discharge_devices, figures, integrate,
-                           read_plots)
+from measure.noise import block_of, device_totals, figures, integrate, integrator_blocks, read_plots
 from measure.pulses import MeasureError
 
 RESISTOR = "onoise_n.xdut.xlpf.xr1.nr1"
@@ -118,11 +117,13 @@ def test_devices_and_blocks():
              "onoise_n.xr.nr1", "onoise_n.xr.nr1_body thermal noise", "onoise_rmid",
              "onoise_spectrum"]
     assert device_totals(names) == ["onoise_n.x1.nsg13_lv_nmos", "onoise_n.xr.nr1", "onoise_rmid"]
-    discharge = discharge_devices(NETLIST)
+    discharge, reset = integrator_blocks(NETLIST)
     assert discharge == {"xmn0a", "xrf", "xmd1"}
-    assert block_of(DISCHARGE, discharge) == "discharge"
-    assert block_of(FOLLOWER, discharge) == "vi"
-    assert block_of("onoise_r.xdut.xint.xci.r1", discharge) == "vi"
+    assert reset == {"xmr"}
+    assert block_of(DISCHARGE, discharge, reset) == "discharge"
+    assert block_of(SWITCH, discharge, reset) == "reset"
+    assert block_of(FOLLOWER, discharge, reset) == "vi"
+    assert block_of("onoise_r.xdut.xint.xci.r1", discharge, reset) == "vi"
     assert block_of(PAIR) == "lna"
     assert block_of(COMPARATOR) == "wcomp"
     assert block_of("onoise_rmid") == "bench"
@@ -132,8 +133,15 @@ def test_extracted_devices_split_by_their_nets():
     netlist = (".subckt qtc_integrator IN VMID VSTART RELEASE ARM CINT IBN VDD VSS\n"
                "X0 CINT nbf VSS VSS sg13_lv_nmos ad=0.68p w=2u l=4u\n"
                "X1 c1 nbf VSS VSS sg13_lv_nmos ad=0.68p w=2u l=4u\n"
-               "X2 nbf VSS cap_cmim l=40u w=40u\n.ends\n")
-    assert discharge_devices(netlist) == {"x0", "x2"}
+               "X2 nbf VSS cap_cmim l=40u w=40u\n"
+               "X3 rq CINT rtail VSS sg13_lv_nmos w=32u l=0.5u\n"
+               "X4 rp VSTART rtail VSS sg13_lv_nmos w=32u l=0.5u\n"
+               "X5 rq rq VDD VDD sg13_lv_pmos w=16u l=0.5u\n"
+               "X6 rtail pbias VSS VSS sg13_lv_nmos w=48u l=1u\n"
+               "X7 d1 pbias VDD VDD sg13_lv_pmos w=8u l=4u\n.ends\n")
+    assert integrator_blocks(netlist) == ({"x0", "x2"}, {"x3", "x4", "x5", "x6"})
+    with pytest.raises(MeasureError):
+        integrator_blocks(netlist.replace("X7 ", "x5 "))
 
 
 def test_missing_netlist_fails(tmp_path):
