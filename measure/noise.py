@@ -41,7 +41,7 @@ def read_plots(path):
         text = open(path).read()
     except OSError as error:
         raise MeasureError(f"no noise record: {error}")
-    chunks = [chunk for chunk in re.split(r"^Title:", text, flags=re.MULTILINE)[1:]]
+    chunks = re.split(r"^Title:", text, flags=re.MULTILINE)[1:]
     if not chunks:
         raise MeasureError(f"{path}: not an ASCII raw file")
     return [read_plot(path, chunk.split("\n")) for chunk in chunks]
