@@ -53,8 +53,8 @@ VDRIVE drive_c 0 dc 0 ac 1
 .control
 * currents into Cint, counted over the gate for the front end (ARM at 400 to 410 ns) and over
 * the 2 pC width for the integrator's own devices and bias
-* The width is fixed at 500 ns, the 2 pC width at typical (507 ns) and inside the 440 to
-* 600 ns that the timing allows; a white term grows by only 5% at 550 ns.
+* The width is fixed at 500 ns, inside the 440 to 600 ns that the timing allows for a 2 pC
+* hit, because a bench shares no results; a white term moves by 5% for 50 ns.
 noise v(current) ipmt dec 20 1k 1g 1
 setplot previous
 let gate_s = 0*frequency + 405n
