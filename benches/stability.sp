@@ -47,26 +47,18 @@ VCINT cint_i 0 0.45
 VVST vstart_i 0 0.64
 XW3 fout 0 cparasitic c=30f
 
-* VSTART loop, reset switch closed and open
+* reset loop while idle: the amplifier of qtc_integrator with its own Cint and
+* discharge, VSTART from the reference block, broken at the sense gate
+.include benches/include/reset_probe.inc
 IVR2 vdd ibn2 10u
-XB2 ibn2 ibn2 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-VTOP top 0 0.64
-XBUFC top inm2 out2 ibn2 vdd 0 qtc_vref_buf
-XCS2 out2 0 cap_cmim w=163u l=163u
-XSW2 cint2 0 out2 vdd sg13_lv_pmos w=160u l=0.13u ng=16 as=17p ad=17p ps=180u pd=180u
-XC2 cint2 0 cap_cmim w=163u l=163u
-IDIS2 cint2 0 31u
-LB2 out2 inm2 1g
-CB2 inm2 inj2 1g
+IVR4 vdd ibn4 10u
+XVREFR vmid vref2 vstart2 ibn4 vdd 0 qtc_vref
+VRELR rel2 0 0
+XRST sns2 vstart2 rel2 cint2 ibn2 vdd 0 qtc_reset_probe
+XW4 cint2 0 cparasitic c=50f
+LB2 cint2 sns2 1g
+CB2 sns2 inj2 1g
 VINJ2 inj2 0 dc 0 ac 0
-XBUFO top inm4 out4 ibn2 vdd 0 qtc_vref_buf
-XCS4 out4 0 cap_cmim w=163u l=163u
-XSW4 cint4 vdd out4 vdd sg13_lv_pmos w=160u l=0.13u ng=16 as=17p ad=17p ps=180u pd=180u
-XC4B cint4 0 cap_cmim w=163u l=163u
-IDIS4 cint4 0 31u
-LB4 out4 inm4 1g
-CB4 inm4 inj4 1g
-VINJ4 inj4 0 dc 0 ac 0
 
 * VMID op-amp loop
 IVR3 vdd ibn3 10u
@@ -75,8 +67,13 @@ XB4 pb3 ibn3 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XB5 pb3 pb3 vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XOTA vmid inm3 aout3 pb3 vdd 0 qtc_vref_ota
 XCA3 aout3 0 cap_cmim w=20u l=20u
-XMF3 mir3 aout3 rs3 0 sg13_lv_nmos w=40u l=0.5u ng=4 as=7.5p ad=7.5p ps=50u pd=50u
-XMM3 mir3 mir3 vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMF3 mir3 aout3 rs3 0 sg13_lv_nmos w=40u l=0.5u ng=8 as=7.5p ad=6.8p ps=50u pd=43.4u
+XMM3 mdio3 mir3 vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=3.4p ad=2.72p ps=22.1u pd=16.64u
+XMMD3 mir3 mbc3 mdio3 vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.04p ad=1.36p ps=12.68u pd=8.68u
+XMB6 mbc3 ibn3 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMB7 mbc3 mbc3 vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCMB3 vdd mbc3 cap_cmim w=10u l=10u
+XCM3 vdd mir3 cap_cmim w=6u l=6u
 XR3 rs3 0 0 rppd w=1u l=129.5u b=0
 LB3 rs3 inm3 1g
 CB3 inm3 inj3 1g
@@ -116,7 +113,7 @@ XLNAC inc vmid loutc ib_lnac vdd 0 qtc_lna
 XVREFC vmid vrefc vstartc ib_vrefc vdd 0 qtc_vref
 
 .control
-save v(lout) v(lamp) i(vlna) v(fout) v(famp) i(vlpf) v(out2) v(inm2) v(out4) v(inm4) v(rs3) v(inm3)
+save v(lout) v(lamp) i(vlna) v(fout) v(famp) i(vlpf) v(cint2) v(sns2) v(rs3) v(inm3)
 + v(d1p1) v(d1g1) v(d2p2) v(d2g2) v(d1p3) v(d1g3) v(d2p4) v(d2g4)
 
 * Phase margin is 180 less the phase lost between 1 kHz and the crossover, so the
@@ -154,26 +151,21 @@ print pm_lna_deg pm_lpf_deg
 alter @ilnai[acmag]=0
 alter @ilpfi[acmag]=0
 alter @vinj2[acmag]=1
-alter @vinj4[acmag]=1
 alter @vinj3[acmag]=1
 alter @vinj5[acmag]=1
 alter @vinj6[acmag]=1
 alter @vinj7[acmag]=1
 alter @vinj8[acmag]=1
 ac dec 40 1k 3g
-let t_vst = -v(out2)/v(inm2)
-let t_vso = -v(out4)/v(inm4)
+let t_rst = -v(cint2)/v(sns2)
 let t_mid = -v(rs3)/v(inm3)
 let t_vi1 = -v(d1p1)/v(d1g1)
 let t_vi2 = -v(d2p2)/v(d2g2)
 let t_vi1f = -v(d1p3)/v(d1g3)
 let t_vi2f = -v(d2p4)/v(d2g4)
-meas ac f_vst when vdb(t_vst)=0 fall=1
-meas ac p_vst find vp(t_vst) at=f_vst
-meas ac q_vst find vp(t_vst) at=1k
-meas ac f_vso when vdb(t_vso)=0 fall=1
-meas ac p_vso find vp(t_vso) at=f_vso
-meas ac q_vso find vp(t_vso) at=1k
+meas ac f_rst when vdb(t_rst)=0 fall=1
+meas ac p_rst find vp(t_rst) at=f_rst
+meas ac q_rst find vp(t_rst) at=1k
 meas ac f_mid when vdb(t_mid)=0 fall=1
 meas ac p_mid find vp(t_mid) at=f_mid
 meas ac q_mid find vp(t_mid) at=1k
@@ -190,10 +182,9 @@ meas ac q_vi1f find vp(t_vi1f) at=1k
 meas ac f_vi2f when vdb(t_vi2f)=0 fall=1
 meas ac p_vi2f find vp(t_vi2f) at=f_vi2f
 meas ac q_vi2f find vp(t_vi2f) at=1k
-let d_vst = p_vst - q_vst
-let pm_vstart_deg = 180 - abs(d_vst - 2*pi*floor((d_vst + pi)/(2*pi)))*180/pi
-let d_vso = p_vso - q_vso
-let pm_vstart_open_deg = 180 - abs(d_vso - 2*pi*floor((d_vso + pi)/(2*pi)))*180/pi
+let d_rst = p_rst - q_rst
+let pm_reset_deg = 180 - abs(d_rst - 2*pi*floor((d_rst + pi)/(2*pi)))*180/pi
+let fc_reset_mhz = f_rst/1e6
 let d_mid = p_mid - q_mid
 let pm_vmid_deg = 180 - abs(d_mid - 2*pi*floor((d_mid + pi)/(2*pi)))*180/pi
 let d_vi1 = p_vi1 - q_vi1
@@ -205,7 +196,7 @@ let pm_vi1_fs_deg = 180 - abs(d_vi1f - 2*pi*floor((d_vi1f + pi)/(2*pi)))*180/pi
 let d_vi2f = p_vi2f - q_vi2f
 let pm_vi2_fs_deg = 180 - abs(d_vi2f - 2*pi*floor((d_vi2f + pi)/(2*pi)))*180/pi
 let pm_vi = min(min(pm_vi1_deg, pm_vi2_deg), min(pm_vi1_fs_deg, pm_vi2_fs_deg))
-let pm_min_deg = min(min({ac2.pm_amps}, pm_vstart_deg), min(min(pm_vstart_open_deg, pm_vmid_deg), pm_vi))
-print pm_vstart_deg pm_vstart_open_deg pm_vmid_deg pm_vi1_deg pm_vi2_deg pm_vi1_fs_deg pm_vi2_fs_deg pm_min_deg
+let pm_min_deg = min(min({ac2.pm_amps}, pm_reset_deg), min(pm_vmid_deg, pm_vi))
+print pm_reset_deg fc_reset_mhz pm_vmid_deg pm_vi1_deg pm_vi2_deg pm_vi1_fs_deg pm_vi2_fs_deg pm_min_deg
 .endc
 .end

@@ -16,12 +16,13 @@ XCNF nbf VSS cap_cmim w=80u l=80u
 
 * power-up bypass of the filter
 * The 20 us filter would leave the mirrors unbiased for the first hits, so XMSW shorts
-* it until por has charged, about 10 us after the supply is up.
+* it until por has charged, 2 to 4 us after the supply starts up. The switch is small
+* because the charge it leaves on XCNF at turn-off decays with the filter's 20 us.
 XMPR por VSS VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p ps=1u pd=1u
-XCPR por VSS cap_cmim w=36u l=36u
+XCPR por VSS cap_cmim w=18u l=18u
 XMIP porb por VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIN porb por VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSW IBN porb nbf VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSW IBN porb nbf VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * discharge, 6 units (30 uA), never switched
 XMD1 CINT nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -98,7 +99,6 @@ XMRB0 rbn pbias VDD VDD sg13_lv_pmos w=8u l=4u ng=2 as=2.04p ad=1.36p ps=12.68u 
 XMRB1 rbn rbn VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMRT rtail rbn VSS VSS sg13_lv_nmos w=48u l=1u ng=12 as=9.52p ad=8.16p ps=67.2u pd=57.12u
 XMRA rq CINT rtail VSS sg13_lv_nmos w=32u l=0.5u ng=8 as=6.12p ad=5.44p ps=40.8u pd=34.72u
-XCKX VSTART rq cap_cmim w=1.8u l=1.8u
 XMRB rp VSTART rtail VSS sg13_lv_nmos w=32u l=0.5u ng=8 as=6.12p ad=5.44p ps=40.8u pd=34.72u
 
 * diode loads with a cross-coupled pair at 5/8 of their size, which lifts the differential
@@ -119,15 +119,21 @@ XMND nm nm VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 XMON ncs nm VSS VSS sg13_lv_nmos w=16u l=0.5u ng=4 as=3.4p ad=2.72p ps=22.1u pd=16.64u
 XMCN CINT ncg ncs VSS sg13_lv_nmos w=32u l=0.3u ng=8 as=6.12p ad=5.44p ps=40.8u pd=34.72u
 
-* slew boost: the excess of the VSTART side over the CINT side beyond 25 uA is fed back
-* into the PMOS side's diode at 0.8, so a low CINT is driven at several times the idle
-* current while the pair's tail stays where it is.
+* slew boost: the excess of the VSTART side over the CINT side beyond 25 uA drives a
+* second output PMOS at 24 times, so a low CINT is driven at several times the idle
+* current. Fed back into the PMOS side's diode instead, it latched with the cross-coupled
+* loads and held CINT at VDD.
 * Clamped off while RELEASE is high, where the pair sits fully steered.
 XMRG rw rp VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 as=3.4p ad=2.72p ps=22.1u pd=16.64u
 XMRJ rw nm VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMRK rw rbn VSS VSS sg13_lv_nmos w=20u l=1u ng=5 as=4.08p ad=3.4p ps=27.4u pd=22.72u
 XMRL rw rw VSS VSS sg13_lv_nmos w=20u l=1u ng=4 as=4.25p ad=3.4p ps=27.4u pd=20.72u
-XMRM rp rw VSS VSS sg13_lv_nmos w=16u l=1u ng=4 as=3.4p ad=2.72p ps=22.1u pd=16.64u
+XMRM rbd rw VSS VSS sg13_lv_nmos w=16u l=1u ng=4 as=3.4p ad=2.72p ps=22.1u pd=16.64u
+XMBD rbd rbd VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 5 uA keeper, so the boost output turns off in a few ns instead of trailing in
+* weak inversion for 100 ns
+XMBK rbd pbias VDD VDD sg13_lv_pmos w=8u l=4u ng=2 as=2.04p ad=1.36p ps=12.68u pd=8.68u
+XMOS pcs rbd VDD VDD sg13_lv_pmos w=96u l=0.5u ng=24 as=17.0p ad=16.3p ps=115u pd=110u
 XMRW rw RELEASE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * cascode gate bias, the PMOS one referred to VDD

@@ -56,6 +56,11 @@ LP4 d2p4 d2g4 1g
 CP4 d2g4 inj4 1g
 VINJ4 inj4 0 dc 0 ac 1
 
+* The operating point can fail to converge here, and the transient would then open on
+* the pin's 1 uF still charging, so the slow nodes get a start.
+.nodeset v(vmid)=0.35 v(vstart)=0.6 v(vref)=0.3 v(cint)=0.6
+.ic v(vmid)=0.35
+
 .control
 save v(cint) v(below) v(vstart) v(vref) i(vddi) v(cint2) v(d1p1) v(d1g1) v(d2p2) v(d2g2) v(d1p3) v(d1g3) v(d2p4) v(d2g4)
 op
@@ -149,7 +154,7 @@ let slope=mean((qa-mq)*(wa-mw))/mean((qa-mq)*(qa-mq))
 let res=wa-(mw+slope*(qa-mq))
 let inl_pct=100*vecmax(abs(res))/(w7-w1)
 let late_hit_dq_pc=(w8-w2)/ns_per_pc
-* against the idle level just before the next release, which holds the Idis drop in the switch
+* against the idle level just before the next release
 meas tran vc_idle find v(cint) at=1.249e-05
 meas tran vc_rst find v(cint) at=1.195e-05
 let reset_err_mv=(vc_rst-vc_idle)*1e3

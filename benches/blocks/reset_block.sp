@@ -60,27 +60,21 @@ XBARM arm arm_d vdd 0 sg13g2_buf_2
 save v(cint) v(vstart) v(vref) v(rel) v(below) i(vami) v(vdd)
 op
 let vnom = v(vdd)
-let idle0 = v(cint) - v(vref)
-let ladder0 = v(vstart) - v(vref)
 let offset_mv = (v(cint) - v(vstart))*1e3
 echo "idle_offset_mv = $&offset_mv"
 
-* DC supply sensitivity, two operating points 10 mV either side
+* DC supply sensitivity, a sweep 10 mV either side, each point starting from the last
 let vhi = vnom + 0.01
 let vlo = vnom - 0.01
-alter VDD = op1.vhi
-op
-let idle_hi = v(cint) - v(vref)
-let ladder_hi = v(vstart) - v(vref)
-alter VDD = op1.vlo
-op
-let idle_lo = v(cint) - v(vref)
-let ladder_lo = v(vstart) - v(vref)
-let dc_cint_mv_per_mv = (op2.idle_hi - op3.idle_lo)/0.02
-let dc_vstart_mv_per_mv = (op2.ladder_hi - op3.ladder_lo)/0.02
+dc VDD $&vlo $&vhi 0.005
+let idle = v(cint) - v(vref)
+let ladder = v(vstart) - v(vref)
+let last = length(idle) - 1
+let span = v(vdd)[last] - v(vdd)[0]
+let dc_cint_mv_per_mv = (idle[last] - idle[0])/span
+let dc_vstart_mv_per_mv = (ladder[last] - ladder[0])/span
 echo "dc_cint_mv_per_mv = $&dc_cint_mv_per_mv"
 echo "dc_vstart_mv_per_mv = $&dc_vstart_mv_per_mv"
-alter VDD = op1.vnom
 
 * idle CINT against 20 mVpp of supply ripple
 ac lin 1 50meg 50meg
