@@ -113,8 +113,8 @@ XMRY rp rq VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 as=2.55p ad=1.7p ps=15.68u pd=
 * diode it copies, and the offset does not follow the supply.
 XMOP pcs rp VDD VDD sg13_lv_pmos w=64u l=0.5u ng=16 as=11.6p ad=10.9p ps=75.6u pd=69.4u
 XMCP CINT pcg pcs VDD sg13_lv_pmos w=96u l=0.3u ng=24 as=17.0p ad=16.3p ps=115u pd=110u
-XMQC qk rq VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 as=3.4p ad=2.72p ps=22.1u pd=16.64u
-XMQK nm pcb qk VDD sg13_lv_pmos w=16u l=0.3u ng=4 as=3.4p ad=2.72p ps=22.1u pd=16.64u
+XMNC qk rq VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4 as=3.4p ad=2.72p ps=22.1u pd=16.64u
+XMNK nm pcb qk VDD sg13_lv_pmos w=16u l=0.3u ng=4 as=3.4p ad=2.72p ps=22.1u pd=16.64u
 XMND nm nm VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMON ncs nm VSS VSS sg13_lv_nmos w=16u l=0.5u ng=4 as=3.4p ad=2.72p ps=22.1u pd=16.64u
 XMCN CINT ncg ncs VSS sg13_lv_nmos w=32u l=0.3u ng=8 as=6.12p ad=5.44p ps=40.8u pd=34.72u
@@ -129,7 +129,7 @@ XMRJ rw nm VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 XMRK rw rbn VSS VSS sg13_lv_nmos w=20u l=1u ng=5 as=4.08p ad=3.4p ps=27.4u pd=22.72u
 XMRL rw rw VSS VSS sg13_lv_nmos w=20u l=1u ng=4 as=4.25p ad=3.4p ps=27.4u pd=20.72u
 XMRM rbd rw VSS VSS sg13_lv_nmos w=16u l=1u ng=4 as=3.4p ad=2.72p ps=22.1u pd=16.64u
-XMBD rbd rbd VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSD rbd rbd VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 5 uA keeper, so the boost output turns off in a few ns instead of trailing in
 * weak inversion for 100 ns
 XMBK rbd pbias VDD VDD sg13_lv_pmos w=8u l=4u ng=2 as=2.04p ad=1.36p ps=12.68u pd=8.68u
