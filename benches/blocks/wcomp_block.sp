@@ -8,12 +8,11 @@ IB2 vdd ib2 10u
 IB3 vdd ib3 10u
 IBV vdd ibv 10u
 
-* VREF from the reference block, VMID pin and the idle Idis on VSTART
+* VREF from the reference block and the VMID pin
 VM vmidsrc 0 0.35
 RM vmidsrc vmid 10
 CM vmid 0 1u
 XV vmid vref vstart ibv vdd 0 qtc_vref
-IST vstart 0 31u
 
 * delay and kickback: Cint discharged by Idis through VREF, then reset to VSTART
 CI1 cint1 0 40p
@@ -21,7 +20,9 @@ VI1 isrc 0 0.4
 RI1 isrc cint1 1G
 ID1 cint1 0 pwl(0 0 1u 0 1.001u 31u)
 SRS cint1 rst rctl 0 swrst
-RRS rst vstart 200
+* VSTART is a bare ladder node now, so the bench's reset copies its level
+ERST rstsrc 0 vstart 0 1
+RRS rst rstsrc 200
 VRC rctl 0 pwl(0 0 1.3u 0 1.3001u 1 1.4u 1 1.4001u 0)
 .model swrst sw vt=0.5 vh=0.1 ron=1 roff=1e12
 XW1 cint1 vref below1 ib1 vddw 0 qtc_wcomp
