@@ -302,11 +302,11 @@ ends = [Mos.dummy(name, "nmos", "2u", "4u", 1, "VSS") for name in ("mirror_left"
 for unit in ends:
     unit.x_gap = 0.6
 
-NMOS = ["XMBD1", "XMBD2", "XMG1", "XMG2", "XMF2", "XMDD", "XMSW", "XMIN", "XINVN", "XSCN", "XSDN"]
-PMOS = ["XMP0", "XMBC", "XMU1", "XMU2", "XMT2", "XMDB", "XMPR", "XMIP", "XINVP", "XSCP", "XSDP"]
+NMOS = ["XMBD", "XMG1", "XMG2", "XMF2", "XMSW", "XMIN", "XINVN", "XSIN", "XSSH"]
+PMOS = ["XMP0", "XMBC", "XMU1", "XMU2", "XMT2", "XMPR", "XMIP", "XINVP"]
 OUTPUT_MIRROR = ["XMF1a", "XMOa", "XMOb", "XMF1b"]
 INPUTS = ["XMI1", "XMI2"]
-PASSIVES = ["XRG", "XRF", "XCNF", "XCPR", "XCF2", "XCF1"]
+PASSIVES = ["XRG", "XRBD", "XRF", "XCNF", "XCPR", "XCF2", "XCF1"]
 
 # The reset devices, and any other the lists leave out, take two rows under Cint in the
 # schematic's order, which keeps its pairs side by side. Their MIMs join the passives.
@@ -373,7 +373,7 @@ nets = set(CINT.sides()["down"]).union(*(row.nets(side) for row in ROWS for side
 # RELEASE and ARM, which swing rail to rail, and VSS spines part IN from VMID and the
 # follower nodes from each other.
 ORDER = ["IN", "VSS", "VMID", "VDD", "CINT", "VSS", "VSTART", "IBN", "RELEASE", "ARM"]
-SHIELDED = ["s1", "c1", "d1", "vi", "d2", "c2", "s2", "nbf"]
+SHIELDED = ["vin", "s1", "c1", "d1", "d2", "c2", "s2", "nbf"]
 spines = ORDER + [name for net in SHIELDED for name in ("VSS", net)] + ["VSS"]
 spines += sorted(nets - set(spines))
 spine_x = {}
