@@ -198,8 +198,9 @@ class Cap:
         self.stack(bx, by)
 
         # top plate: a TopMetal1 tab past the bottom plate, then TopVia1 down to Metal5
+        # A plate narrower than the tab is covered whole, or the two leave a sliver (TM1.a).
         tx, ty = x + min(width / 2, self.w / 2), y - 2.6
-        rect("TopMetal1", tx - 1.0, y + 1.5, tx + 1.0, ty - 0.21 - 0.42)
+        rect("TopMetal1", tx - 1.0, y + (self.l if self.w < 4.0 else 1.5), tx + 1.0, ty - 0.21 - 0.42)
         square("TopVia1", tx, ty, 0.42)
         square("Metal5", tx, ty, 1.0)
         self.stack(tx, ty)
