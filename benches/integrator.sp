@@ -27,9 +27,10 @@ XI in vmid vstart rel arm cint ibi vdd 0 qtc_integrator
 XW cint vref below ibw vdd 0 qtc_wcomp
 XWL below 0 cparasitic c=20f
 
-* The operating point failed to converge at ss and -20 C on one extraction, and the
-* transient's own start then left VMID and CINT far off, so guess them.
-.nodeset v(vmid)=0.35 v(in)=0.35 v(cint)=0.6
+* At ss and -20 C the operating point failed to converge on some extractions, and the
+* transient start that ngspice falls back on left VMID and CINT far off. A 1 Tohm path
+* from every node to ground lets gmin stepping converge.
+.option rshunt=1e12
 
 .control
 save v(cint) v(below) v(vref) v(vstart)
