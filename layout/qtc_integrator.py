@@ -41,6 +41,7 @@ def read_schematic(path):
         if words[0].lower() == ".subckt":
             ports = words[2:]
         elif words[0][0] in "Xx":
+            assert words[0] not in devices, f"{words[0]} appears twice in the schematic"
             nets = [word for word in words[1:] if "=" not in word]
             params = dict(word.split("=", 1) for word in words if "=" in word)
             devices[words[0]] = (nets[-1], nets[:-1], params)
