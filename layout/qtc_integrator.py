@@ -41,10 +41,14 @@ def read_schematic(path):
         if words[0].lower() == ".subckt":
             ports = words[2:]
         elif words[0][0] in "Xx":
-            assert words[0] not in devices, f"{words[0]} appears twice in the schematic"
+            # A repeated name is drawn as a second device, so that LVS still sees the circuit.
+            name = words[0]
+            while name in devices:
+                print(f"warning: {words[0]} appears twice in {path}")
+                name += "_again"
             nets = [word for word in words[1:] if "=" not in word]
             params = dict(word.split("=", 1) for word in words if "=" in word)
-            devices[words[0]] = (nets[-1], nets[:-1], params)
+            devices[name] = (nets[-1], nets[:-1], params)
     return ports, devices
 
 
