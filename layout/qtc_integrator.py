@@ -41,9 +41,14 @@ def read_schematic(path):
         if words[0].lower() == ".subckt":
             ports = words[2:]
         elif words[0][0] in "Xx":
+            # A repeated name is drawn as a second device, so that LVS still sees the circuit.
+            name = words[0]
+            while name in devices:
+                print(f"warning: {words[0]} appears twice in {path}")
+                name += "_again"
             nets = [word for word in words[1:] if "=" not in word]
             params = dict(word.split("=", 1) for word in words if "=" in word)
-            devices[words[0]] = (nets[-1], nets[:-1], params)
+            devices[name] = (nets[-1], nets[:-1], params)
     return ports, devices
 
 
@@ -198,8 +203,9 @@ class Cap:
         self.stack(bx, by)
 
         # top plate: a TopMetal1 tab past the bottom plate, then TopVia1 down to Metal5
+        # A plate narrower than the tab is covered whole, or the two leave a sliver (TM1.a).
         tx, ty = x + min(width / 2, self.w / 2), y - 2.6
-        rect("TopMetal1", tx - 1.0, y + 1.5, tx + 1.0, ty - 0.21 - 0.42)
+        rect("TopMetal1", tx - 1.0, y + (self.l if self.w < 4.0 else 1.5), tx + 1.0, ty - 0.21 - 0.42)
         square("TopVia1", tx, ty, 0.42)
         square("Metal5", tx, ty, 1.0)
         self.stack(tx, ty)
@@ -306,7 +312,7 @@ NMOS = ["XMBD", "XMG1", "XMG2", "XMF2", "XMSW", "XMIN", "XINVN", "XSIN", "XSSH"]
 PMOS = ["XMP0", "XMBC", "XMU1", "XMU2", "XMT2", "XMPR", "XMIP", "XINVP"]
 OUTPUT_MIRROR = ["XMF1a", "XMOa", "XMOb", "XMF1b"]
 INPUTS = ["XMI1", "XMI2"]
-PASSIVES = ["XRG", "XRF", "XCNF", "XCPR", "XCF2", "XCF1"]
+PASSIVES = ["XRG", "XRBD", "XRF", "XCNF", "XCPR", "XCF2", "XCF1"]
 
 # The reset devices, and any other the lists leave out, take two rows under Cint in the
 # schematic's order, which keeps its pairs side by side. Their MIMs join the passives.
@@ -373,7 +379,7 @@ nets = set(CINT.sides()["down"]).union(*(row.nets(side) for row in ROWS for side
 # RELEASE and ARM, which swing rail to rail, and VSS spines part IN from VMID and the
 # follower nodes from each other.
 ORDER = ["IN", "VSS", "VMID", "VDD", "CINT", "VSS", "VSTART", "IBN", "RELEASE", "ARM"]
-SHIELDED = ["s1", "c1", "d1", "vin", "d2", "c2", "s2", "nbf"]
+SHIELDED = ["vin", "s1", "c1", "d1", "d2", "c2", "s2", "nbf"]
 spines = ORDER + [name for net in SHIELDED for name in ("VSS", net)] + ["VSS"]
 spines += sorted(nets - set(spines))
 spine_x = {}
