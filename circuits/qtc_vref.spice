@@ -47,21 +47,24 @@ XMB3 mbc IBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 XMB4 mbc mbc VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCMB VDD mbc cap_cmim w=10u l=10u
 
-* R2: 6 units, VSTART - VREF = 6/7 VMID, for W0 near 500 ns
+* R2: 7 units, VSTART - VREF = VMID, for W0 near 500 ns
+* With the V/I's zero-input current no longer on Cint before ARM, 6 units left W0 at 444 ns
+* at typical, so that a small hit crossed VREF inside the comparator's delay of ARM. R3 lost
+* a unit instead, so VSTART stays near 0.6 V, where the reset amplifier's pair has headroom.
 XR2a VSTART r2b VSS rppd w=1u l=18.5u b=0
 XR2b r2b r2c VSS rppd w=1u l=18.5u b=0
 XR2c r2c r2d VSS rppd w=1u l=18.5u b=0
 XR2d r2d r2e VSS rppd w=1u l=18.5u b=0
 XR2e r2e r2f VSS rppd w=1u l=18.5u b=0
-XR2f r2f VREF VSS rppd w=1u l=18.5u b=0
+XR2f r2f r2g VSS rppd w=1u l=18.5u b=0
+XR2g r2g VREF VSS rppd w=1u l=18.5u b=0
 
-* R3: 6 units, VREF
+* R3: 5 units, VREF
 XR3a VREF r3b VSS rppd w=1u l=18.5u b=0
 XR3b r3b r3c VSS rppd w=1u l=18.5u b=0
 XR3c r3c r3d VSS rppd w=1u l=18.5u b=0
 XR3d r3d r3e VSS rppd w=1u l=18.5u b=0
-XR3e r3e r3f VSS rppd w=1u l=18.5u b=0
-XR3f r3f VSS VSS rppd w=1u l=18.5u b=0
+XR3e r3e VSS VSS rppd w=1u l=18.5u b=0
 
 * filter the ladder and hold VREF against comparator kickback
 XCT VSTART VSS cap_cmim w=70u l=70u

@@ -216,6 +216,61 @@ Operating point of psrr and calisol (open)
    benches converged only through ngspice's transient fallback, so a node may start unsettled.
    Both benches give the channel 0.5 us before the first hit. The cause has not been traced.
 
+Active reset
+------------
+
+The series PMOS reset switch is gone. At ss, 1.08 V and -20 C it passed VSTART (0.58 V) with
+its gate at VSS, below its threshold, so idle Cint sat 16 mV low and was still 96 mV low 1.0 us
+after a 50 pC hit. A reset amplifier inside qtc_integrator now drives Cint itself. Its NMOS pair
+compares CINT with VSTART, its PMOS diode loads have a cross-coupled pair at 5/8 of their size,
+and its cascoded outputs at four times the diodes drive CINT. RELEASE takes the cascode gates
+to the rails, so neither the gate lines nor the input stage see the RELEASE edge. VSTART is now
+a bare ladder node in qtc_vref, and the VSTART buffer with its 40 pF reservoir is gone. The
+figures below are from reset_block and the stability bench on the schematic.
+
+Starved diode loads
+   Loads with a fixed current in parallel, to let the outputs idle low, left the channel's
+   operating point unsolvable. They were dropped.
+
+Slew boost in the tail
+   A tail that grew with the pair's imbalance crushed the tail node to 0.07 to 0.15 V and gave
+   only 40 to 85 uA. Fed into the PMOS diode instead, with the cross-coupled loads, the amplifier
+   latched with CINT at 1.19 V at the operating point. The boost now drives an output PMOS of
+   its own from a separate diode, and a 5 uA keeper turns it off in a few ns, where it first
+   trailed for 100 ns in weak inversion and left 0.83 mV after an overload at slow.
+
+Output gm of 2 mS
+   With plain diode loads the amplifier gave 513 ohm at CINT. The cross-coupled pair raised
+   its gm to 4.1 mS (245 ohm).
+
+Output PMOS in triode
+   At slow the output PMOS sourced only 230 to 310 uA at its peak, because the cascode left it
+   too little Vsd. The output is now 64 um wide under a lower cascode bias.
+
+VSTART kicked at the end of the reset
+   The pair's gate capacitance kicked VSTART by 0.54 mV as it rebalanced. The VSTART capacitor
+   was doubled to 7.4 pF, which leaves 0.06 mV at slow.
+
+VSTART - VREF followed VDD
+   With the op-amp driving both mirror gates, VSTART - VREF moved 0.014 to 0.019 mV for each mV
+   of VDD. Both sides of the VMID mirror are now cascoded from a VDD-referred bias, which gives
+   0.003 to 0.005 mV per mV in qtc_vref, and 0.005 to 0.008 mV per mV for CINT's idle level
+   minus VREF with the amplifier's offset included.
+
+Power-up time
+   The bias-filter bypass ended 6 to 11 us after power-up. A smaller timing capacitor (18u by
+   18u) and a narrower switch end it 2.1, 2.5 and 3.3 us after a 1 us ramp at fast, typical and
+   slow. The stated power-up time is 4 us from the end of the ramp. At fast the filtered node
+   then drifts by 0.4 to 1.2 mV over the next 8 us, because gate leakage through the 2 MOhm
+   filter resistor sets a level of its own, with the filter's 20 us time constant.
+
+W0 at the lower edge
+   With the V/I's zero-input current no longer steered, W0 fell to 444 ns at typical, so a
+   0.5 pC hit crossed VREF within the comparator's 34 ns of ARM. R2 went from 6 to 7 units for
+   VSTART - VREF = VMID. Adding the unit at the top raised VSTART to 0.64 V, where at slow the
+   reset was left 0.32 mV short and CINT's idle ripple doubled. R3 lost a unit instead, so
+   VSTART stays near 0.6 V and VREF is 0.25 V.
+
 Corners and supply
 ------------------
 
@@ -256,3 +311,45 @@ CAL switch closing inside a gate
    the synchroniser last showed no hit, and the CAL shunt holds Ccal's inner plate at VMID. A
    TEST edge 0.3 us into a 2 pC conversion moves its reading by 0.009 pC at typical (testedge
    bench, schematic).
+
+Integrator layout
+-----------------
+
+layout/qtc_integrator.py reads the devices, their nets and sizes from the integrator's
+schematic and places the kit's PCells in rows, with the nbf mirror family (the V/I's sinks,
+the discharge units, the quiescent sinks and the bias diodes) interleaved about its middle with
+a dummy at each end, and the output mirror between two dummies. Cint (3 by 3 MIM units) lies
+over the transistor rows. Figures are from ``signoff run signoff/qtc_integrator.toml --only
+drc,lvs,pex`` and the integrator bench on the extracted netlist.
+
+pSD notches at the guard-ring corners
+   Four ptap PCells per ring left 0.3 um gaps in pSD at the corners (pSD.b). One pSD frame now
+   covers each ring.
+
+TopMetal1 between Cint units
+   The PCell's top plate reaches 0.075 um past a 54 um MIM, so adjacent units were 1.35 um
+   apart (TM1.b). The units are now 2 um apart, over one Metal5 sheet. MIM.g caps one MIM at
+   5625 um2, which is why Cint is nine units.
+
+Bent filter resistor
+   XRF extracted 3890 um long against 3850 um, because the bends count. Its stripes are now
+   108.85 um.
+
+Metal3 minimum area
+   Spines of single-track nets were 0.09 um2 against 0.144 (M3.d). Spines are at least 0.6 um.
+
+Coupling between the followers
+   Adjacent spines coupled d1 to d2 and c1 to c2 by 24 to 34 fF, and CINT to ARM by 21 fF. VSS
+   spines and tracks now run beside every follower node and between IN and VMID, and CINT sits
+   away from the logic lines, which leaves 2 fF or less.
+
+Small MIM shorted
+   The 1.8 um reset-amplifier MIM put both of its tabs on one x and shorted VSTART to its other
+   plate (LVS), and its plate overhung the tab (TM1.a). The bottom-plate tab now leaves the side
+   of the plate, and a MIM under 4 um wide has its plate covered by the tab.
+
+Integrator bench operating point at slow
+   The extracted integrator's operating point did not converge at slow, and ngspice's transient
+   start left VMID at 0.23 V, still charging its 1 uF, so W0 fell under ARM and the bench read
+   -77%. The bench now sets a 1 Tohm shunt on every node (rshunt), which lets gmin stepping
+   converge.
