@@ -41,19 +41,19 @@ sim: logic layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # block benches at one corner
-BLOCK_BENCHES := lna_block lpf_block disc_block integ_block wcomp_block vref_block decap_block seq_cosim
+BLOCK_BENCHES := lna_block lpf_block disc_block integ_block wcomp_block vref_block reset_block decap_block seq_cosim
 blocks: logic
 	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
 # func and inl on 20 fixed-seed mismatch samples at typical, outside CI
 SAMPLES ?= 20
 JOBS ?= 8
-mismatch: logic
+mismatch: logic layout
 	$(SIGNOFF) sim $(CONFIG) func inl --corner typ --samples $(SAMPLES) --seed 1 -j $(JOBS)
 
 # block benches at the crossings of the ranges, outside CI
 CROSSINGS := slow fast_low ss_best_passives ff_worst_passives
-crossings: logic
+crossings: logic layout
 	for corner in $(CROSSINGS); do \
 	  $(SIGNOFF) sim benches/crossings/crossings.toml $(BLOCK_BENCHES) --corner $$corner -j $(JOBS) || exit 1; \
 	done

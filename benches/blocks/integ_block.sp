@@ -31,6 +31,12 @@ IBI2 vdd ibi2 10u
 XI2 vmid vmid vstart vdd 0 cint2 ibi2 vdd 0 qtc_integrator
 ICK 0 cint2 dc 0 ac 1
 
+* Cint held at mid-range, released and armed, for the net discharge. Its devices are
+* renumbered in the extracted integrator, so the current is read at the pin.
+IBI3 vdd ibi3 10u
+XI3 vmid vmid vstart vdd vdd cint3 ibi3 vdd 0 qtc_integrator
+VC3 cint3 0 0.45
+
 .include benches/include/vi_probe.inc
 
 IBP1 vdd ibp1 10u
@@ -62,9 +68,9 @@ VINJ4 inj4 0 dc 0 ac 1
 .ic v(vmid)=0.35
 
 .control
-save v(cint) v(below) v(vstart) v(vref) i(vddi) v(cint2) v(d1p1) v(d1g1) v(d2p2) v(d2g2) v(d1p3) v(d1g3) v(d2p4) v(d2g4)
+save v(cint) v(below) v(vstart) v(vref) i(vddi) i(vc3) v(cint2) v(d1p1) v(d1g1) v(d2p2) v(d2g2) v(d1p3) v(d1g3) v(d2p4) v(d2g4)
 op
-let idis_ua=1e6*(@n.xi.xmd1.nsg13_lv_nmos[ids]+@n.xi.xmd2.nsg13_lv_nmos[ids]+@n.xi.xmd3.nsg13_lv_nmos[ids]+@n.xi.xmd4.nsg13_lv_nmos[ids]+@n.xi.xmd5.nsg13_lv_nmos[ids]+@n.xi.xmd6.nsg13_lv_nmos[ids])
+let idis_ua=-1e6*i(vc3)
 print idis_ua
 ac lin 1 1meg 1meg
 let cint_pf=abs(imag(1/v(cint2)))/(2*pi*1e6)*1e12
