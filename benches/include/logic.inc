@@ -3,7 +3,7 @@
 ATOLOGIC [clk_d rstn_d disc_d below_d test_d strobe_d] [l_clk l_rstn l_disc l_below l_test l_strobe] to_logic
 ASEQ [l_clk l_rstn l_disc l_below l_test l_strobe] [l_out l_release l_arm l_calen] seq
 ATOANALOG [l_out l_release l_arm l_calen] [out_d release_d arm_d calen_d] to_analog
-.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=100p
+.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 * With 10 ps the fast corner stopped on "time reversal in Icarus Shim VPI": the analog
 * solver rejects a step just after a logic event, which the co-simulation had already taken.
 .model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/qtc_seq.vvp"] delay=100p
