@@ -271,6 +271,21 @@ W0 at the lower edge
    reset was left 0.32 mV short and CINT's idle ripple doubled. R3 lost a unit instead, so
    VSTART stays near 0.6 V and VREF is 0.25 V.
 
+W0 at the upper edge at slow
+   With R2/R1 = 1 the sign-off run in CI of 2026-12-21 (schematic with the extracted
+   integrator) gave W0 of 527 ns at typical and 605 ns at slow, and the 50 pC width at slow
+   reached 848 ns, inside the window bound's 840 to 850 ns, so the bound may have cut it. The ratio wants to be near 14/15, which needs R1 and R2
+   built from one smaller unit. That change is not made yet, so the 50 pC point at slow sits
+   on the bound in this run.
+
+Co-simulation stopped at fast
+   With the active reset in place every channel bench at fast stopped on "time reversal in
+   Icarus Shim VPI" about 0.5 us after the first reset started, both on the schematic and with
+   the extracted integrator, with or without node shunts. The analog solver rejects a step just
+   after a logic event that the co-simulation has already taken. A co-simulation output delay
+   of 100 ps in place of 10 ps runs the same 3 us record at fast with no such stop. The logic
+   outputs reach the channel 90 ps later, which moves both edges of OUT alike.
+
 Corners and supply
 ------------------
 
