@@ -272,11 +272,12 @@ W0 at the lower edge
    VSTART stays near 0.6 V and VREF is 0.25 V.
 
 W0 at the upper edge at slow
-   With R2/R1 = 1 the sign-off run in CI of 2026-12-21 (schematic with the extracted
-   integrator) gave W0 of 527 ns at typical and 605 ns at slow, and the 50 pC width at slow
-   reached 848 ns, inside the window bound's 840 to 850 ns, so the bound may have cut it. The ratio wants to be near 14/15, which needs R1 and R2
-   built from one smaller unit. That change is not made yet, so the 50 pC point at slow sits
-   on the bound in this run.
+   With R2/R1 = 1 the sign-off run of 2026-12-21 in a fresh clone (schematic with the
+   extracted integrator) gave W0 of 527 ns at typical and 605 ns at slow, and the 50 pC width at
+   slow reached 848 ns. Its fall lies 9 ns after a clock edge, so the width comparator ended it
+   and not the window bound, but the margin to the bound's 840 to 850 ns is gone at other clock
+   phases. The ratio wants to be near 14/15, which needs R1 and R2 built from one smaller unit.
+   That change is not made yet.
 
 Co-simulation stopped at fast
    With the active reset in place every channel bench at fast stopped on "time reversal in

@@ -133,7 +133,8 @@ its figure, the row stands in signoff/pending.
        because the filtered charge that passes before Cint is released depends on the amplitude.
      - minor
      - No change of its own. With the V/I's zero-input current on Cint through the whole
-       conversion (row 17) the slow figure fell to 0.14 pC.
+       conversion (row 17) the slow figure is 0.20 pC (sign-off run of 2026-12-21, schematic
+       with the extracted integrator).
      - func_corners at every corner
    * - 16
      - TEST rising 0.3 us into a 2 pC conversion closed the CAL switch at once, with Ccal's
