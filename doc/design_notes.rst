@@ -369,3 +369,20 @@ Integrator bench operating point at slow
    start left VMID at 0.23 V, still charging its 1 uF, so W0 fell under ARM and the bench read
    -77%. The bench now sets a 1 Tohm shunt on every node (rshunt), which lets gmin stepping
    converge.
+
+Crossings and mismatch
+----------------------
+
+``make crossings`` was started once on 2026-12-21 with the block benches at slow first. It
+stopped at that corner because the integrator's block bench read its discharge current by
+device name, which the extracted integrator renumbers (the bench now reads it at the pin). At
+slow every other block bench ran (schematic, qtc_integrator extracted): the LNA has 30.6 dB of
+supply rejection and 80.6 deg, the filter 5.15 MHz, Q 0.575 and 59.1 deg, the discriminator
+fires on the 0.5 pC pulse with a 21 ns DISC, the width comparator kicks VREF by 0.47 mV and it
+is back within 0.41 mV at the next hit, VREF and VSTART follow VDD by 0.004 and 0.005 mV per mV,
+and the reset leaves Cint 0.33 mV short after a 50 pC hit and 0.22 mV short after an overload.
+The crossings fast and hot at 1.08 V and passives against transistors were not run, and
+``make mismatch`` (func and inl on 20 samples) was not run in this round, for lack of time.
+W0 and the 50 pC width against ARM and the window bound are therefore known only at the three
+corners, from the func bench (W0 527, 605 and 498 ns, 50 pC width 751, 848 and 726 ns at
+typical, slow and fast).
