@@ -3,8 +3,8 @@
 ibaqt is a one-channel, self-triggered charge-to-time converter for photomultiplier readout, built as
 a hard macro in IHP SG13G2 on sg13_lv devices at 1.2 V (1.08 to 1.32 V, -20 to 85 C). A negative
 anode pulse on IN becomes one pulse on OUT. Its rising edge marks the hit, and its width grows by
-about 4 ns for each pC, from 0.5 to 50 pC, with a cycle under 1 us. A charge-injection test mode lets
-a production tester read the pedestal and the gain.
+about 4.5 ns for each pC, from 0.5 to 50 pC, with a cycle under 1 us. A charge-injection test mode
+lets a production tester read the pedestal and the gain.
 
 ```
  IN ──┬── Rterm ── VMID                       VTH
@@ -17,43 +17,53 @@ a production tester read the pedestal and the gain.
                               ▼                                 └──┬─────┬───┘
                    [Sallen-Key LPF, fc 6 MHz, Q 0.58]      RELEASE │     │ ARM
                               │                                    ▼     ▼
-                              ▼                         reset switch   [width comparator]
-                   [V/I, ref VMID] ──► Cint ◄── Idis        │ to VSTART      ▲ Cint vs VREF
-                              └─────────┴────────────────────┴───────────────┘
-       [qtc_bias: mirrors IREF]      [qtc_vref: VREF, buffered VSTART]
+                              ▼                          reset amplifier  [width comparator]
+              ARM ─►[V/I input gate]─►[V/I] ──► Cint ◄── Idis │ to VSTART   ▲ Cint vs VREF
+                              └─────────┴────────────────────┴──────────────┘
+       [qtc_bias: mirrors IREF]      [qtc_vref: VREF, VSTART]
 ```
 
 ## Results
 
-Every figure below is from the schematic (transistors, kit resistors and capacitors, estimated
-wire loads, the sequencer in Icarus), from the sign-off run `signoff run signoff/ibaqt.toml` of
-2026-12-20, except the two pileup rows, which are from `signoff sim signoff/ibaqt.toml pileup`
-at each corner after the VSTART buffer's bias resistor was mended (the sign-off run stopped
-there with a timestep too small). Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C
-with worst-case resistors and capacitors; fast is ff, 1.32 V, 85 C with best-case ones. Rows that
-are not met stand in signoff/pending with their reasons. Nothing has been drawn or extracted yet.
+Every channel figure below is from the schematic with the integrator extracted from its drawn
+layout (transistors, kit resistors and capacitors, estimated wire loads between blocks, the
+sequencer in Icarus). Typical and slow come from the sign-off run of 2026-12-21 in a fresh clone
+(`signoff run signoff/ibaqt.toml`); fast comes from `signoff sim signoff/ibaqt.toml BENCH --corner
+fast` runs of the same day, after the co-simulation delay went from 10 to 100 ps (at 10 ps every
+channel bench at fast stopped on a co-simulation error), and so do the slow figures of psrr,
+inl and clock phase and the typical figure of inl, which the first run did not finish. The
+integrator's own row is from `signoff sim signoff/qtc_integrator.toml integrator` on the
+extracted layout. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C with worst-case
+resistors and capacitors; fast is ff, 1.32 V, 85 C with best-case ones. Rows that are not met
+stand in signoff/pending with their reasons. "Not run" marks a row already missed at another
+corner, whose run at fast was stopped to save time.
 
 | Row | Limit | Typical | Slow | Fast | Met |
 |---|---|---|---|---|---|
-| 10 pC read back through the 2 and 50 pC line | 0.3 pC | 0.080 | 0.302 | 0.042 | typical only |
-| OUT rise after the 2 pC pulse starts | 15 ns | 9.4 | 9.6 | 9.7 | yes |
-| INL, 0.5 to 50 pC, share of full scale | 1.5 % (0.75 stretch) | 0.53 | 0.53 | 1.07 | yes (stretch no) |
-| 2 pC hit 1.0 us after 50 pC | 0.1 pC | 0.0001 | 20 short (run void) | 0.048 | no |
-| 2 pC hit 10 ns after the channel is ready | 0.1 pC (own row) | 0.21 | over 785 ns wide | 0.53 | no |
-| 50 pC hit 430 ns into a 2 pC conversion | 0.1 pC (own row) | 0.006 | 0.005 | 0.025 | yes |
-| input-referred charge noise, .noise estimate | 0.05 pC | 0.137 | 0.121 | | no |
-| trigger offset sigma at IN, 50 samples | 0.5 mV | 0.46 | | | yes |
-| 2 pC shift under 20 mVpp 50 MHz VDD ripple | 0.1 pC | 0.41 | 2.01 | 0.36 | no |
-| false triggers under the same ripple | 0 | 0 | 0 | 0 | yes |
-| 2 pC shift from a 1 V CAL step, test mode off | 0.05 pC | 0.009 | 0.016 | 0.039 | yes |
-| power, hits at 1 MHz | 4 mW | 3.44 | | | yes |
-| CAL ladder 1 to 8 pC, deviation from a line | 0.5 % (stretch) | 0.18 | | | yes |
-| least phase margin of every loop | 45 deg | 59.4 | 62.5 | 48.9 | yes |
-| first 2 pC hit after a supply ramp | 0.1 pC | 0.38 | 2.16 | 0.35 | no |
+| 10 pC read back through the 2 and 50 pC line (func_typical, func_corners) | 0.3 pC | 0.229 | 0.204 | 0.114 | yes |
+| OUT rise after the 2 pC pulse starts (lead_time) | 15 ns | 9.39 | 9.61 | 9.59 | yes |
+| INL, 0.5 to 50 pC, share of full scale (inl) | 1.5 % (0.75 stretch) | 0.82 | 0.76 | not finished | yes at typical and slow (stretch no) |
+| 2 pC hit 1.0 us after 50 pC (pileup) | 0.1 pC | 0.085 | 0.129 | not run | no |
+| 2 pC hit 10 ns after the channel is ready (own row pileup_ready) | 0.1 pC | 0.152 | 0.160 | not run | no |
+| 50 pC hit 430 ns into a 2 pC conversion (own row late_hit) | 0.1 pC | 0.010 | 0.023 | 0.012 | yes |
+| 2 pC hits at four clock phases, spread (own row clock_phase) | 0.05 pC | 0.017 | 0.049 | 0.036 | yes |
+| TEST rising 0.3 us into a 2 pC conversion (own row mode_change) | 0.05 pC | 0.011 | 0.024 | 0.012 | yes |
+| 2 pC hit 1.0 us after a 500 pC hit (own row overload_recovery) | 0.1 pC | 0.203 | 0.214 | not run | no |
+| input-referred charge noise, .noise estimate (noise) | 0.05 pC | 0.110 | 0.094 |  | no |
+| trigger offset sigma at IN, 50 samples (offset) | 0.5 mV | 0.43 |  |  | yes |
+| 2 pC shift under 20 mVpp 50 MHz VDD ripple (psrr_charge) | 0.1 pC | 0.061 | not finished | not finished | typical yes |
+| false triggers under the same ripple (psrr_false_hits) | 0 | 0 | not finished | not finished | typical yes |
+| 2 pC shift from a 1 V CAL step, test mode off (cal_isolation) | 0.05 pC | 0.017 | 0.035 | 0.011 | yes |
+| power, hits at 1 MHz (power) | 4 mW | 3.47 |  |  | yes |
+| least phase margin of every loop (stability) | 45 deg | 55.9 | 58.7 | 48.9 | yes |
+| first 2 pC hit after the power-up time (startup) | 0.1 pC | 0.149 | 0.375 | not run | no |
+| the integrator alone, INL (integrator_inl, extracted) | 1.5 % | 0.197 | 0.123 | 0.131 | yes |
 
-The model's agreement, the sequencer's self-checking bench and reset test, and its OpenROAD
-flow are not built yet.
+The CAL ladder (a stretch row) was not rerun in this round. The model's agreement, the
+sequencer's self-checking bench and reset test, and its OpenROAD flow are not built yet.
 
+The integrator's layout (doc/qtc_integrator_layout.png, from `make layout-png`) measures
+105,090 um2, with Cint's nine MIM units over the transistor rows.
 ## How it works
 
 The anode is terminated in 50 ohm to VMID (0.35 V) and DC-coupled, so the baseline does not move
@@ -61,45 +71,64 @@ with the hit rate. The LNA is an inverting amplifier with gain 2.5 from IN, and 
 discriminator and a unity-gain Sallen-Key low-pass (fc about 6 MHz, Q 0.58). The filter delays the
 charge, so the discriminator has released the integrator before the charge arrives.
 
-The width is made by a hit-started discharge. Cint (40 pF) is held at VSTART while the channel is
-idle. The discriminator edge sets the HIT flop in the sequencer, which raises OUT and releases Cint
-at once, with no clock in that path. From then on the V/I converter (1 mS, referred to VMID) and the
-discharge current Idis (31 uA, never switched) meet on Cint. After the 400 ns gate the sequencer
-raises ARM, which steers the V/I output away from Cint and arms the width comparator. OUT falls when
-Cint crosses VREF. The width is then C(VSTART - VREF)/Idis plus the signal charge over Idis, so the
-clock edge that ends the gate moves nothing. VSTART - VREF is VMID scaled by a resistor ratio, never
-VDD. When OUT has fallen the sequencer closes the reset switch for 100 ns and the channel is ready
-again.
+The width is made by a hit-started discharge. Cint (40 pF) is held at VSTART by the reset amplifier
+while the channel is idle. The discriminator edge sets the HIT flop in the sequencer, which raises
+OUT and RELEASE at once, with no clock in that path. RELEASE turns the reset amplifier's output
+devices off at their cascode gates, and from then on the V/I converter (1 mS, referred to VMID) and
+the discharge current Idis (30 uA, never switched) meet on Cint. After the 400 ns gate the sequencer
+raises ARM. ARM opens the switch at the V/I's input and ties the input to VMID, so a later hit adds
+nothing, while the V/I's own zero-input current stays on Cint, and it arms the width comparator. OUT
+falls when Cint crosses VREF. The width is then C(VSTART - VREF)/Idis plus the signal charge over
+Idis, so the clock edge that ends the gate moves nothing. VSTART - VREF is VMID copied through a
+mirror into a resistor ratio (R2/R1 = 1), never VDD. When OUT has fallen the sequencer drops
+RELEASE for 100 ns, the reset amplifier brings Cint back to VSTART, and the channel is ready again.
+
+The reset amplifier has an NMOS pair, because a PMOS pair cannot sense 0.6 V at 1.08 V, and
+cascoded outputs whose PMOS gate is referred to VDD, so supply ripple at 50 MHz leaves about
+0.1 mVpp on the idle Cint. A separate boost output helps it slew after a full-scale hit.
 
 | Event | Time after DISC |
 |---|---|
 | OUT rises, Cint released | at once (asynchronous) |
 | ARM, end of the gate | 400 to 410 ns |
-| OUT falls at 0 pC (W0) | about 490 ns (450 to 540 over the corners) |
-| OUT falls at 50 pC | about 700 ns (640 to 770) |
+| OUT falls at 0 pC (W0) | see W0 in the results |
+| OUT falls at 50 pC | W0 plus about 230 ns |
 | window bound, OUT forced low | 840 to 850 ns |
 | reset of Cint | 100 ns, from 20 to 30 ns after OUT falls |
 
-Test mode (TEST high) closes the CAL switch, so a falling step on CAL draws 8 pF times the
-step out of IN, 1 pC for each 125 mV. Closing the switch itself draws about 2.8 pC, so the
-sequencer takes no hit for 500 ns after TEST changes. A STROBE edge in test mode starts a
-conversion with no charge, which gives the pedestal.
+Test mode (TEST high) closes the CAL switch, so a falling step on CAL draws 8 pF times the step
+out of IN, 1 pC for each 125 mV. CALEN follows TEST only while the channel is idle, and the CAL
+shunt holds Ccal's inner plate at VMID, the level of IN, so a mode change draws no charge. The
+sequencer still takes no hit for 500 ns after CALEN changes, while the filter settles. A STROBE
+edge in test mode starts a conversion with no charge, which gives the pedestal.
+
+The supply is decoupled by 1.2 nF of MOS capacitance behind 1.0 ohm of rppd in eight sections.
+The loss damps the bond wire, so the pin sees no more ripple than the source (19.9 mVpp under the
+bench's 20 mVpp square wave, decap_block, schematic, every corner).
+
+### Power-up and overload
+
+The power-up time is 4 us from the moment VDD has reached its level. Until then the integrator's
+bias filter is bypassed, and a conversion that the supply ramp itself starts runs to the window
+bound. The start-up bench fires its first hit at the end of the power-up time.
+
+A hit of ten times full scale holds OUT to the window bound (about 845 ns). The overload bench
+reads a 2 pC hit 1.0 us after such a hit; its figure at each corner is in the results.
 
 A hit that arrives while the channel is busy is lost, and without a clock a hit leaves OUT high.
-A supply ramp can start a conversion, which runs to the window bound.
 
 ## Changes from the plan
 
 | Plan | Now | Reason |
 |---|---|---|
-| LNA 0.75 mA | 1.48 mA, input pair 2 x 1600u/1u | noise and flicker at IN (design notes: LNA noise) |
-| filter R 1 kOhm, C3 22.8 pF, C4 30.8 pF | R 500 ohm, C3 45 pF, C4 49 pF | resistor noise; the buffer's delay raises Q |
-| filter buffer with a class-AB PMOS output | NMOS output under a 375 uA pull-up | supply rejection at 50 MHz |
-| VSTART - VREF = VMID R2/R1, about 0.45 V | 6/7 of VMID, 0.30 V | W0 ran into the window bound at slow |
-| reset switch about 1 kOhm | 160u/0.13u PMOS, about 130 ohm | reset in 100 ns (second review, row 11) |
-| one busy cycle after TEST changes | 500 ns | the CAL switch's own charge fired a conversion |
-| no decoupling | about 200 pF of MOS capacitance | bond-wire ringing on every clock edge |
-| integrator 0.25 mA, vref 0.15 mA | 0.12 mA, 0.30 mA | the VSTART buffer needs the current for its reset |
+| LNA 0.75 mA | 1.50 mA, input pair 2 x 1600u/1u | noise and flicker at IN (design notes: LNA noise) |
+| filter R 1 kOhm, C3 22.8 pF, C4 30.8 pF | R 500 ohm, about 95 pF in all | resistor noise; the buffer's delay raises Q |
+| filter buffer with a class-AB PMOS output | PMOS pair into a long NMOS mirror, NMOS output under a 375 uA pull-up | noise, and supply rejection at 50 MHz (design notes: noise attempts 1 and 2) |
+| ARM steers the V/I's signal off Cint | ARM gates the V/I's input to VMID | the zero-input current stays on Cint with no steering at all (design notes: pedestal current followed the clock phase) |
+| reset amplifier's pair in qtc_vref, its outputs in qtc_integrator | the whole amplifier in qtc_integrator | its inputs, CINT and VSTART, are integrator ports already, and the gate lines stay short |
+| VSTART - VREF from VMID through a ratio | R2/R1 = 1, VREF 0.25 V, VSTART 0.6 V | W0 away from ARM with VSTART where the reset pair has headroom |
+| about 1 nF behind at least 0.4 ohm | 1.2 nF behind 1.0 ohm | with 0.4 ohm the pin swung 21.7 mVpp, wider than the source |
+| power-up time at most 5 us | 4 us | the bias-filter bypass ends 2.1 to 3.3 us after the ramp |
 
 ## Ports
 
@@ -124,20 +153,32 @@ Two commands do all of the set-up:
 
 The project needs the `signoff` command, which judges every bench against the specification's
 limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is on the pending list, signoff/pending, which `make test` prints at its end. It also needs
-ngspice 45 with its XSPICE code models, Icarus Verilog, and the IHP SG13G2 kit under PDK_ROOT.
+failed is on the pending list, signoff/pending, which `make test` prints at its end. `make test`
+runs both configurations: signoff/ibaqt.toml (the channel, kind models) and
+signoff/qtc_integrator.toml (the drawn integrator, kind analog, with DRC, LVS and its own row).
+The project also needs ngspice 45 with its XSPICE code models, Icarus Verilog, KLayout, Magic,
+Netgen and the IHP SG13G2 kit under PDK_ROOT.
 
-Other targets: `make sim BENCH=psrr CORNER=slow` runs one bench at one corner, `make blocks` runs the
-block benches, and `make lna-drive` runs the LNA alone at 50 pC at the slow corner.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make sim BENCH=psrr CORNER=slow` | one bench at one corner |
+| `make blocks` | the block benches at one corner |
+| `make layout`, `make layout-png` | the integrator's GDS in build/gds, and its picture in doc/ |
+| `make crossings` | the block benches at the crossings of the ranges (slow and cold, fast and hot at 1.08 V, and passives against transistors), outside CI |
+| `make mismatch` | func and inl on 20 fixed-seed mismatch samples at typical, outside CI |
+| `make lna-drive` | the LNA alone at 50 pC at the slow corner |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block; qtc_channel.spice joins them |
+| layout/ | the KLayout script that draws qtc_integrator from the kit's PCells, and its picture script |
 | logic/ | the sequencer in SystemVerilog, its directed test and make rules |
-| benches/ | the channel benches (ngspice decks), benches/blocks/ the block benches |
+| benches/ | the channel benches (ngspice decks), benches/blocks/ the block benches, benches/crossings/ the crossing corners |
 | measure/ | the readout of OUT pulses and of the noise record, run after each bench |
-| signoff/ | the sign-off configuration, the copied limits, and the pending list |
-| doc/ | design notes and the design review |
-| tests/ | unit tests of the readout |
+| signoff/ | the two sign-off configurations, the copied limits, and the pending list |
+| doc/ | design notes, the design review and the integrator's layout picture |
+| tests/ | unit tests of the readout, and the planted faults in tests/faults/ |
