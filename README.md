@@ -51,8 +51,8 @@ corner, whose run at fast was stopped to save time.
 | 2 pC hit 1.0 us after a 500 pC hit (own row overload_recovery) | 0.1 pC | 0.203 | 0.214 | not run | no |
 | input-referred charge noise, .noise estimate (noise) | 0.05 pC | 0.110 | 0.094 |  | no |
 | trigger offset sigma at IN, 50 samples (offset) | 0.5 mV | 0.43 |  |  | yes |
-| 2 pC shift under 20 mVpp 50 MHz VDD ripple (psrr_charge) | 0.1 pC | 0.061 | not finished | not finished | typical yes |
-| false triggers under the same ripple (psrr_false_hits) | 0 | 0 | not finished | not finished | typical yes |
+| 2 pC shift under 20 mVpp 50 MHz VDD ripple (psrr_charge) | 0.1 pC | 0.061 | 0.082 | 0.031 | yes |
+| false triggers under the same ripple (psrr_false_hits) | 0 | 0 | 0 | 0 | yes |
 | 2 pC shift from a 1 V CAL step, test mode off (cal_isolation) | 0.05 pC | 0.017 | 0.035 | 0.011 | yes |
 | power, hits at 1 MHz (power) | 4 mW | 3.47 |  |  | yes |
 | least phase margin of every loop (stability) | 45 deg | 55.9 | 58.7 | 48.9 | yes |
