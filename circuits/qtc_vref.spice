@@ -32,13 +32,16 @@ XR1e r1e r1f VSS rppd w=1u l=18.5u b=0
 XR1f r1f r1g VSS rppd w=1u l=18.5u b=0
 XR1g r1g VSS VSS rppd w=1u l=18.5u b=0
 
-* current mirror, VMID/R1 into R2 over R3
+* current mirror, VMID/R1 into R2 over R3, 1:8
+* The ladder runs on 8 times the VMID/R1 current through units of 8 in parallel, so VSTART
+* sees 7.5 kOhm instead of 60 kOhm. The reset amplifier's pair kicks VSTART by a millivolt
+* when it steers; at 60 kOhm that kick outlived the reset and Cint followed it.
 * Both sides are cascoded from a bias referred to VDD, so both drains sit the same fixed
 * step below VDD. Bare, the copy moved VSTART by 0.3 mV per mV of supply.
 XMM1 mdio mirror VDD VDD sg13_lv_pmos w=16u l=2u ng=4 as=3.4p ad=2.72p ps=22.1u pd=16.64u
 XMMD mirror mbc mdio VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.04p ad=1.36p ps=12.68u pd=8.68u
-XMM2 mcas mirror VDD VDD sg13_lv_pmos w=16u l=2u ng=4 as=3.4p ad=2.72p ps=22.1u pd=16.64u
-XMMC VSTART mbc mcas VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.04p ad=1.36p ps=12.68u pd=8.68u
+XMM2 mcas mirror VDD VDD sg13_lv_pmos w=128u l=2u ng=32 as=27.2p ad=21.8p ps=177u pd=133u
+XMMC VSTART mbc mcas VDD sg13_lv_pmos w=64u l=1u ng=16 as=16.3p ad=10.9p ps=101u pd=69u
 * gate follows VDD at the ripple frequency
 XCM VDD mirror cap_cmim w=6u l=6u
 
@@ -47,26 +50,29 @@ XMB3 mbc IBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 XMB4 mbc mbc VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCMB VDD mbc cap_cmim w=10u l=10u
 
-* R2: 7 units, VSTART - VREF = VMID, for W0 near 500 ns
+* R2: 7 units of 8 in parallel, VSTART - VREF = 8 x VMID x (R2/8)/R1 = VMID, for W0 near 500 ns
 * With the V/I's zero-input current no longer on Cint before ARM, 6 units left W0 at 444 ns
 * at typical, so that a small hit crossed VREF inside the comparator's delay of ARM. R3 lost
 * a unit instead, so VSTART stays near 0.6 V, where the reset amplifier's pair has headroom.
-XR2a VSTART r2b VSS rppd w=1u l=18.5u b=0
-XR2b r2b r2c VSS rppd w=1u l=18.5u b=0
-XR2c r2c r2d VSS rppd w=1u l=18.5u b=0
-XR2d r2d r2e VSS rppd w=1u l=18.5u b=0
-XR2e r2e r2f VSS rppd w=1u l=18.5u b=0
-XR2f r2f r2g VSS rppd w=1u l=18.5u b=0
-XR2g r2g VREF VSS rppd w=1u l=18.5u b=0
+XR2a VSTART r2b VSS rppd w=1u l=18.5u b=0 m=8
+XR2b r2b r2c VSS rppd w=1u l=18.5u b=0 m=8
+XR2c r2c r2d VSS rppd w=1u l=18.5u b=0 m=8
+XR2d r2d r2e VSS rppd w=1u l=18.5u b=0 m=8
+XR2e r2e r2f VSS rppd w=1u l=18.5u b=0 m=8
+XR2f r2f r2g VSS rppd w=1u l=18.5u b=0 m=8
+XR2g r2g VREF VSS rppd w=1u l=18.5u b=0 m=8
 
-* R3: 5 units, VREF
-XR3a VREF r3b VSS rppd w=1u l=18.5u b=0
-XR3b r3b r3c VSS rppd w=1u l=18.5u b=0
-XR3c r3c r3d VSS rppd w=1u l=18.5u b=0
-XR3d r3d r3e VSS rppd w=1u l=18.5u b=0
-XR3e r3e VSS VSS rppd w=1u l=18.5u b=0
+* R3: 5 units of 8 in parallel, VREF
+XR3a VREF r3b VSS rppd w=1u l=18.5u b=0 m=8
+XR3b r3b r3c VSS rppd w=1u l=18.5u b=0 m=8
+XR3c r3c r3d VSS rppd w=1u l=18.5u b=0 m=8
+XR3d r3d r3e VSS rppd w=1u l=18.5u b=0 m=8
+XR3e r3e VSS VSS rppd w=1u l=18.5u b=0 m=8
 
 * filter the ladder and hold VREF against comparator kickback
-XCT VSTART VSS cap_cmim w=70u l=70u
+* XCT, 29 pF: the pair's kick is a quarter of what it was at 7.4 pF and decays with 0.22 us
+* on 7.5 kOhm; 0.04 mV of it is left at the end of a reset at slow. At 7.4 pF Cint ended
+* 0.14 mV high, at 60 kOhm and 7.4 pF 0.33 mV low.
+XCT VSTART VSS cap_cmim w=140u l=140u
 XCR VREF VSS cap_cmim w=100u l=100u
 .ends
