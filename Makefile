@@ -45,11 +45,15 @@ BLOCK_BENCHES := lna_block lpf_block disc_block integ_block wcomp_block vref_blo
 blocks: logic
 	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
-# func and inl on 20 fixed-seed mismatch samples at typical, outside CI
-SAMPLES ?= 20
+# func and inl on 20 fixed-seed mismatch samples at typical, outside CI: four draws of five,
+# each with its own report in build/mismatch/seedN
+SEEDS ?= 1 2 3 4
 JOBS ?= 8
 mismatch: logic layout
-	$(SIGNOFF) sim $(CONFIG) func inl --corner typ --samples $(SAMPLES) --seed 1 -j $(JOBS)
+	@status=0; for seed in $(SEEDS); do \
+	  $(SIGNOFF) sim benches/mismatch/mismatch.toml func inl --corner typ --samples 5 --seed $$seed \
+	    -j $(JOBS) --out build/mismatch/seed$$seed || status=1; \
+	done; exit $$status
 
 # block benches at the crossings of the ranges, outside CI
 CROSSINGS := slow fast_low ss_best_passives ff_worst_passives

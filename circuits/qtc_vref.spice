@@ -50,24 +50,29 @@ XMB3 mbc IBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 XMB4 mbc mbc VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCMB VDD mbc cap_cmim w=10u l=10u
 
-* R2: 7 units of 8 in parallel, VSTART - VREF = 8 x VMID x (R2/8)/R1 = VMID, for W0 near 500 ns
+* R2: 6 2/3 units of 8 in parallel, VSTART - VREF = 8 x VMID x (R2/8)/R1 = 0.952 VMID
+* Every part of the ladder is the same unit, so the ratio holds over corners; the last third
+* of a unit is a unit of 12 or 24 in parallel.
 * With the V/I's zero-input current no longer on Cint before ARM, 6 units left W0 at 444 ns
-* at typical, so that a small hit crossed VREF inside the comparator's delay of ARM. R3 lost
-* a unit instead, so VSTART stays near 0.6 V, where the reset amplifier's pair has headroom.
+* at typical, so that a small hit crossed VREF inside the comparator's delay of ARM. At 7
+* units a 50 pC hit at slow ended 2 ns inside the 850 ns window bound. 6 2/3 units leave
+* about 30 ns at each end: W0 at fast, the 50 pC width at slow. The third taken from R2 is
+* added to R3, so VSTART stays near 0.6 V, where the reset amplifier's pair has headroom.
 XR2a VSTART r2b VSS rppd w=1u l=18.5u b=0 m=8
 XR2b r2b r2c VSS rppd w=1u l=18.5u b=0 m=8
 XR2c r2c r2d VSS rppd w=1u l=18.5u b=0 m=8
 XR2d r2d r2e VSS rppd w=1u l=18.5u b=0 m=8
 XR2e r2e r2f VSS rppd w=1u l=18.5u b=0 m=8
 XR2f r2f r2g VSS rppd w=1u l=18.5u b=0 m=8
-XR2g r2g VREF VSS rppd w=1u l=18.5u b=0 m=8
+XR2g r2g VREF VSS rppd w=1u l=18.5u b=0 m=12
 
-* R3: 5 units of 8 in parallel, VREF
+* R3: 5 1/3 units of 8 in parallel, VREF
 XR3a VREF r3b VSS rppd w=1u l=18.5u b=0 m=8
 XR3b r3b r3c VSS rppd w=1u l=18.5u b=0 m=8
 XR3c r3c r3d VSS rppd w=1u l=18.5u b=0 m=8
 XR3d r3d r3e VSS rppd w=1u l=18.5u b=0 m=8
-XR3e r3e VSS VSS rppd w=1u l=18.5u b=0 m=8
+XR3e r3e r3f VSS rppd w=1u l=18.5u b=0 m=8
+XR3f r3f VSS VSS rppd w=1u l=18.5u b=0 m=24
 
 * filter the ladder and hold VREF against comparator kickback
 * XCT, 29 pF: the pair's kick is a quarter of what it was at 7.4 pF and decays with 0.22 us

@@ -249,7 +249,21 @@ Output PMOS in triode
 
 VSTART kicked at the end of the reset
    The pair's gate capacitance kicked VSTART by 0.54 mV as it rebalanced. The VSTART capacitor
-   was doubled to 7.4 pF, which leaves 0.06 mV at slow.
+   was doubled to 7.4 pF, which left 0.06 mV at slow in the amplifier's own bench.
+
+VSTART kicked by the pair in the channel
+   With the V/I input gate and VSTART as a bare node of a 60 kOhm ladder, reset_block at slow
+   (schematic, integrator extracted) showed VSTART 1.5 mV high while the pair sat steered
+   towards CINT early in a conversion, 1 mV low at the start of the reset and still 0.37 mV low
+   at its end, recovering with 0.44 us. Cint followed VSTART and ended 0.33 mV short after a
+   50 pC hit and 0.22 mV after an overload (0.129 pC of pileup and 0.15 to 0.16 pC at the ready
+   time). The ladder now runs on eight times the VMID/R1 current through units of eight in
+   parallel (7.5 kOhm at VSTART) and XCT is 29 pF. Three variants at slow: 7.5 kOhm with 7.4 pF
+   left Cint 0.14 mV high, with 15 pF 0.055 mV, with 29 pF 0.015 mV (0.094 mV after an
+   overload). With 29 pF, 0.004 mV at typical and 0.12 mV at fast (overload 0.08 and 0.21 mV).
+   The ladder costs 70 uA more. pileup then read 0.018, 0.053 and 0.005 pC and pileup_ready
+   0.019, 0.071 and 0.053 pC at typical, slow and fast (signoff sim, schematic with the
+   extracted integrator, 2026-12-21).
 
 VSTART - VREF followed VDD
    With the op-amp driving both mirror gates, VSTART - VREF moved 0.014 to 0.019 mV for each mV
@@ -274,10 +288,11 @@ W0 at the lower edge
 W0 at the upper edge at slow
    With R2/R1 = 1 the sign-off run of 2026-12-21 in a fresh clone (schematic with the
    extracted integrator) gave W0 of 527 ns at typical and 605 ns at slow, and the 50 pC width at
-   slow reached 848 ns. Its fall lies 9 ns after a clock edge, so the width comparator ended it
-   and not the window bound, but the margin to the bound's 840 to 850 ns is gone at other clock
-   phases. The ratio wants to be near 14/15, which needs R1 and R2 built from one smaller unit.
-   That change is not made yet.
+   slow reached 848 ns, 2 ns inside the window bound at 850 ns. W0 at fast was 498 ns, 54 ns
+   above ARM plus the width comparator's delay. R2 is now 6 2/3 units (its last unit is a unit
+   of 12 in parallel) and R3 5 1/3 units, so VSTART - VREF = 0.952 VMID with VSTART unchanged.
+   The func bench (signoff sim, schematic with the extracted integrator) then gives a 2 pC
+   width of 480 ns at fast and a 50 pC width of 819 ns at slow, about 30 ns inside each edge.
 
 Co-simulation stopped at fast
    With the active reset in place every channel bench at fast stopped on "time reversal in
