@@ -59,7 +59,8 @@ mismatch: logic layout
 CROSSINGS := slow fast_low ss_best_passives ff_worst_passives
 crossings: logic layout
 	for corner in $(CROSSINGS); do \
-	  $(SIGNOFF) sim benches/crossings/crossings.toml $(BLOCK_BENCHES) --corner $$corner -j $(JOBS) || exit 1; \
+	  $(SIGNOFF) sim benches/crossings/crossings.toml $(BLOCK_BENCHES) --corner $$corner -j $(JOBS) \
+	    --out build/crossings/$$corner || exit 1; \
 	done
 
 # the LNA alone at 50 pC and the slow corner, recorded in the design notes

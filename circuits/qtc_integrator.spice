@@ -11,6 +11,10 @@ XMP0 pbias pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2 as=4.1p ad=2.7p ps=33u pd=
 * mirror gate filter, 2 Mohm and 10 pF, pole near 8 kHz
 * The bias noise would otherwise count in full over the window. A triode MOS in place of
 * XRF is smaller but its gate current, some nA at ff 85 C, shifts nbf by millivolts.
+* The mirrors' own gate leakage, near 1 nA at fast, still sets nbf some tenths of a mV below
+* IBN through XRF, and nbf drifts there with 20 us once the bypass opens. A quarter of the
+* resistance with four times the capacitance took IBN longer to charge from its 10 uA than
+* the 5 us power-up time allows.
 XRF IBN nbf VSS rppd w=0.5u l=3850u b=0
 XCNF nbf VSS cap_cmim w=80u l=80u
 

@@ -16,8 +16,21 @@ XMB0 IBN IBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 XMB1 pbias IBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMB2 pbias pbias VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* VMID across R1
-XOTA VMID rsense aout pbias VDD VSS qtc_vref_ota
+* VMID through 20 us
+* A hit far past full scale takes most of its charge from the VMID pin, which returns it with
+* its own 10 us. W0 follows the level that R1 carries, so the ladder takes VMID filtered.
+XRV VMID vmf VSS rppd w=0.5u l=3850u b=0
+XCV vmf VSS cap_cmim w=80u l=80u
+
+* power-up bypass of the VMID filter, as in the integrator
+XMPR por VSS VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p ps=1u pd=1u
+XCPR por VSS cap_cmim w=18u l=18u
+XMIP porb por VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMIN porb por VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSV VMID porb vmf VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* filtered VMID across R1
+XOTA vmf rsense aout pbias VDD VSS qtc_vref_ota
 * dominant pole of the VMID loop
 XCA aout VSS cap_cmim w=20u l=20u
 * wide follower so its gate stays below the pair's tail at the slow corner

@@ -151,8 +151,8 @@ Integrator noise
    The integrator gave 0.128 pC of the channel's noise at typical, mostly flicker and thermal
    noise of the follower inputs and the PMOS bias family, and 0.044 pC came from the bias
    current through Idis. The follower inputs are now 80u/1u, the PMOS bias devices have four
-   times the area, and every mirror takes its gate through a 2 MOhm, 9.6 pF filter (about
-   8 kHz). That gave 0.097 pC for the integrator and 0.020 pC for the bias. Larger inputs
+   times the area, and every mirror takes its gate through a filter near 8 kHz (2 MOhm and
+   9.6 pF then, 500 kOhm and 40 pF since). That gave 0.097 pC for the integrator and 0.020 pC for the bias. Larger inputs
    (240u/2u) slowed the followers below their loop crossing and left 1 deg of margin, and a
    larger output mirror slewed too slowly at full scale (2.7% INL at slow).
 
@@ -274,9 +274,40 @@ VSTART - VREF followed VDD
 Power-up time
    The bias-filter bypass ended 6 to 11 us after power-up. A smaller timing capacitor (18u by
    18u) and a narrower switch end it 2.1, 2.5 and 3.3 us after a 1 us ramp at fast, typical and
-   slow. The stated power-up time is 4 us from the end of the ramp. At fast the filtered node
-   then drifts by 0.4 to 1.2 mV over the next 8 us, because gate leakage through the 2 MOhm
-   filter resistor sets a level of its own, with the filter's 20 us time constant.
+   slow, and the power-up time was stated as 4 us from the end of the ramp. The first 2 pC hit
+   then read 0.149 pC (typical) and 0.375 pC (slow) off the last. Most of that came from the 60 kOhm
+   VSTART ladder and its kicks. With the stiffer ladder the start-up bench (signoff sim,
+   schematic with the extracted integrator) gave 0.029, 0.022 and 0.186 pC at typical, slow
+   and fast. A probe at fast showed nbf 0.48 mV below IBN at the
+   first hit and 0.67 mV at the last, 2.4 us later: the mirrors' gate leakage, near 1 nA at
+   ff and 85 C, sets nbf below IBN by that current times the 2 MOhm filter resistor, and nbf
+   drifts there with the filter's 20 us once the bypass opens.
+
+Bias filter of 500 kOhm and 40 pF (undone)
+   The filter kept its 20 us with a quarter of the resistance, so that the leakage would set a
+   quarter of the offset. With the same timing capacitor the bypass then opened at fast while
+   IBN was still charging the 40 pF from its 10 uA, nbf was left 58 mV low, and the first 2 pC
+   hit read 6.26 pC off. With timing capacitors of 22u by 22u (bypass to 3 to 5 us after the
+   ramp, power-up time 5 us) the start-up bench still read 1.35, 1.36 and 1.99 pC off at
+   typical, slow and fast. A probe at typical showed why: IBN settles on the 40 pF with about
+   0.55 us once its diode takes over, and it was 9 mV short when the bypass opened at 3.3 us.
+   The filter is back at 2 MOhm and 10 pF, with the 18u timing capacitors and the 4 us
+   power-up time. Faster charging at power-up (a second, larger diode with its own current
+   while the bypass is closed) would let the larger filter work, and is not built. The
+   start-up row stays open at fast, with 0.186 pC from the stiffer ladder as its best figure.
+
+Overload and the VMID pin
+   After a hit of ten times full scale, a 2 pC hit 1.0 us later read 0.203 and 0.214 pC off at
+   typical and slow with the first active reset, and 0.124 and 0.161 pC with the stiffer
+   ladder. A probe at typical showed Cint back on VSTART within 0.01 mV, but VMID 0.42 mV low:
+   the termination takes three quarters of the hit's charge out of the VMID pin, whose 10 ohm
+   and 1 uF give it back with 10 us, and W0 follows VMID through the ladder. The overload bench
+   now probes at 1, 4 and 8 us and prints the time by which a 2 pC hit is back within 0.1 pC
+   (2.7 us at typical, 3.5 us at slow with the stiffer ladder). qtc_vref now takes VMID through
+   2 MOhm and 10 pF (20 us) before R1, with a power-up bypass of its own, so a sag of the pin
+   passes to W0 only in part. The V/I still takes VMID directly, where a move of VMID cancels.
+   The 2 pC hit at 1.0 us then reads 0.034, 0.058 and 0.021 pC off at typical, slow and fast
+   (signoff sim, schematic with the extracted integrator).
 
 W0 at the lower edge
    With the V/I's zero-input current no longer steered, W0 fell to 444 ns at typical, so a
@@ -388,16 +419,161 @@ Integrator bench operating point at slow
 Crossings and mismatch
 ----------------------
 
-``make crossings`` was started once on 2026-12-21 with the block benches at slow first. It
-stopped at that corner because the integrator's block bench read its discharge current by
-device name, which the extracted integrator renumbers (the bench now reads it at the pin). At
-slow every other block bench ran (schematic, qtc_integrator extracted): the LNA has 30.6 dB of
-supply rejection and 80.6 deg, the filter 5.15 MHz, Q 0.575 and 59.1 deg, the discriminator
-fires on the 0.5 pC pulse with a 21 ns DISC, the width comparator kicks VREF by 0.47 mV and it
-is back within 0.41 mV at the next hit, VREF and VSTART follow VDD by 0.004 and 0.005 mV per mV,
-and the reset leaves Cint 0.33 mV short after a 50 pC hit and 0.22 mV short after an overload.
-The crossings fast and hot at 1.08 V and passives against transistors were not run, and
-``make mismatch`` (func and inl on 20 samples) was not run in this round, for lack of time.
-W0 and the 50 pC width against ARM and the window bound are therefore known only at the three
-corners, from the func bench (W0 527, 605 and 498 ns, 50 pC width 751, 848 and 726 ns at
-typical, slow and fast).
+The sign-off corners pair fast transistors with a high supply and best-case passives, and slow
+ones with a low supply and worst-case passives. The crossings configuration
+(benches/crossings/crossings.toml) adds three corners that break those pairs: fast_low (ff,
+1.08 V, 85 C, best-case resistors and capacitors), ss_best_passives (ss, 1.08 V, -20 C,
+best-case passives) and ff_worst_passives (ff, 1.32 V, 85 C, worst-case passives). All nine
+block benches ran at slow and at each of the three, on 2026-12-21, on the schematic with
+qtc_integrator extracted from its layout, with the circuits as they stood after the VSTART
+ladder and W0 changes and before the VMID filter, the 40 pF bias filter and the longer
+power-up bypass. Slow ran in ``make crossings``. That target then wrote every corner into one
+output folder, which each corner emptied (it now gives each corner its own), and the
+integrator bench alone takes about 18 minutes a corner, so its loop was stopped after slow and
+the other three corners were run with ``signoff sim benches/crossings/crossings.toml`` on the
+same benches (``--corner`` and ``--out build/crossings/CORNER``). The table gives the figures as
+the benches print them.
+
+Every block still does its job at the crossings. The LNA keeps its gain, termination, margin and
+30 dB of supply rejection, the discriminator fires on the 0.5 pC pulse with no false hits, the
+V/I keeps 55 deg or more, the ladder stays under 0.01 mV per mV of VDD, and the decoupling and
+the sequencer's timing do not move. Five things miss their budgets, mostly at the fast and
+best-passive crossings, and are described below the table. The causes were found in one-off
+copies of the benches' decks at the same corner, on the same day and netlists, with inner nodes
+saved. No circuit has been changed for them yet.
+
+===========  =====================  =======  ========  ================  =================
+Bench        Figure                 slow     fast_low  ss_best_passives  ff_worst_passives
+===========  =====================  =======  ========  ================  =================
+lna_block    lna_base_mv            0.03     0.04      0.03              0.03
+             lna_gain               -2.494   -2.477    -2.465            -2.507
+             lna_rin_ohm            54.4     45.7      45.4              54.8
+             lna_psrr_db            30.6     30.1      31.4              32.6
+             lna_pm_deg             80.6     76.8      74.8              78.7
+             lna_noise_nv           4.00     4.97      3.92              4.95
+             lna_i_ma               1.49     1.55      1.49              1.52
+lpf_block    lpf_fc_mhz             5.15     7.14      7.44              5.00
+             lpf_q                  0.575    0.604     0.589             0.583
+             lpf_pm_deg             59.1     55.1      52.6              60.2
+             lpf_psrr_db            39.1     35.3      38.7              37.8
+             lpf_peak_mv            94.3     144.5     170.3             88.4
+disc_block   offset_mv              -0.17    -0.18     -0.37             -0.97
+             fires_05pc             yes      yes       yes               yes
+             delay_05pc_ns          9.7      9.4       9.8               6.7
+             disc_width_ns          21.0     21.3      22.0              36.6
+             false_hits             0        0         0                 0
+integ_block  idis_ua                30.2     27.5      30.4              27.8
+             cint_pf                44.6     36.6      36.6              44.5
+             vi*_pm_deg, least      79.1     69.4      72.1              55.0
+             gm_ms                  1.039    1.079     1.213             0.946
+             ns_per_pc              4.30     4.90      4.98              4.25
+             w0_ns                  529.9    473.4     433.4             567.4
+             widths, 50 pC (ns)     745.1    718.0     682.2             779.6
+             inl_pct                0.121    0.144     0.070             0.211
+             late_hit_dq_pc         -0.040   -0.079    -0.076            -0.044
+             reset_err_mv           0.057    0.173     0.037             0.089
+             integ_i_ma             0.281    0.339     0.281             0.350
+wcomp_block  delay_ns               37.0     30.4      33.5              32.0
+             hysteresis_mv          2.01     0.83      1.77              0.92
+             kickback_mv            0.43     0.95      0.50              0.91
+             vref_next_mv           -0.139   -0.131    -0.118            -0.187
+             noise_uv               31.7     78.3      33.0              78.4
+vref_block   dc_vstart_mv_per_mv    0.00513  0.00813   0.00624           0.00300
+             vref_pm_deg            73.1     71.0      71.9              71.1
+             vstart_psrr_db         55.5     47.7      52.8              58.2
+reset_block  idle_offset_mv         -4.26    -6.08     -4.32             -5.46
+             reset_err_mv           0.007    0.133     -0.040            0.080
+             reset_err_overload_mv  0.097    0.224     0.077             0.166
+             dc_cint_mv_per_mv      0.00795  0.0142    0.00996           0.00558
+             cint_ripple_mvpp       0.132    0.247     0.167             0.113
+             vstart_kick_mv         -0.039   0.112     -0.030            0.052
+             width_50pc_ns          746.1    720.0     683.9             781.4
+decap_block  pin_mvpp               19.85    19.87     19.91             19.78
+seq_cosim    out_delay_ns           0.73     0.67      0.73              0.63
+             arm_ns                 408.8    408.8     408.8             408.7
+             reset_start_ns         28.1     28.1      28.1              28.1
+===========  =====================  =======  ========  ================  =================
+
+Reset error at the fast crossings (open)
+   After an overload the reset leaves Cint 0.224 mV above its idle level at fast_low and
+   0.166 mV at ff_worst_passives, against 0.15 mV. After a 50 pC hit it is 0.133 mV in
+   reset_block and 0.173 mV in the integrator bench at fast_low. Cint follows VSTART to within
+   0.02 mV, and it is VSTART that is high. When Cint rises back through VREF early in the reset,
+   the width comparator flips and kicks VREF up by 0.8 mV at the ff corners (0.25 mV at the ss
+   ones). The kick reaches VSTART through R2 and decays on XCT with about 0.2 us, so 0.22 mV is
+   still there 100 ns into the reset after an overload. With the comparator's reference input
+   fed from an ideal copy of VREF, the same deck at fast_low gives -0.040 mV after the 50 pC hit
+   and -0.042 mV after the overload. The fix we propose is to isolate the comparator's reference
+   input from the ladder, with a tap of its own through a series resistor into a local
+   capacitor, or with a buffer.
+
+CINT supply sensitivity and ripple (open)
+   At fast_low the idle CINT minus VREF moves 0.0142 mV per mV of VDD, against 0.01. The ladder
+   gives 0.0081 of it and the reset amplifier's offset 0.0061 (0.0051 and 0.0028 at slow). Most
+   of the ladder's share is the VMID op-amp's own supply rejection, since rsense, the node that
+   it holds at VMID, moves 0.0044 mV per mV at both corners. The idle ripple on CINT is
+   0.247 mVpp at fast_low, and the 0.1 mVpp budget is missed at every corner, slow included
+   (0.132 mVpp, of which 0.041 comes in on VSTART). At fast_low the amplifier's output cascode
+   XMCP is in triode, with 71 mV across it (pcs at 0.661 V, CINT at 0.590 V), against 159 mV at
+   slow. Its gate bias pcb comes from the long XMPB0 diode, whose Vsg is 0.87 to 0.89 V at both
+   corners, while the Vsg of XMCP itself falls from 0.556 to 0.455 V. pcs then follows only 11.8
+   of the 20 mVpp of ripple, and the output PMOS XMOP turns the rest into current. With pcb held
+   0.12 V higher (VDD - 0.75 V) in a one-off copy, pcs rises to 0.748 V and the ripple on CINT
+   falls to 0.152 mVpp, but the DC figure only to 0.0132 mV per mV. We propose to derive pcb
+   from a replica of XMCP at its own current density, so that the cascode's headroom follows its
+   threshold, and to recheck the output's peak current at slow, which the present low bias was
+   chosen for. The DC figure also needs more supply rejection from the VMID op-amp and from the
+   reset amplifier's offset, which we have not traced further.
+
+Filter buffer slewing with best-case passives (open)
+   With best-case capacitors the filter is faster (fc 7.1 to 7.4 MHz), and at 50 pC its output
+   peaks at 145 mV at fast_low and 170 mV at ss_best_passives, against 94 mV at slow and the
+   0.1 V above VMID that the plan allows the buffer's input at 1.08 V. The same network with an
+   ideal buffer peaks at 116 and 117 mV. Between 120 and 140 ns the output NMOS turns off (its
+   gate falls to 0.17 V at fast_low and 0.24 V at ss_best_passives), so OUT rises only on the
+   375 uA pull-up while node1 falls ahead of it through C4. OUT lags the ideal response by up to
+   50 mV and then overshoots. Its area falls short of the input's by 0.7% at ss_best_passives
+   and 1.7% at fast_low. The buffer slews at slow too (gate at 0.38 V), but there the area is
+   only 0.4% short. Small pulses do not slew, so this is a compression at full scale, and the
+   integrator bench cannot see it because it drives the V/I from ideal pulses. We propose a
+   class-AB pull-up, for example with its gate driven from the drive node through a capacitor,
+   checked against the supply rejection that the class-A output was chosen for.
+
+Width comparator at the fast crossings (open)
+   At fast_low and ff_worst_passives the comparator's first stage has a gain of 5.4, against
+   25.7 at slow, so its input noise is 78 uV rms, its hysteresis falls to 0.8 to 0.9 mV, and it
+   kicks VREF by 0.9 mV. The NMOS mirror load holds the pair's drains at 0.53 to 0.55 V, while
+   the tail sits only one PMOS Vsg (0.37 V when hot) above the bench's 0.3 V input, which leaves
+   0.12 V across the pair (0.19 V at slow). At the channel's VREF of 0.265 V there is less
+   still. VREF is also 0.12 to 0.19 mV off when the next decision can come, at every corner,
+   against the 0.1 mV budget. We propose a load with a lower Vgs (wider at the same length, or a
+   folded load) so that the pair keeps 0.2 V at ff and 85 C with its input at 0.26 V, with the
+   noise checked again. The isolation proposed above also keeps the kick off the ladder.
+
+Discriminator preamp at ff_worst_passives (open)
+   At ff, 1.32 V and 85 C with worst-case resistors the preamp's outputs sit at 0.686 V and its
+   tail at 0.742 V, so the input pair has 56 mV across it and a gain of 0.72 (8.7 at slow). The
+   worst-case rppd loads and a tail current that grows with the supply (0.34 mA for the block,
+   0.25 mA at slow) lift the loads' drop from 0.50 to 0.69 V. The comparator stage's own offset
+   is then divided by 0.72 instead of 8.7 on its way to the input, and the systematic offset is
+   -0.97 mV at the discriminator's input, or -0.39 mV at IN. That leaves 0.21 mV of the 0.6 mV
+   trigger level before any mismatch, while the offset bench gave 0.43 mV sigma at typical. The
+   block still fires on the 0.5 pC pulse and sees no false hits under ripple. We propose a tail
+   current set as a fixed voltage over an rppd of the load's type, so that the loads' drop no
+   longer follows the resistor corner and the supply, or smaller loads that keep 0.15 V across
+   the pair at this corner.
+
+W0 and the 50 pC width at the crossings
+   W0 in the integrator bench runs from 433 ns at ss_best_passives to 567 ns at
+   ff_worst_passives (530 ns at slow). W0 is Cint (VSTART - VREF)/Idis, and these two crossings
+   pair the smallest Cint (36.6 pF) with the largest net discharge (30.4 uA, ss and cold), and
+   the largest Cint (44.5 pF) with the smallest (27.8 uA, ff and hot). At 433 ns BELOW would
+   rise only 13 ns after the latest ARM, so the func bench was run at both crossings as well
+   (``signoff sim benches/crossings/crossings.toml func``, same day, schematic with the
+   extracted integrator). In the channel the ends are closer together. The 2 pC width is 484 ns
+   at ss_best_passives and 548 ns at ff_worst_passives, which puts W0 near 475 and 539 ns on the
+   line through the 2 and 50 pC widths, and the 50 pC width is 713 and 756 ns. The 10 pC
+   read-back error is 0.033 and 0.247 pC, against 0.3 pC. Both ends therefore stay inside the
+   plan's 440 to 600 ns and the 850 ns window bound before mismatch, with 35 ns to spare at
+   ss_best_passives. The inl bench and the other channel benches have not been run at the
+   crossings.

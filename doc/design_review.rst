@@ -4,7 +4,7 @@ Design review
 The plan of the channel was reviewed before any circuit was drawn, by reading and hand
 calculation, against the specification and the kit's figures (rows 1 to 9). The first cut was
 then simulated on its schematic at typical, slow and fast, and the revised plan read once more
-against the first cut's netlists (rows 10 to 22). Rows 23 to 25 were met while building the
+against the first cut's netlists (rows 10 to 22). Rows 23 to 26 were met while building the
 channel. Each row is a case that broke the plan or the circuit, worked through to a number.
 "Covered by" names the bench or run that must show each fix; where the fix does not yet meet
 its figure, the row stands in signoff/pending.
@@ -125,9 +125,12 @@ its figure, the row stands in signoff/pending.
        integrator's bias filter was still bypassed until 6 to 11 us, so the first 2 pC hit read
        2.17 pC off at slow.
      - serious
-     - A shorter power-up bypass, a stated power-up time of at most 5 us, and a start-up bench
-       whose first hit comes right after it.
-     - startup at every corner
+     - A power-up bypass that ends 2.1 to 3.3 us after the ramp, a stated power-up time of 4
+       us, and a start-up bench whose first hit comes right after it. At fast the mirrors' gate
+       leakage through the 2 MOhm bias filter still moves nbf after the bypass opens (0.19 pC);
+       a 500 kOhm, 40 pF filter charged too slowly for the power-up time, and the case stays
+       open there.
+     - startup at every corner (pending at fast)
    * - 15
      - A 10 pC hit read back through the 2 and 50 pC line at slow gave 0.303 pC against 0.3 pC,
        because the filtered charge that passes before Cint is released depends on the amplitude.
@@ -156,7 +159,10 @@ its figure, the row stands in signoff/pending.
      - A hit of ten times full scale ends at the window bound, and a 2 pC hit 1.0 us later read
        0.13 pC low at typical. Nothing stated the channel's overload behaviour.
      - minor
-     - The overload bench runs at every corner and the datasheet states what it shows.
+     - The overload bench runs at every corner and also prints when the 2 pC reading is back
+       within 0.1 pC. Three quarters of the big hit's charge leaves the VMID pin through the
+       termination, and W0 followed the pin's 10 us recovery, so qtc_vref now takes VMID
+       through a 20 us filter before the ladder.
      - overload (own row overload_recovery) at every corner
    * - 19
      - 0.1 pC at IN is 0.30 mV on Cint, so a reset that just meets 0.37 mV leaves 0.12 pC.
@@ -198,11 +204,11 @@ its figure, the row stands in signoff/pending.
        reset. At W0 of 600 ns a 50 pC hit leaves 6 mV on Cint for the next hit 1.0 us later
        (2 pC of error). The Idis drop across the switch was left out of W0.
      - serious
-     - A 160u/0.13u PMOS switch (about 130 ohm) and a stronger VSTART buffer. The Idis drop is
-       part of W0. The reset still settles in 124 to 142 ns (vref_block, schematic, at the
-       three corners), so the case stays open.
-     - the pileup bench's hit 10 ns after the ready time (own row pileup_ready, pending). That
-       hit lands at the earliest time the sequencer accepts, so it is the worst case for any W0.
+     - First a 160u/0.13u PMOS switch and a stronger VSTART buffer, which still settled in 124
+       to 142 ns. The switch has since given way to the active reset of row 10, and VSTART to
+       the stiffer ladder of row 26.
+     - the pileup bench's hit 10 ns after the ready time (own row pileup_ready). That hit lands
+       at the earliest time the sequencer accepts, so it is the worst case for any W0.
    * - 25
      - Test mode switched on: the CAL switch joins Ccal, held at VSS, to IN and pulls 2.8 pC out
        of it. The discriminator fires some 20 ns later, after the one busy cycle of the plan, and
@@ -211,3 +217,13 @@ its figure, the row stands in signoff/pending.
      - The sequencer takes no hit for 500 ns after TEST changes, which also lets the filter
        settle.
      - the sequencer's directed test; the ladder bench (no false pulse)
+   * - 26
+     - With the active reset in the channel, the reset pair's gate charge kicked VSTART by 1 to
+       1.5 mV each time it steered, and a 60 kOhm ladder node with 7.4 pF took 0.44 us to
+       recover. Cint followed VSTART and ended the reset 0.33 mV short at slow, so pileup read
+       0.129 pC and the ready-time hit 0.16 pC.
+     - serious
+     - The ladder runs on eight times the current through units of eight in parallel (7.5
+       kOhm at VSTART), with 29 pF on VSTART. The reset now ends within 0.02 mV at slow and
+       0.12 mV at fast.
+     - reset_block at every corner; pileup and pileup_ready (met at every corner)

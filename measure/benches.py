@@ -1,5 +1,7 @@
 """Figures of each transistor bench, from its hits and OUT pulses."""
 
+import math
+
 from .pulses import MeasureError, fit_line, width
 
 
@@ -154,14 +156,48 @@ def phase(hits, paired, spare):
     }
 
 
+RECOVERED_PC = 0.1
+
+
 def overload(hits, paired, spare):
-    """The 2 pC reading after a hit far past full scale, and how long that hit held OUT."""
-    figures = shift_of_2pc(hits, paired, spare)
+    """2 pC readings after a hit far past full scale, and when they come back within 0.1 pC.
+
+    The recovery time is interpolated on a log scale of the error between the last probe
+    outside 0.1 pC and the first inside, since the error decays with the VMID pin's time
+    constant. When the first probe already reads within 0.1 pC, its delay is given.
+    """
+    slope = slope_between(hits, paired, 2.0, 10.0)
     big = max(range(len(hits)), key=lambda i: hits[i][1])
     if hits[big][1] <= 50.0:
         raise MeasureError("the deck has no hit past full scale")
-    figures["overload_width_ns"] = width(paired[big]) * 1e9
-    return figures
+    reference = width(paired[first_of(hits, 2.0)])
+    probes = [i for i in range(big + 1, len(hits)) if hits[i][1] == 2.0]
+    if not probes:
+        raise MeasureError("the deck has no 2 pC hit after the big one")
+    delays = [hits[i][0] - hits[big][0] for i in probes]
+    errors = [abs(width(paired[i]) - reference) / slope for i in probes]
+
+    recovery = None
+    for k, error in enumerate(errors):
+        if error <= RECOVERED_PC:
+            if k == 0:
+                recovery = delays[0]
+            else:
+                low, high = math.log(errors[k - 1]), math.log(error)
+                share = (low - math.log(RECOVERED_PC)) / (low - high)
+                recovery = delays[k - 1] + share * (delays[k] - delays[k - 1])
+            break
+    if recovery is None:
+        raise MeasureError("the 2 pC readings do not come back within 0.1 pC in the record")
+
+    return {
+        "dq_pc": errors[0],
+        "probe_delay_us": delays[0] * 1e6,
+        "recovery_us": recovery * 1e6,
+        "false_hits": len(spare),
+        "ns_per_pc": slope * 1e9,
+        "overload_width_ns": width(paired[big]) * 1e9,
+    }
 
 
 def power(hits, paired, spare):

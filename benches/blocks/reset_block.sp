@@ -104,7 +104,7 @@ let reset_err_overload_mv = (c2 - idle2)*1e3
 let vstart_kick_mv = (s1 - vs1)*1e3
 let vref_kick_mv = (r1 - vr1)*1e3
 let width_ns = (tfall1 - 2u)*1e9
-let integ_idle_ua = -iidle*1e6
+let integ_idle_ua = iidle*1e6
 echo "reset_err_mv = $&reset_err_mv"
 echo "reset_err_overload_mv = $&reset_err_overload_mv"
 echo "vstart_kick_mv = $&vstart_kick_mv"

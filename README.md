@@ -63,7 +63,8 @@ The CAL ladder (a stretch row) was not rerun in this round. The model's agreemen
 sequencer's self-checking bench and reset test, and its OpenROAD flow are not built yet.
 
 The integrator's layout (doc/qtc_integrator_layout.png, from `make layout-png`) measures
-105,090 um2, with Cint's nine MIM units over the transistor rows.
+105,090 um2 (`signoff run signoff/qtc_integrator.toml`), with Cint's nine MIM units over the
+transistor rows.
 ## How it works
 
 The anode is terminated in 50 ohm to VMID (0.35 V) and DC-coupled, so the baseline does not move
@@ -79,8 +80,8 @@ the discharge current Idis (30 uA, never switched) meet on Cint. After the 400 n
 raises ARM. ARM opens the switch at the V/I's input and ties the input to VMID, so a later hit adds
 nothing, while the V/I's own zero-input current stays on Cint, and it arms the width comparator. OUT
 falls when Cint crosses VREF. The width is then C(VSTART - VREF)/Idis plus the signal charge over
-Idis, so the clock edge that ends the gate moves nothing. VSTART - VREF is VMID copied through a
-mirror into a resistor ratio (R2/R1 = 1), never VDD. When OUT has fallen the sequencer drops
+Idis, so the clock edge that ends the gate moves nothing. VSTART - VREF is VMID, filtered over
+20 us, copied through a mirror into a resistor ratio (0.952 VMID), never VDD. When OUT has fallen the sequencer drops
 RELEASE for 100 ns, the reset amplifier brings Cint back to VSTART, and the channel is ready again.
 
 The reset amplifier has an NMOS pair, because a PMOS pair cannot sense 0.6 V at 1.08 V, and
@@ -109,11 +110,15 @@ bench's 20 mVpp square wave, decap_block, schematic, every corner).
 ### Power-up and overload
 
 The power-up time is 4 us from the moment VDD has reached its level. Until then the integrator's
-bias filter is bypassed, and a conversion that the supply ramp itself starts runs to the window
-bound. The start-up bench fires its first hit at the end of the power-up time.
+bias filter and the VMID filter in qtc_vref are bypassed, and a conversion that the supply ramp
+itself starts runs to the window bound. The start-up bench fires its first hit at the end of the
+power-up time.
 
-A hit of ten times full scale holds OUT to the window bound (about 845 ns). The overload bench
-reads a 2 pC hit 1.0 us after such a hit; its figure at each corner is in the results.
+A hit of ten times full scale holds OUT to the window bound (about 845 ns). The termination takes
+most of its charge out of the VMID pin, which the bench's 10 ohm and 1 uF return with 10 us. The
+ladder sees VMID through its 20 us filter, so W0 moves little. The overload bench reads 2 pC hits
+1, 4 and 8 us after such a hit and prints when the reading is back within 0.1 pC; its figures
+at each corner are in the results. A stiffer VMID source shortens the recovery further.
 
 A hit that arrives while the channel is busy is lost, and without a clock a hit leaves OUT high.
 
@@ -126,7 +131,7 @@ A hit that arrives while the channel is busy is lost, and without a clock a hit 
 | filter buffer with a class-AB PMOS output | PMOS pair into a long NMOS mirror, NMOS output under a 375 uA pull-up | noise, and supply rejection at 50 MHz (design notes: noise attempts 1 and 2) |
 | ARM steers the V/I's signal off Cint | ARM gates the V/I's input to VMID | the zero-input current stays on Cint with no steering at all (design notes: pedestal current followed the clock phase) |
 | reset amplifier's pair in qtc_vref, its outputs in qtc_integrator | the whole amplifier in qtc_integrator | its inputs, CINT and VSTART, are integrator ports already, and the gate lines stay short |
-| VSTART - VREF from VMID through a ratio | R2/R1 = 1, VREF 0.25 V, VSTART 0.6 V | W0 away from ARM with VSTART where the reset pair has headroom |
+| VSTART - VREF from VMID through a ratio | 0.952 VMID from VMID filtered over 20 us, ladder on a 1:8 mirror, VREF 0.27 V, VSTART 0.6 V | W0 centred between ARM and the window bound, VSTART stiff against the reset pair's kicks, and the ladder deaf to the VMID pin's recovery after an overload |
 | about 1 nF behind at least 0.4 ohm | 1.2 nF behind 1.0 ohm | with 0.4 ohm the pin swung 21.7 mVpp, wider than the source |
 | power-up time at most 5 us | 4 us | the bias-filter bypass ends 2.1 to 3.3 us after the ramp |
 
