@@ -577,3 +577,17 @@ W0 and the 50 pC width at the crossings
    plan's 440 to 600 ns and the 850 ns window bound before mismatch, with 35 ns to spare at
    ss_best_passives. The inl bench and the other channel benches have not been run at the
    crossings.
+
+Mismatch at typical
+   ``make mismatch`` runs func and inl on fixed-seed mismatch samples at typical, in four draws
+   of five (seeds 1 to 4), each judged against rows of its own configuration
+   (benches/mismatch/mismatch.toml). Only the first draw (seed 1, five samples) finished in
+   this round, on the schematic with the extracted integrator, with the circuits as they stood
+   after the W0 change and before the VMID filter, which leaves the DC levels alone. The other
+   fifteen samples were not run. Over the five samples W0 ran from 498 to 520 ns (sigma 8.2
+   ns), 88 ns or more after the latest ARM at 410 ns and 54 ns or more past ARM plus the width
+   comparator's 34 ns. The 50 pC width ran from 722 to 750 ns (sigma 11 ns), 100 ns or more
+   inside the window bound at 840 to 850 ns. The channel is ready again 28 ns after OUT falls
+   plus the 100 ns reset, so 0.89 us after a 50 pC hit on the widest sample. The 10 pC
+   read-back error ran from 0.19 to 0.26 pC against 0.3 pC, and the INL from 0.73 to 0.91%
+   against 1.5% (0.82% without mismatch).

@@ -5,9 +5,9 @@ The plan of the channel was reviewed before any circuit was drawn, by reading an
 calculation, against the specification and the kit's figures (rows 1 to 9). The first cut was
 then simulated on its schematic at typical, slow and fast, and the revised plan read once more
 against the first cut's netlists (rows 10 to 22). Rows 23 to 26 were met while building the
-channel. Each row is a case that broke the plan or the circuit, worked through to a number.
-"Covered by" names the bench or run that must show each fix; where the fix does not yet meet
-its figure, the row stands in signoff/pending.
+channel, and rows 27 to 31 at the crossings of the ranges. Each row is a case that broke the
+plan or the circuit, worked through to a number. "Covered by" names the bench or run that must
+show each fix; where the fix does not yet meet its figure, the row stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +227,38 @@ its figure, the row stands in signoff/pending.
        kOhm at VSTART), with 29 pF on VSTART. The reset now ends within 0.02 mV at slow and
        0.12 mV at fast.
      - reset_block at every corner; pileup and pileup_ready (met at every corner)
+   * - 27
+     - At the crossings fast and hot at 1.08 V and fast with worst-case passives, the reset
+       leaves Cint 0.22 and 0.17 mV high after an overload. The width comparator flips as Cint
+       passes back up through VREF and kicks VREF by 0.8 mV, which reaches VSTART through R2.
+     - minor
+     - None yet. A reference tap of the comparator's own, through a resistor into a local
+       capacitor, or a buffer. Open in signoff/pending.
+     - reset_block in ``make crossings``
+   * - 28
+     - CINT minus VREF moves 0.014 mV per mV of VDD at fast and hot at 1.08 V, and the idle
+       ripple on CINT is 0.11 to 0.25 mVpp at the crossings against the 0.1 mVpp budget. The
+       output cascode XMCP is in triode there.
+     - minor
+     - None yet. The cascode's gate bias from a replica of XMCP. Open in signoff/pending.
+     - reset_block in ``make crossings``; psrr_charge at the three sign-off corners
+   * - 29
+     - With best-case capacitors the filter buffer slews at 50 pC and loses 1.7% of the charge
+       at fast and hot at 1.08 V, and its peak of 145 to 170 mV is past the V/I's input range.
+     - minor
+     - None yet. A class-AB pull-up in the filter buffer. Open in signoff/pending.
+     - lpf_block in ``make crossings``; inl has not run at the crossings
+   * - 30
+     - The width comparator's first stage has 0.12 V across its pair at the ff crossings, a gain
+       of 5.4, 78 uV of noise and a 0.9 mV kick on VREF.
+     - minor
+     - None yet. A load with a lower Vgs. Open in signoff/pending.
+     - wcomp_block in ``make crossings``
+   * - 31
+     - At ff, 1.32 V and 85 C with worst-case resistors the discriminator's preamp pair has 56
+       mV across it, and the systematic offset is -0.39 mV at IN against the 0.6 mV level.
+     - minor
+     - None yet. A tail current set against a replica of the load resistor. Open in
+       signoff/pending.
+     - disc_block in ``make crossings``
+

@@ -282,17 +282,17 @@ def test_phase_without_a_pulse_fails(tmp_path):
 OVERLOAD_HITS = [(0.5e-6, 2), (1.7e-6, 10), (2.9e-6, 500), (3.9e-6, 2), (6.9e-6, 2), (10.9e-6, 2)]
 
 
-def overload_edges(readings):
+def run_overload(folder, readings):
     """The big hit ends at the bound, 845 ns; the 2 pC probes read these charges."""
-    return ([pulse_for(0.5e-6, 2), pulse_for(1.7e-6, 10), (2.905e-6, 3.75e-6)]
-            + [pulse_for(t, q) for t, q in zip((3.9e-6, 6.9e-6, 10.9e-6), readings)])
+    edges = ([pulse_for(0.5e-6, 2), pulse_for(1.7e-6, 10), (2.905e-6, 3.75e-6)]
+             + [pulse_for(t, q) for t, q in zip((3.9e-6, 6.9e-6, 10.9e-6), readings)])
+    write_run(folder, [hit(i, q, t) for i, (t, q) in enumerate(OVERLOAD_HITS)], edges, 11.9e-6)
+    return run("overload", str(folder), VDD)
 
 
 def test_overload_reading_and_recovery(tmp_path):
     # 0.4 pC low at 1 us, 0.2 pC at 4 us, 0.05 pC at 8 us: 0.1 pC is crossed at 6 us
-    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(OVERLOAD_HITS)],
-              overload_edges((1.6, 1.8, 1.95)), 11.9e-6)
-    figures = run("overload", str(tmp_path), VDD)
+    figures = run_overload(tmp_path, (1.6, 1.8, 1.95))
     assert figures["dq_pc"] == pytest.approx(0.4, abs=0.01)
     assert figures["probe_delay_us"] == pytest.approx(1.0, abs=1e-6)
     assert figures["recovery_us"] == pytest.approx(6.0, abs=0.05)
@@ -300,27 +300,20 @@ def test_overload_reading_and_recovery(tmp_path):
 
 
 def test_overload_reading_high_recovers_alike(tmp_path):
-    # the same errors with the sign turned over give the same figures
-    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(OVERLOAD_HITS)],
-              overload_edges((2.4, 2.2, 2.05)), 11.9e-6)
-    figures = run("overload", str(tmp_path), VDD)
+    figures = run_overload(tmp_path, (2.4, 2.2, 2.05))
     assert figures["dq_pc"] == pytest.approx(0.4, abs=0.01)
     assert figures["recovery_us"] == pytest.approx(6.0, abs=0.05)
 
 
 def test_overload_recovered_at_the_first_probe(tmp_path):
-    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(OVERLOAD_HITS)],
-              overload_edges((1.95, 1.98, 2.0)), 11.9e-6)
-    figures = run("overload", str(tmp_path), VDD)
+    figures = run_overload(tmp_path, (1.95, 1.98, 2.0))
     assert figures["dq_pc"] == pytest.approx(0.05, abs=0.01)
     assert figures["recovery_us"] == pytest.approx(1.0, abs=1e-6)
 
 
 def test_overload_not_recovered_in_the_record_fails(tmp_path):
-    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(OVERLOAD_HITS)],
-              overload_edges((1.6, 1.7, 1.8)), 11.9e-6)
     with pytest.raises(MeasureError):
-        run("overload", str(tmp_path), VDD)
+        run_overload(tmp_path, (1.6, 1.7, 1.8))
 
 
 def test_overload_without_a_big_hit_fails(tmp_path):

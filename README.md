@@ -27,40 +27,40 @@ lets a production tester read the pedestal and the gain.
 
 Every channel figure below is from the schematic with the integrator extracted from its drawn
 layout (transistors, kit resistors and capacitors, estimated wire loads between blocks, the
-sequencer in Icarus). Typical and slow come from the sign-off run of 2026-12-21 in a fresh clone
-(`signoff run signoff/ibaqt.toml`); fast comes from `signoff sim signoff/ibaqt.toml BENCH --corner
-fast` runs of the same day, after the co-simulation delay went from 10 to 100 ps (at 10 ps every
-channel bench at fast stopped on a co-simulation error), and so do the slow figures of psrr,
-inl and clock phase and the typical figure of inl, which the first run did not finish. The
-integrator's own row is from `signoff sim signoff/qtc_integrator.toml integrator` on the
+sequencer in Icarus). All of them come from one sign-off run of 2026-12-21 in a fresh clone with
+an empty HOME (`.ci/run`, which runs `make test`, on the commit that added the VMID filter). The
+integrator's own row is from the same run's `signoff run signoff/qtc_integrator.toml`, on the
 extracted layout. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C with worst-case
 resistors and capacitors; fast is ff, 1.32 V, 85 C with best-case ones. Rows that are not met
-stand in signoff/pending with their reasons. "Not run" marks a row already missed at another
-corner, whose run at fast was stopped to save time.
+stand in signoff/pending with their reasons.
 
 | Row | Limit | Typical | Slow | Fast | Met |
 |---|---|---|---|---|---|
-| 10 pC read back through the 2 and 50 pC line (func_typical, func_corners) | 0.3 pC | 0.229 | 0.204 | 0.114 | yes |
-| OUT rise after the 2 pC pulse starts (lead_time) | 15 ns | 9.39 | 9.61 | 9.59 | yes |
+| 10 pC read back through the 2 and 50 pC line (func_typical, func_corners) | 0.3 pC | 0.230 | 0.210 | 0.082 | yes |
+| OUT rise after the 2 pC pulse starts (lead_time) | 15 ns | 9.48 | 9.71 | 9.58 | yes |
 | INL, 0.5 to 50 pC, share of full scale (inl) | 1.5 % (0.75 stretch) | 0.82 | 0.76 | 0.70 | yes (stretch no) |
-| 2 pC hit 1.0 us after 50 pC (pileup) | 0.1 pC | 0.085 | 0.129 | not run | no |
-| 2 pC hit 10 ns after the channel is ready (own row pileup_ready) | 0.1 pC | 0.152 | 0.160 | not run | no |
-| 50 pC hit 430 ns into a 2 pC conversion (own row late_hit) | 0.1 pC | 0.010 | 0.023 | 0.012 | yes |
-| 2 pC hits at four clock phases, spread (own row clock_phase) | 0.05 pC | 0.017 | 0.049 | 0.036 | yes |
-| TEST rising 0.3 us into a 2 pC conversion (own row mode_change) | 0.05 pC | 0.011 | 0.024 | 0.012 | yes |
-| 2 pC hit 1.0 us after a 500 pC hit (own row overload_recovery) | 0.1 pC | 0.203 | 0.214 | not run | no |
-| input-referred charge noise, .noise estimate (noise) | 0.05 pC | 0.110 | 0.094 |  | no |
+| 2 pC hit 1.0 us after 50 pC (pileup) | 0.1 pC | 0.008 | 0.042 | 0.007 | yes |
+| 2 pC hit 10 ns after the channel is ready (own row pileup_ready) | 0.1 pC | 0.007 | 0.052 | 0.060 | yes |
+| 50 pC hit 430 ns into a 2 pC conversion (own row late_hit) | 0.1 pC | 0.003 | 0.005 | 0.008 | yes |
+| 2 pC hits at four clock phases, spread (own row clock_phase) | 0.05 pC | 0.013 | 0.039 | 0.025 | yes |
+| TEST rising 0.3 us into a 2 pC conversion (own row mode_change) | 0.05 pC | 0.008 | 0.006 | 0.007 | yes |
+| 2 pC hit 1.0 us after a 500 pC hit (own row overload_recovery) | 0.1 pC | 0.034 | 0.066 | 0.002 | yes |
+| input-referred charge noise, .noise estimate (noise) | 0.05 pC | 0.113 | 0.096 |  | no |
 | trigger offset sigma at IN, 50 samples (offset) | 0.5 mV | 0.43 |  |  | yes |
-| 2 pC shift under 20 mVpp 50 MHz VDD ripple (psrr_charge) | 0.1 pC | 0.061 | 0.082 | 0.031 | yes |
+| 2 pC shift under 20 mVpp 50 MHz VDD ripple (psrr_charge) | 0.1 pC | 0.049 | 0.071 | 0.037 | yes |
 | false triggers under the same ripple (psrr_false_hits) | 0 | 0 | 0 | 0 | yes |
-| 2 pC shift from a 1 V CAL step, test mode off (cal_isolation) | 0.05 pC | 0.017 | 0.035 | 0.011 | yes |
-| power, hits at 1 MHz (power) | 4 mW | 3.47 |  |  | yes |
+| 2 pC shift from a 1 V CAL step, test mode off (cal_isolation) | 0.05 pC | 0.010 | 0.013 | 0.008 | yes |
+| power, hits at 1 MHz (power) | 4 mW | 3.56 |  |  | yes |
 | least phase margin of every loop (stability) | 45 deg | 55.9 | 58.7 | 48.9 | yes |
-| first 2 pC hit after the power-up time (startup) | 0.1 pC | 0.149 | 0.375 | not run | no |
-| the integrator alone, INL (integrator_inl, extracted) | 1.5 % | 0.197 | 0.123 | 0.131 | yes |
+| first 2 pC hit after the power-up time (startup) | 0.1 pC | 0.025 | 0.016 | 0.175 | no |
+| CAL ladder non-linearity (cal_ladder, stretch) | 0.5 % | 0.059 |  |  | yes |
+| the integrator alone, INL (integrator_inl, extracted) | 1.5 % | 0.196 | 0.119 | 0.130 | yes |
 
-The CAL ladder (a stretch row) was not rerun in this round. The model's agreement, the
-sequencer's self-checking bench and reset test, and its OpenROAD flow are not built yet.
+After the 500 pC hit the overload bench reads its 2 pC hits within 0.1 pC from the first probe,
+1.0 us later, at every corner (recovery_us = 1). The model's agreement, the sequencer's
+self-checking bench and reset test, and its OpenROAD flow are not built yet. The crossings of
+the ranges and the mismatch samples are recorded in the design notes, and the blocks' misses
+at the crossings stand in signoff/pending.
 
 The integrator's layout (doc/qtc_integrator_layout.png, from `make layout-png`) measures
 105,090 um2 (`signoff run signoff/qtc_integrator.toml`), with Cint's nine MIM units over the
