@@ -151,8 +151,8 @@ Integrator noise
    The integrator gave 0.128 pC of the channel's noise at typical, mostly flicker and thermal
    noise of the follower inputs and the PMOS bias family, and 0.044 pC came from the bias
    current through Idis. The follower inputs are now 80u/1u, the PMOS bias devices have four
-   times the area, and every mirror takes its gate through a filter near 8 kHz (2 MOhm and
-   9.6 pF then, 500 kOhm and 40 pF since). That gave 0.097 pC for the integrator and 0.020 pC for the bias. Larger inputs
+   times the area, and every mirror takes its gate through a 2 MOhm, 9.6 pF filter (about
+   8 kHz). That gave 0.097 pC for the integrator and 0.020 pC for the bias. Larger inputs
    (240u/2u) slowed the followers below their loop crossing and left 1 deg of margin, and a
    larger output mirror slewed too slowly at full scale (2.7% INL at slow).
 
@@ -275,13 +275,13 @@ Power-up time
    The bias-filter bypass ended 6 to 11 us after power-up. A smaller timing capacitor (18u by
    18u) and a narrower switch end it 2.1, 2.5 and 3.3 us after a 1 us ramp at fast, typical and
    slow, and the power-up time was stated as 4 us from the end of the ramp. The first 2 pC hit
-   then read 0.149 pC (typical) and 0.375 pC (slow) off the last. Most of that came from the 60 kOhm
-   VSTART ladder and its kicks. With the stiffer ladder the start-up bench (signoff sim,
-   schematic with the extracted integrator) gave 0.029, 0.022 and 0.186 pC at typical, slow
-   and fast. A probe at fast showed nbf 0.48 mV below IBN at the
-   first hit and 0.67 mV at the last, 2.4 us later: the mirrors' gate leakage, near 1 nA at
-   ff and 85 C, sets nbf below IBN by that current times the 2 MOhm filter resistor, and nbf
-   drifts there with the filter's 20 us once the bypass opens.
+   then read 0.149 pC (typical) and 0.375 pC (slow) off the last. Most of that came from the
+   60 kOhm VSTART ladder and its kicks. With the stiffer ladder the start-up bench (signoff
+   sim, schematic with the extracted integrator) gave 0.029, 0.022 and 0.186 pC at typical,
+   slow and fast. A probe at fast showed nbf 0.48 mV below IBN at the first hit and 0.67 mV at
+   the last, 2.4 us later. The mirrors' gate leakage, near 1 nA at ff and 85 C, sets nbf below
+   IBN by that current times the 2 MOhm filter resistor, and nbf drifts there with the
+   filter's 20 us once the bypass opens.
 
 Bias filter of 500 kOhm and 40 pF (undone)
    The filter kept its 20 us with a quarter of the resistance, so that the leakage would set a
@@ -293,8 +293,10 @@ Bias filter of 500 kOhm and 40 pF (undone)
    0.55 us once its diode takes over, and it was 9 mV short when the bypass opened at 3.3 us.
    The filter is back at 2 MOhm and 10 pF, with the 18u timing capacitors and the 4 us
    power-up time. Faster charging at power-up (a second, larger diode with its own current
-   while the bypass is closed) would let the larger filter work, and is not built. The
-   start-up row stays open at fast, with 0.186 pC from the stiffer ladder as its best figure.
+   while the bypass is closed) would let the larger filter work, and is not built. With the
+   VMID filter in place the sign-off run of 2026-12-21 in a fresh clone gave 0.025, 0.016 and
+   0.175 pC at typical, slow and fast, and the start-up row stays open at fast with 0.175 pC
+   as its best figure after four attempts.
 
 Overload and the VMID pin
    After a hit of ten times full scale, a 2 pC hit 1.0 us later read 0.203 and 0.214 pC off at
@@ -306,8 +308,9 @@ Overload and the VMID pin
    (2.7 us at typical, 3.5 us at slow with the stiffer ladder). qtc_vref now takes VMID through
    2 MOhm and 10 pF (20 us) before R1, with a power-up bypass of its own, so a sag of the pin
    passes to W0 only in part. The V/I still takes VMID directly, where a move of VMID cancels.
-   The 2 pC hit at 1.0 us then reads 0.034, 0.058 and 0.021 pC off at typical, slow and fast
-   (signoff sim, schematic with the extracted integrator).
+   The 2 pC hit at 1.0 us then reads 0.034, 0.066 and 0.002 pC off at typical, slow and fast
+   (sign-off run of 2026-12-21 in a fresh clone, schematic with the extracted integrator), so
+   the bench finds it recovered at its first probe.
 
 W0 at the lower edge
    With the V/I's zero-input current no longer steered, W0 fell to 444 ns at typical, so a
@@ -426,8 +429,7 @@ ones with a low supply and worst-case passives. The crossings configuration
 best-case passives) and ff_worst_passives (ff, 1.32 V, 85 C, worst-case passives). All nine
 block benches ran at slow and at each of the three, on 2026-12-21, on the schematic with
 qtc_integrator extracted from its layout, with the circuits as they stood after the VSTART
-ladder and W0 changes and before the VMID filter, the 40 pF bias filter and the longer
-power-up bypass. Slow ran in ``make crossings``. That target then wrote every corner into one
+ladder and W0 changes and before the VMID filter. Slow ran in ``make crossings``. That target then wrote every corner into one
 output folder, which each corner emptied (it now gives each corner its own), and the
 integrator bench alone takes about 18 minutes a corner, so its loop was stopped after slow and
 the other three corners were run with ``signoff sim benches/crossings/crossings.toml`` on the
