@@ -583,13 +583,26 @@ W0 and the 50 pC width at the crossings
 Mismatch at typical
    ``make mismatch`` runs func and inl on fixed-seed mismatch samples at typical, in four draws
    of five (seeds 1 to 4), each judged against rows of its own configuration
-   (benches/mismatch/mismatch.toml). Only the first draw (seed 1, five samples) finished in
-   this round, on the schematic with the extracted integrator, with the circuits as they stood
-   after the W0 change and before the VMID filter, which leaves the DC levels alone. The other
-   fifteen samples were not run. Over the five samples W0 ran from 498 to 520 ns (sigma 8.2
-   ns), 88 ns or more after the latest ARM at 410 ns and 54 ns or more past ARM plus the width
-   comparator's 34 ns. The 50 pC width ran from 722 to 750 ns (sigma 11 ns), 100 ns or more
-   inside the window bound at 840 to 850 ns. The channel is ready again 28 ns after OUT falls
-   plus the 100 ns reset, so 0.89 us after a 50 pC hit on the widest sample. The 10 pC
-   read-back error ran from 0.19 to 0.26 pC against 0.3 pC, and the INL from 0.73 to 0.91%
-   against 1.5% (0.82% without mismatch).
+   (benches/mismatch/mismatch.toml). In this round the func bench ran on the 15 samples of
+   seeds 1 to 3 and the inl bench on 13 of them (seed 3's last two inl samples and all of seed 4
+   were not run), on the schematic with the extracted integrator, with the circuits as they
+   stood after the W0 change and before the VMID filter, which leaves the DC levels alone.
+   Figures are read from each sample's own run, since the draws of seeds 2 and 3 were stopped
+   before their reports.
+
+   =========================  =======  =======  =========  ==================
+   Figure                     least    most     sigma      samples
+   =========================  =======  =======  =========  ==================
+   W0 (inl)                   479 ns   562 ns   22 ns      13
+   2 pC width (func)          475 ns   571 ns   24 ns      15
+   50 pC width (func)         676 ns   809 ns   31 ns      15
+   10 pC read-back error      0.17 pC  0.26 pC  0.03 pC    15
+   INL                        0.73 %   0.91 %   0.06 %     13
+   =========================  =======  =======  =========  ==================
+
+   The least W0 lies 69 ns after the latest ARM at 410 ns and 35 ns past ARM plus the width
+   comparator's 34 ns. The widest 50 pC pulse ends 31 ns inside the window bound at 840 to
+   850 ns. The channel is ready again 28 ns after OUT falls plus the 100 ns reset, so 0.95 us
+   after a 50 pC hit on the widest sample. Mismatch spreads W0 by about twice what the three
+   corners left on each side, so the margins at slow and fast are not safe under mismatch at
+   those corners. That combination has not been run.
