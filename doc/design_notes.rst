@@ -305,7 +305,8 @@ Overload and the VMID pin
    the termination takes three quarters of the hit's charge out of the VMID pin, whose 10 ohm
    and 1 uF give it back with 10 us, and W0 follows VMID through the ladder. The overload bench
    now probes at 1, 4 and 8 us and prints the time by which a 2 pC hit is back within 0.1 pC
-   (2.7 us at typical, 3.5 us at slow with the stiffer ladder). qtc_vref now takes VMID through
+   (2.7 us at typical, 3.5 us at slow with the stiffer ladder, signoff sim on the schematic with
+   the extracted integrator). qtc_vref now takes VMID through
    2 MOhm and 10 pF (20 us) before R1, with a power-up bypass of its own, so a sag of the pin
    passes to W0 only in part. The V/I still takes VMID directly, where a move of VMID cancels.
    The 2 pC hit at 1.0 us then reads 0.034, 0.066 and 0.002 pC off at typical, slow and fast

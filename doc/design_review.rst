@@ -225,7 +225,7 @@ show each fix; where the fix does not yet meet its figure, the row stands in sig
      - serious
      - The ladder runs on eight times the current through units of eight in parallel (7.5
        kOhm at VSTART), with 29 pF on VSTART. The reset now ends within 0.02 mV at slow and
-       0.12 mV at fast.
+       0.12 mV at fast (reset_block, schematic with the extracted integrator, 2026-12-21).
      - reset_block at every corner; pileup and pileup_ready (met at every corner)
    * - 27
      - At the crossings fast and hot at 1.08 V and fast with worst-case passives, the reset

@@ -74,13 +74,18 @@ def ladder(hits, paired, spare):
     }
 
 
-def shift_from_first(hits, paired, charge, slope):
-    """Largest reading change of the later hits of a charge against its first."""
+def shifts_from_first(hits, paired, charge, slope):
+    """Reading change of each later hit of a charge against its first, with its index."""
     indices = [i for i, (_, q) in enumerate(hits) if q == charge]
     if len(indices) < 2:
         raise MeasureError(f"the deck needs two {charge} pC hits")
     reference = width(paired[indices[0]])
-    return max(abs(width(paired[i]) - reference) for i in indices[1:]) / slope
+    return [(i, abs(width(paired[i]) - reference) / slope) for i in indices[1:]]
+
+
+def shift_from_first(hits, paired, charge, slope):
+    """Largest reading change of the later hits of a charge against its first."""
+    return max(shift for _, shift in shifts_from_first(hits, paired, charge, slope))
 
 
 def pileup(hits, paired, spare):
@@ -170,12 +175,11 @@ def overload(hits, paired, spare):
     big = max(range(len(hits)), key=lambda i: hits[i][1])
     if hits[big][1] <= 50.0:
         raise MeasureError("the deck has no hit past full scale")
-    reference = width(paired[first_of(hits, 2.0)])
-    probes = [i for i in range(big + 1, len(hits)) if hits[i][1] == 2.0]
+    probes = [(i, shift) for i, shift in shifts_from_first(hits, paired, 2.0, slope) if i > big]
     if not probes:
         raise MeasureError("the deck has no 2 pC hit after the big one")
-    delays = [hits[i][0] - hits[big][0] for i in probes]
-    errors = [abs(width(paired[i]) - reference) / slope for i in probes]
+    delays = [hits[i][0] - hits[big][0] for i, _ in probes]
+    errors = [shift for _, shift in probes]
 
     recovery = None
     for k, error in enumerate(errors):
