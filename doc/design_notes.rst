@@ -581,6 +581,12 @@ W0 and the 50 pC width at the crossings
    ss_best_passives. The inl bench and the other channel benches have not been run at the
    crossings.
 
+Mismatch target drew no samples
+   The first ``make mismatch`` passed ``--samples 20`` to the func and inl benches, but signoff
+   draws samples only for rows that ask for them, and no func or inl row does. It would have
+   run typical once. The target now runs its own configuration, whose rows ask for five
+   samples a draw.
+
 Mismatch at typical
    ``make mismatch`` runs func and inl on fixed-seed mismatch samples at typical, in four draws
    of five (seeds 1 to 4), each judged against rows of its own configuration
