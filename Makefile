@@ -45,13 +45,12 @@ BLOCK_BENCHES := lna_block lpf_block disc_block integ_block wcomp_block vref_blo
 blocks: logic
 	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
-# func and inl on 20 fixed-seed mismatch samples at typical, outside CI, with the threshold
-# trimmed as the tester sets it: four draws of five, each with its own report in
-# build/mismatch/CORNER/seedN. MISMATCH_BENCHES and MISMATCH_CORNER take other benches or a
-# corner, e.g. the untrimmed func and inl, or func_trim at slow.
+# func and inl on 20 fixed-seed mismatch samples at typical, outside CI: four draws of five,
+# each with its own report in build/mismatch/CORNER/seedN. MISMATCH_BENCHES and
+# MISMATCH_CORNER take other benches or a corner, e.g. the func bench at slow.
 SEEDS ?= 1 2 3 4
 JOBS ?= 8
-MISMATCH_BENCHES ?= func_trim inl_trim
+MISMATCH_BENCHES ?= func inl
 MISMATCH_CORNER ?= typ
 mismatch: logic layout
 	@status=0; for seed in $(SEEDS); do \

@@ -590,26 +590,98 @@ Mismatch target drew no samples
 Mismatch at typical
    ``make mismatch`` runs func and inl on fixed-seed mismatch samples at typical, in four draws
    of five (seeds 1 to 4), each judged against rows of its own configuration
-   (benches/mismatch/mismatch.toml). In this round the func bench ran on the 15 samples of
-   seeds 1 to 3 and the inl bench on 13 of them (seed 3's last two inl samples and all of seed 4
-   were not run), on the schematic with the extracted integrator, with the circuits as they
-   stood after the W0 change and before the VMID filter, which leaves the DC levels alone.
-   Figures are read from each sample's own run, since the draws of seeds 2 and 3 were stopped
-   before their reports.
+   (benches/mismatch/mismatch.toml). All 20 samples ran on 2026-12-21 on commit d1fdafc, on
+   the schematic with the extracted integrator, with the target's command for each seed run
+   side by side (``-j 2`` each, into build/mismatch/seedN). Eighteen samples converted; on two
+   (40002 and 40003) no 2 or 10 pC hit gave an OUT pulse, in func or in inl, for the reason in
+   the next note. The figures of the 18:
 
    =========================  =======  =======  =========  ==================
    Figure                     least    most     sigma      samples
    =========================  =======  =======  =========  ==================
-   W0 (inl)                   479 ns   562 ns   22 ns      13
-   2 pC width (func)          475 ns   571 ns   24 ns      15
-   50 pC width (func)         676 ns   809 ns   31 ns      15
-   10 pC read-back error      0.17 pC  0.26 pC  0.03 pC    15
-   INL                        0.73 %   0.91 %   0.06 %     13
+   W0 (inl)                   469 ns   538 ns   19 ns      18
+   2 pC width (func)          478 ns   547 ns   19 ns      18
+   50 pC width (func)         685 ns   773 ns   24 ns      18
+   10 pC read-back error      0.15 pC  0.27 pC  0.03 pC    18
+   INL                        0.74 %   0.93 %   0.06 %     18
    =========================  =======  =======  =========  ==================
 
-   The least W0 lies 69 ns after the latest ARM at 410 ns and 35 ns past ARM plus the width
-   comparator's 34 ns. The widest 50 pC pulse ends 31 ns inside the window bound at 840 to
-   850 ns. The channel is ready again 28 ns after OUT falls plus the 100 ns reset, so 0.95 us
-   after a 50 pC hit on the widest sample. Mismatch spreads W0 by about twice what the three
-   corners left on each side, so the margins at slow and fast are not safe under mismatch at
-   those corners. That combination has not been run.
+   The least W0 lies 59 ns after the latest ARM at 410 ns and 25 ns past ARM plus the width
+   comparator's 34 ns. The widest 50 pC pulse ends 77 ns inside the window bound at 850 ns,
+   and the channel is ready again 28 ns after OUT falls plus the 100 ns reset, so 0.90 us
+   after a 50 pC hit on the widest sample. Every row of the configuration is met on the 18;
+   on seed 4 they print "not measured" for the two samples.
+
+Untrimmed threshold under mismatch
+   On samples 40002 and 40003 DISC stayed high from the start of the run, so the sequencer saw
+   no edge until the 50 pC hit. A copy of sample 40002's deck with the inner nodes saved (not
+   committed) showed the LNA's output at rest 0.14 mV above VMID and VTH 1.5 mV above it, with
+   DISC high. A bisection on the operating point in the same deck put the discriminator's trip
+   point at 1.645 mV above VMID: its offset, 1.5 mV at its input, took the trip point past the
+   pin's 1.5 mV. The plan's trigger level, 0.6 mV at IN, is 1.4 times the offset's sigma
+   (0.43 mV at IN from the offset bench), so about one channel in twelve would fire at rest
+   untrimmed, and a 3-sigma offset the other way (1.3 mV at IN) would set the level at 1.9 mV,
+   past the 0.5 pC pulse's 1.67 mV peak. The specification gives the offset before trim: the channel is meant to be used with
+   VTH trimmed on each channel. Two copies of the func deck of samples 40002 and 40003 (not
+   committed) trimmed VTH first: a copy of the deck without the sequencer, loaded again under
+   the sample's seed so that every device keeps its draw, finds the trip point by bisection
+   on the operating point, and the run then goes on with VTH 1.5 mV above it.
+   With VTH 3.145 and 3.256 mV above VMID (trip points 1.645 and 1.756 mV) both converted: the
+   func readout on those runs gave a 10 pC error of 0.19 and 0.27 pC, 2 pC widths of 487 and
+   520 ns, 50 pC widths of 691 and 734 ns and lead times of 9.5 and 9.7 ns. Their inl was not
+   run trimmed.
+   The trim is not in the committed benches. signoff refuses a deck that reseeds ("a deck
+   simulates one sample"), and the co-simulated sequencer does not start in a transient that
+   follows an operating point in the same run. The trim therefore has to happen inside the
+   transient, with the sequencer held in reset while it searches and VTH's 10 us pin filter
+   settled before the first hit; that bench is not built. It stands in signoff/pending.
+
+W0 spread under mismatch, block by block
+   To find what spreads W0 under mismatch, one-off operating-point decks (not committed) held
+   Cint at 0.45 V in the channel's netlist (the extracted integrator, no logic, RELEASE high)
+   and read the current that the circuit draws from Cint while ARM is low (the gate) and
+   after ARM, with VSTART - VREF and the filter's output, on 20 fixed-seed mismatch draws at
+   typical and at slow. Mismatch was left on in one block at a time (mm_ok off on every other
+   device). W0 is then estimated as T_gate + (Cint (VSTART - VREF) - I_gate T_gate) / I_arm,
+   with T_gate = 400 ns and Cint = 40 pF. It leaves out the delays, the charge that the reset
+   leaves on Cint as it turns off, and the width comparator, so it reads about 50 ns below the
+   benches' W0, but its spread is the DC part of theirs. The net current is read after ARM,
+   and for the LNA and the filter it is the current that their offset adds during the gate.
+
+   ==================================  ================  ===================
+   Mismatch on                         current, sd       W0 estimate, sd
+   ==================================  ================  ===================
+   every block                         0.80 uA (2.7 %)   16.6 ns
+   qtc_integrator                      0.90 uA (3.1 %)   13.8 ns
+   qtc_lna (its offset on the V/I)     0.80 uA, gate     11.0 ns
+   qtc_bias (the 10 uA copy)           0.54 uA (1.8 %)   8.5 ns
+   qtc_lpf (its offset on the V/I)     0.36 uA, gate     4.9 ns
+   qtc_vref (VSTART - VREF, 1.8 mV)    -                 2.5 ns
+   ==================================  ================  ===================
+
+   At slow the whole spread is 17.3 ns (integrator 13.5, LNA 10.9). Inside the integrator
+   (its schematic, in device groups) the V/I's IN-side follower with its output mirror gives
+   0.47 uA and its VMID-side follower 0.37 uA: a follower's offset drives current through the
+   850 ohm Gm resistor, and the output mirror copies its 20 uA of quiescent current with its
+   own error onto Cint, where a second copy takes it back out. The six discharge units with
+   their reference give 0.24 uA; the reset amplifier and the switches give none, since
+   RELEASE turns them off. The three groups add in quadrature to 0.64 uA against 0.95 uA
+   with the whole integrator, a gap that 20 draws leave open. The LNA's offset, 0.72 mV at
+   the filter's output, reaches the V/I's input during the gate. W0 is the channel's
+   pedestal, which the tester reads and takes out, so this spread costs window margin and not
+   accuracy. Narrowing it would take a V/I whose quiescent current does not cross Cint's
+   node, larger follower devices, or a baseline sampled while idle in place of VMID at the
+   V/I's reference input; none of these has been built.
+
+Mismatch at slow and fast
+   Where W0 and the 50 pC width keep least margin, the func bench ran on the five samples of
+   seed 2 at slow and at fast (``make mismatch MISMATCH_CORNER=slow MISMATCH_BENCHES=func
+   SEEDS=2 JOBS=2``, and the same at fast), on 2026-12-21 with the circuits of d1fdafc, on the
+   schematic with the extracted integrator. Seed 2 was taken because the widest 50 pC pulse of
+   the earlier round at typical was in its draw. At slow the 50 pC width ran from 779 to
+   839 ns (sample 20004, 11 ns inside the window bound) and the 10 pC error from 0.19 to
+   0.24 pC. At fast the 2 pC width ran from 441 to 506 ns. On sample 20003 it was 441 ns at
+   4.30 ns/pC, which puts W0 near 432 ns on the line through its widths: Cint crosses VREF
+   about 398 ns after OUT rises, before ARM, so that sample's smallest charges end at ARM and
+   read high. Its 10 pC error was 0.10 pC, since func reads 2, 10 and 50 pC. The inl bench
+   did not run at slow or fast under mismatch. This stands in signoff/pending.

@@ -5,7 +5,7 @@ The plan of the channel was reviewed before any circuit was drawn, by reading an
 calculation, against the specification and the kit's figures (rows 1 to 9). The first cut was
 then simulated on its schematic at typical, slow and fast, and the revised plan read once more
 against the first cut's netlists (rows 10 to 22). Rows 23 to 26 were met while building the
-channel, and rows 27 to 31 at the crossings of the ranges. Each row is a case that broke the
+channel, rows 27 to 31 at the crossings of the ranges, and rows 32 and 33 in the mismatch runs. Each row is a case that broke the
 plan or the circuit, worked through to a number. "Covered by" names the bench or run that must
 show each fix; where the fix does not yet meet its figure, the row stands in signoff/pending.
 
@@ -54,7 +54,8 @@ show each fix; where the fix does not yet meet its figure, the row stands in sig
        ARM at fast and the 50 pC width past the bound at slow.
      - serious
      - W0 440 to 600 ns with 3-sigma offsets, bound at 850 ns, ready by 950 ns.
-     - pileup; func and inl on mismatch samples are not run yet
+     - pileup; ``make mismatch`` (W0 469 to 538 ns and the 50 pC width 685 to 773 ns on 18
+       samples at typical); func on five samples at slow and fast, where row 33 stays open
    * - 6
      - The noise sum left out the width comparator, Idis and the V/I output devices, and
        integrated over 400 ns rather than the width (up to 600 ns): 0.077 pC against 0.05 pC.
@@ -261,4 +262,21 @@ show each fix; where the fix does not yet meet its figure, the row stands in sig
      - None yet. A tail current set against a replica of the load resistor. Open in
        signoff/pending.
      - disc_block in ``make crossings``
-
+   * - 32
+     - Under mismatch at typical, 2 of 20 samples hold DISC high at rest: the discriminator's
+       trip point lies 1.645 mV above VMID against VTH at 1.5 mV. The trigger level of 0.6 mV
+       at IN is 1.4 sigma of the threshold offset before trim.
+     - serious
+     - VTH trimmed on each channel, as the specification's "before trim" implies: the trip
+       point found with IN at rest and VTH set 1.5 mV above it. Shown on the two samples by
+       one-off decks; the trim is not in the committed benches. Open in signoff/pending.
+     - ``make mismatch`` (seed 4)
+   * - 33
+     - W0 spreads by 19 ns sigma under mismatch, mostly from the V/I's quiescent currents on
+       Cint and the LNA's offset during the gate. At fast one of five samples has W0 near
+       432 ns, so Cint crosses VREF before ARM and its smallest charges read high.
+     - serious
+     - None yet. A V/I whose quiescent current does not cross Cint's node, or a baseline
+       sampled while idle at the V/I's reference input. Open in signoff/pending.
+     - func at fast on seed 2 (``make mismatch MISMATCH_CORNER=fast``); the block-by-block
+       estimate in the design notes
