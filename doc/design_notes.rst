@@ -618,23 +618,24 @@ Untrimmed threshold under mismatch
    committed) showed the LNA's output at rest 0.14 mV above VMID and VTH 1.5 mV above it, with
    DISC high. A bisection on the operating point in the same deck put the discriminator's trip
    point at 1.645 mV above VMID: its offset, 1.5 mV at its input, took the trip point past the
-   pin's 1.5 mV. The plan's trigger level, 0.6 mV at IN, is 1.4 times the offset's sigma
-   (0.43 mV at IN from the offset bench), so about one channel in twelve would fire at rest
+   pin's 1.5 mV. The plan's trigger level, 0.6 mV at IN, is 1.4 times the offset's sigma (0.43
+   mV at IN from the offset bench), so about one channel in twelve would fire at rest
    untrimmed, and a 3-sigma offset the other way (1.3 mV at IN) would set the level at 1.9 mV,
-   past the 0.5 pC pulse's 1.67 mV peak. The specification gives the offset before trim: the channel is meant to be used with
-   VTH trimmed on each channel. Two copies of the func deck of samples 40002 and 40003 (not
-   committed) trimmed VTH first: a copy of the deck without the sequencer, loaded again under
-   the sample's seed so that every device keeps its draw, finds the trip point by bisection
-   on the operating point, and the run then goes on with VTH 1.5 mV above it.
-   With VTH 3.145 and 3.256 mV above VMID (trip points 1.645 and 1.756 mV) both converted: the
-   func readout on those runs gave a 10 pC error of 0.19 and 0.27 pC, 2 pC widths of 487 and
-   520 ns, 50 pC widths of 691 and 734 ns and lead times of 9.5 and 9.7 ns. Their inl was not
-   run trimmed.
-   The trim is not in the committed benches. signoff refuses a deck that reseeds ("a deck
-   simulates one sample"), and the co-simulated sequencer does not start in a transient that
-   follows an operating point in the same run. The trim therefore has to happen inside the
-   transient, with the sequencer held in reset while it searches and VTH's 10 us pin filter
-   settled before the first hit; that bench is not built. It stands in signoff/pending.
+   past the 0.5 pC pulse's 1.67 mV peak. The specification gives the offset before trim: the
+   channel is meant to be used with VTH trimmed on each channel. Two copies of the func deck of
+   samples 40002 and 40003 (not committed) trimmed VTH first: a copy of the deck without the
+   sequencer, loaded again under the sample's seed so that every device keeps its draw, finds
+   the trip point by bisection on the operating point, and the run then goes on with VTH 1.5 mV
+   above it. With VTH 3.145 and 3.256 mV above VMID (trip points 1.645 and 1.756 mV) both
+   converted: the func readout on those runs gave a 10 pC error of 0.19 and 0.27 pC, 2 pC
+   widths of 487 and 520 ns, 50 pC widths of 691 and 734 ns and lead times of 9.5 and 9.7 ns.
+   Their inl was not run trimmed. The trim is not in the committed benches. signoff refuses a
+   deck that reseeds ("a deck simulates one sample"): trimmed func and inl decks that did so
+   were committed once and taken out in the next commit when make mismatch stopped on that
+   message. Besides, the co-simulated sequencer does not start in a transient that follows an
+   operating point in the same run. The trim therefore has to happen inside the transient, with
+   the sequencer held in reset while it searches and VTH's 10 us pin filter settled before the
+   first hit; that bench is not built. It stands in signoff/pending.
 
 W0 spread under mismatch, block by block
    To find what spreads W0 under mismatch, one-off operating-point decks (not committed) held
@@ -678,10 +679,16 @@ Mismatch at slow and fast
    seed 2 at slow and at fast (``make mismatch MISMATCH_CORNER=slow MISMATCH_BENCHES=func
    SEEDS=2 JOBS=2``, and the same at fast), on 2026-12-21 with the circuits of d1fdafc, on the
    schematic with the extracted integrator. Seed 2 was taken because the widest 50 pC pulse of
-   the earlier round at typical was in its draw. At slow the 50 pC width ran from 779 to
-   839 ns (sample 20004, 11 ns inside the window bound) and the 10 pC error from 0.19 to
-   0.24 pC. At fast the 2 pC width ran from 441 to 506 ns. On sample 20003 it was 441 ns at
-   4.30 ns/pC, which puts W0 near 432 ns on the line through its widths: Cint crosses VREF
-   about 398 ns after OUT rises, before ARM, so that sample's smallest charges end at ARM and
-   read high. Its 10 pC error was 0.10 pC, since func reads 2, 10 and 50 pC. The inl bench
-   did not run at slow or fast under mismatch. This stands in signoff/pending.
+   the earlier round at typical was in its draw. At slow the 50 pC width ran from 779 to 839 ns
+   (sample 20004, 11 ns inside the window bound) and the 10 pC error from 0.19 to 0.24 pC. At
+   fast the 2 pC width ran from 441 to 506 ns. On sample 20003 it was 441 ns at 4.30 ns/pC,
+   which puts W0 near 432 ns on the line through its widths, under the 444 ns of ARM plus the
+   width comparator that the configuration's W0 row holds. A copy of that run's deck with the
+   inner nodes saved (not committed, 2 pC hit only) showed ARM 404 ns after OUT rose and Cint
+   crossing VREF 412 ns after it, 7.7 ns after ARM, with BELOW 29 ns later. At 4.30 ns/pC a 0.5
+   pC hit crosses about 1 ns after ARM, so this sample still reads the specified range, with
+   about 1 ns to spare; a charge under about 0.3 pC would cross before ARM and end at ARM. Its
+   10 pC error was 0.10 pC. The same block-by-block estimate at fast gives a W0 spread of 19.2
+   ns (integrator alone 18.7 ns, LNA alone 12.4 ns, on the same 20 draws), so the causes are
+   those at typical. No design change has been tried for it yet. The inl bench did not run at
+   slow or fast under mismatch. This stands in signoff/pending.

@@ -5,9 +5,10 @@ The plan of the channel was reviewed before any circuit was drawn, by reading an
 calculation, against the specification and the kit's figures (rows 1 to 9). The first cut was
 then simulated on its schematic at typical, slow and fast, and the revised plan read once more
 against the first cut's netlists (rows 10 to 22). Rows 23 to 26 were met while building the
-channel, rows 27 to 31 at the crossings of the ranges, and rows 32 and 33 in the mismatch runs. Each row is a case that broke the
-plan or the circuit, worked through to a number. "Covered by" names the bench or run that must
-show each fix; where the fix does not yet meet its figure, the row stands in signoff/pending.
+channel, rows 27 to 31 at the crossings of the ranges, and rows 32 and 33 in the mismatch
+runs. Each row is a case that broke the plan or the circuit, worked through to a number.
+"Covered by" names the bench or run that must show each fix; where the fix does not yet meet
+its figure, the row stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -274,7 +275,8 @@ show each fix; where the fix does not yet meet its figure, the row stands in sig
    * - 33
      - W0 spreads by 19 ns sigma under mismatch, mostly from the V/I's quiescent currents on
        Cint and the LNA's offset during the gate. At fast one of five samples has W0 near
-       432 ns, so Cint crosses VREF before ARM and its smallest charges read high.
+       432 ns, under the 444 ns budget: a 0.5 pC hit has Cint cross VREF about 1 ns after ARM,
+       and a charge under about 0.3 pC would cross before it.
      - serious
      - None yet. A V/I whose quiescent current does not cross Cint's node, or a baseline
        sampled while idle at the V/I's reference input. Open in signoff/pending.

@@ -68,7 +68,8 @@ with the extracted integrator, 2026-12-21), 18 samples convert with W0 from 469 
 discriminator's offset puts its trip point past VTH's 1.5 mV, so DISC stays high at rest: VTH
 is to be trimmed on each channel, 1.5 mV above its trip point, and one-off trimmed copies of
 those two runs convert. At fast, one of five samples (func, seed 2) has W0 near 432 ns, under
-ARM plus the width comparator; both stand in signoff/pending.
+the 444 ns budget of ARM plus the width comparator; a 0.5 pC hit there has Cint cross VREF
+about 1 ns after ARM. Both stand in signoff/pending.
 
 The integrator's layout (doc/qtc_integrator_layout.png, from `make layout-png`) measures
 105,090 um2 (`signoff run signoff/qtc_integrator.toml`), with Cint's nine MIM units over the
@@ -150,7 +151,7 @@ A hit that arrives while the channel is busy is lost, and without a clock a hit 
 | VDD, VSS | supply | 1.08 to 1.32 V | corner VDD through 1 ohm and 1 nH |
 | IN | analog in | VMID, pulses down to -167 mV | PMT current source with 5 pF, 1 nH bond wire |
 | VMID | bias in | 0.35 V | 10 ohm and 1 uF at the pin |
-| VTH | analog in | VMID + 1.5 mV (0.6 mV at IN) above the channel's trip point, trimmed on each channel | 1 kOhm and 10 nF |
+| VTH | analog in | 1.5 mV (0.6 mV at IN) above the channel's own trip point, trimmed on each channel; the benches use VMID + 1.5 mV | 1 kOhm and 10 nF |
 | CAL | analog in | 125 mV per pC, test mode only | 50 ohm, 15 ns edges (1 ns in the isolation bench) |
 | IREF | current in | 10 uA into the pin | current source with 1 MOhm |
 | CLK | digital in | 100 MHz | 50 ohm, 0.5 ns edges |
