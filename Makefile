@@ -8,7 +8,8 @@ CORNER ?= typ
 
 include logic/logic.mk
 
-.PHONY: all deps func test unit signoff pending blocks lna-drive mismatch crossings clean
+.PHONY: all deps func test unit signoff pending blocks lna-drive mismatch crossings
+.PHONY: overload-recovery timetable clean
 
 all: logic
 
@@ -41,7 +42,8 @@ sim: logic layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # block benches at one corner
-BLOCK_BENCHES := lna_block lpf_block disc_block integ_block wcomp_block vref_block reset_block decap_block seq_cosim
+BLOCK_BENCHES := lna_block lpf_block disc_block integ_block wcomp_block vref_block reset_block decap_block
+BLOCK_BENCHES += cal_block seq_cosim
 blocks: logic
 	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
@@ -65,6 +67,17 @@ crossings: logic layout
 	  $(SIGNOFF) sim benches/crossings/crossings.toml $(BLOCK_BENCHES) --corner $$corner -j $(JOBS) \
 	    --out build/crossings/$$corner || exit 1; \
 	done
+
+# records that no row needs, outside CI, recorded in the design notes
+RECORDS := benches/records/records.toml
+
+# 2 pC hits 1, 4 and 8 us after a hit of ten times full scale, at the three corners
+overload-recovery: logic layout
+	$(SIGNOFF) sim $(RECORDS) overload --corner typ,slow,fast -j 3 --out build/records/overload
+
+# wall seconds and timepoints of every run of the last sign-off run
+timetable:
+	$(PYTHON) -m measure.timetable build/signoff/ibaqt
 
 # the LNA alone at 50 pC and the slow corner, recorded in the design notes
 lna-drive:

@@ -8,17 +8,17 @@ VSTROBE strobe_pin 0 0
 VCAL cal_pin 0 0
 
 xh1 pmt 0 qtc_hit q=0.5 t0=0.5u
-xh2 pmt 0 qtc_hit q=1 t0=2u
-xh3 pmt 0 qtc_hit q=2 t0=3.5u
-xh4 pmt 0 qtc_hit q=5 t0=5u
-xh5 pmt 0 qtc_hit q=10 t0=6.5u
-xh6 pmt 0 qtc_hit q=20 t0=8u
-xh7 pmt 0 qtc_hit q=35 t0=9.5u
-xh8 pmt 0 qtc_hit q=50 t0=11u
+xh2 pmt 0 qtc_hit q=1 t0=1.5u
+xh3 pmt 0 qtc_hit q=2 t0=2.5u
+xh4 pmt 0 qtc_hit q=5 t0=3.5u
+xh5 pmt 0 qtc_hit q=10 t0=4.5u
+xh6 pmt 0 qtc_hit q=20 t0=5.5u
+xh7 pmt 0 qtc_hit q=35 t0=6.5u
+xh8 pmt 0 qtc_hit q=50 t0=7.5u
 
 .control
 save v(out_pin)
-tran 0.2n 12.5u
+tran 5n 8.45u
 wrdata out.txt v(out_pin)
 .endc
 .end

@@ -27,7 +27,7 @@ RCAL cal_s cal_pin 50
 
 .control
 save v(out_pin)
-tran 0.2n 11u
+tran 5n 11u
 wrdata out.txt v(out_pin)
 .endc
 .end

@@ -14,7 +14,7 @@ xh4 pmt 0 qtc_hit q=2 t0=4u
 
 .control
 save v(out_pin) i(vsup) v(vsup) i(vmids) v(vmid_s) i(vths) v(vth_s) v(iref_pin)
-tran 0.2n 5u
+tran 5n 5u
 wrdata out.txt v(out_pin)
 let pw_vsup = i(vsup)*v(vsup)
 let pw_vmid = i(vmids)*v(vmid_s)

@@ -14,15 +14,15 @@ VCAL cal_pin 0 0
 
 * clean 2 and 10 pC hits, then 2 pC hits 5 ns apart in ripple phase
 xh1 pmt 0 qtc_hit q=2 t0=0.5u
-xh2 pmt 0 qtc_hit q=10 t0=1.6u
-xh3 pmt 0 qtc_hit q=2 t0=2.7u
-xh4 pmt 0 qtc_hit q=2 t0=3.905u
-xh5 pmt 0 qtc_hit q=2 t0=5.11u
-xh6 pmt 0 qtc_hit q=2 t0=6.315u
+xh2 pmt 0 qtc_hit q=10 t0=1.5u
+xh3 pmt 0 qtc_hit q=2 t0=2.5u
+xh4 pmt 0 qtc_hit q=2 t0=3.505u
+xh5 pmt 0 qtc_hit q=2 t0=4.51u
+xh6 pmt 0 qtc_hit q=2 t0=5.515u
 
 .control
 save v(out_pin)
-tran 0.2n 9.5u
+tran 5n 6.6u
 wrdata out.txt v(out_pin)
 .endc
 .end

@@ -11,12 +11,12 @@ VSTROBE strobe_pin 0 0
 VCAL cal_pin 0 0
 
 xh1 pmt 0 qtc_hit q=2 t0=5.1u
-xh2 pmt 0 qtc_hit q=10 t0=6.3u
-xh3 pmt 0 qtc_hit q=2 t0=7.5u
+xh2 pmt 0 qtc_hit q=10 t0=6.1u
+xh3 pmt 0 qtc_hit q=2 t0=7.1u
 
 .control
 save v(out_pin)
-tran 0.2n 8.5u
+tran 5n 7.75u
 wrdata out.txt v(out_pin)
 .endc
 .end

@@ -22,12 +22,20 @@ def slope_between(hits, paired, low, high):
 
 
 def func(hits, paired, spare):
+    """Read-back of 10 pC through the 2 and 50 pC line, and the spread of the 2 pC hits.
+
+    The 2 pC hits land at several phases of the clock, so their spread is the clock-phase
+    figure; it is read with the 2 to 10 pC gain.
+    """
     a, b, c = first_of(hits, 2.0), first_of(hits, 10.0), first_of(hits, 50.0)
     w2, w10, w50 = (width(paired[i]) for i in (a, b, c))
     slope = (w50 - w2) / 48.0
     if slope <= 0:
         raise MeasureError("the width does not grow with charge")
     q10 = 2.0 + (w10 - w2) / slope
+    phases = [width(paired[i]) for i, (_, q) in enumerate(hits) if q == 2.0]
+    if len(phases) < 2:
+        raise MeasureError("the deck needs 2 pC hits at two clock phases at least")
     return {
         "lead_ns": (paired[a][0] - hits[a][0]) * 1e9,
         "w2_ns": w2 * 1e9,
@@ -36,6 +44,7 @@ def func(hits, paired, spare):
         "ns_per_pc": slope * 1e9,
         "q10_read_pc": q10,
         "q10_err_pc": abs(q10 - 10.0),
+        "spread_pc": (max(phases) - min(phases)) / slope_between(hits, paired, 2.0, 10.0),
         "false_hits": len(spare),
     }
 
@@ -88,24 +97,70 @@ def shift_from_first(hits, paired, charge, slope):
     return max(shift for _, shift in shifts_from_first(hits, paired, charge, slope))
 
 
-def pileup(hits, paired, spare):
-    slope = slope_between(hits, paired, 2.0, 50.0)
-    big = first_of(hits, 50.0)
-    after = first_of(hits, 2.0, after=hits[big][0])
+def after_big(hits, big, charge=2.0):
+    """The first hit of a charge 0.9 to 1.1 us after the hit at index big."""
+    after = first_of(hits, charge, after=hits[big][0])
     if not 0.9e-6 <= hits[after][0] - hits[big][0] <= 1.1e-6:
-        raise MeasureError("the 2 pC hit does not follow the 50 pC hit by 1.0 us")
+        raise MeasureError(f"no {charge} pC hit follows the {hits[big][1]} pC hit by 1.0 us")
+    return after
+
+
+def late_hit(hits):
+    """(running, late): a hit landing 0.4 to 0.6 us into a 2 pC conversion, past its gate."""
+    for index in range(1, len(hits)):
+        delay = hits[index][0] - hits[index - 1][0]
+        if hits[index - 1][1] == 2.0 and 0.4e-6 < delay < 0.6e-6:
+            return index - 1, index
+    raise MeasureError("the deck has no hit landing after the gate of a 2 pC hit")
+
+
+def pileup(hits, paired, spare):
+    """Readings that follow other hits: a 50 pC hit 1.0 us before, a hit arriving after the
+    gate, and a hit of ten times full scale 1.0 us before; each against the first 2 pC hit."""
+    slope = slope_between(hits, paired, 2.0, 50.0)
     reference = width(paired[first_of(hits, 2.0)])
+
+    def shift(index):
+        return abs(width(paired[index]) - reference) / slope
+
+    after_50 = after_big(hits, first_of(hits, 50.0))
+    running, late = late_hit(hits)
+    big = max(range(len(hits)), key=lambda i: hits[i][1])
+    if hits[big][1] <= 50.0:
+        raise MeasureError("the deck has no hit past full scale")
     return {
-        "dq_pc": abs(width(paired[after]) - reference) / slope,
+        "dq_pc": shift(after_50),
+        "late_dq_pc": shift(running),
+        "late_pulses": 0 if paired[late] is None else 1,
+        "overload_dq_pc": shift(after_big(hits, big)),
+        "overload_width_ns": width(paired[big]) * 1e9,
         "ns_per_pc": slope * 1e9,
     }
 
 
 def shift_of_2pc(hits, paired, spare):
-    """psrr and calisol: later 2 pC readings against the first, with the 2 to 10 pC gain."""
+    """Later 2 pC readings against the first, with the 2 to 10 pC gain."""
     slope = slope_between(hits, paired, 2.0, 10.0)
     return {
         "dq_pc": shift_from_first(hits, paired, 2.0, slope),
+        "false_hits": len(spare),
+        "ns_per_pc": slope * 1e9,
+    }
+
+
+def calisol(hits, paired, spare):
+    """2 pC readings with a CAL step in their gate, and a last one with TEST rising in it.
+
+    The first 2 pC hit is the reference, the last is the TEST edge's, and those between
+    carry the CAL steps.
+    """
+    slope = slope_between(hits, paired, 2.0, 10.0)
+    shifts = shifts_from_first(hits, paired, 2.0, slope)
+    if len(shifts) < 2:
+        raise MeasureError("the deck needs 2 pC hits with a CAL step and with a TEST edge")
+    return {
+        "dq_pc": max(shift for _, shift in shifts[:-1]),
+        "testedge_dq_pc": shifts[-1][1],
         "false_hits": len(spare),
         "ns_per_pc": slope * 1e9,
     }
@@ -123,41 +178,6 @@ def startup(hits, paired, spare):
     return {
         "first_hit_err_pc": abs(first - last) / slope,
         "false_hits": len(spare),
-    }
-
-
-def late(hits, paired, spare):
-    """A hit arriving after the gate must leave the running reading alone and give no pulse."""
-    slope = slope_between(hits, paired, 2.0, 10.0)
-    big = first_of(hits, 50.0)
-    before = [i for i in range(big) if hits[i][1] == 2.0]
-    if len(before) < 2:
-        raise MeasureError("the deck needs an isolated 2 pC hit and one before the late hit")
-    running, reference = before[-1], before[0]
-    delay = hits[big][0] - hits[running][0]
-    if not 0.4e-6 < delay < 0.6e-6:
-        raise MeasureError("the 50 pC hit does not land after the gate of the 2 pC hit")
-    after = [i for i in range(big + 1, len(hits)) if hits[i][1] == 2.0]
-    if not after:
-        raise MeasureError("the deck needs a 2 pC hit after the late hit")
-    return {
-        "dq_pc": abs(width(paired[running]) - width(paired[reference])) / slope,
-        "late_pulses": 0 if paired[big] is None else 1,
-        "recovery_dq_pc": abs(width(paired[after[0]]) - width(paired[reference])) / slope,
-        "false_hits": len(spare),
-    }
-
-
-def phase(hits, paired, spare):
-    """Spread of the 2 pC readings over the clock phases at which the hits land."""
-    slope = slope_between(hits, paired, 2.0, 10.0)
-    widths = [width(paired[i]) for i, (_, q) in enumerate(hits) if q == 2.0]
-    if len(widths) < 2:
-        raise MeasureError("the deck needs two 2 pC hits")
-    return {
-        "spread_pc": (max(widths) - min(widths)) / slope,
-        "false_hits": len(spare),
-        "ns_per_pc": slope * 1e9,
     }
 
 
@@ -214,11 +234,8 @@ BENCHES = {
     "ladder": ladder,
     "pileup": pileup,
     "psrr": shift_of_2pc,
-    "calisol": shift_of_2pc,
+    "calisol": calisol,
     "startup": startup,
-    "late": late,
-    "phase": phase,
-    "testedge": shift_of_2pc,
     "overload": overload,
     "power": power,
 }

@@ -64,21 +64,26 @@ def test_pulse_high_at_start_fails():
         pulses([0, 1], [1.2, 0], 0.6)
 
 
+FUNC_HITS = [(1e-6, 2), (2.0025e-6, 2), (3e-6, 10), (5e-6, 50)]
+
+
 def test_func_known_answer(tmp_path):
-    hits = [(1e-6, 2), (3e-6, 10), (5e-6, 50)]
+    hits = FUNC_HITS
     # the 10 pC pulse is 1 pC long: it must read 11 pC
-    edges = [pulse_for(1e-6, 2), pulse_for(3e-6, 11), pulse_for(5e-6, 50)]
+    edges = [pulse_for(1e-6, 2), pulse_for(2.0025e-6, 2), pulse_for(3e-6, 11),
+             pulse_for(5e-6, 50)]
     write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 7e-6)
     figures = run("func", str(tmp_path), VDD)
     assert figures["q10_read_pc"] == pytest.approx(11.0, abs=0.01)
     assert figures["q10_err_pc"] == pytest.approx(1.0, abs=0.01)
     assert figures["ns_per_pc"] == pytest.approx(4.0, abs=0.01)
     assert figures["lead_ns"] == pytest.approx(5.0, abs=0.1)
+    assert figures["spread_pc"] == pytest.approx(0.0, abs=0.01)
     assert figures["false_hits"] == 0
 
 
 def test_func_gain_of_two_is_seen(tmp_path):
-    hits = [(1e-6, 2), (3e-6, 10), (5e-6, 50)]
+    hits = FUNC_HITS
     edges = [pulse_for(t, q, gain=8e-9) for t, q in hits]
     write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 7e-6)
     figures = run("func", str(tmp_path), VDD)
@@ -126,20 +131,73 @@ def test_shift_picks_largest_in_either_order():
         assert benches.shift_from_first(hits, paired, 2.0, 4e-9) == pytest.approx(0.75)
 
 
-def test_pileup_reads_the_hit_after_the_big_one(tmp_path):
-    hits = [(1e-6, 2), (3e-6, 50), (4e-6, 2)]
-    edges = [pulse_for(1e-6, 2), pulse_for(3e-6, 50), pulse_for(4e-6, 2.25)]
-    log = "ready_w = 5.09e-07\n"
-    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 6e-6, log)
-    figures = run("pileup", str(tmp_path), VDD)
+PILEUP_HITS = [(0.5e-6, 2), (1.5e-6, 50), (2.5e-6, 2), (3.5e-6, 50), (5.5e-6, 2),
+               (5.93e-6, 50), (7.0e-6, 500), (8.0e-6, 2)]
+
+
+def run_pileup(folder, readings, late_pulse=False, log="ready_w = 5.09e-07\n"):
+    """The 2 pC hits read these charges; the big hit ends at the bound, 845 ns."""
+    edges = []
+    for t, q in PILEUP_HITS:
+        if q == 2:
+            edges.append(pulse_for(t, readings.pop(0)))
+        elif q == 500:
+            edges.append((t + 5e-9, t + 850e-9))
+        elif t == 5.93e-6:
+            if late_pulse:
+                # the running conversion cut short, and a pulse of the late hit's own
+                edges[-1] = (edges[-1][0], t - 100e-9)
+                edges.append((t + 5e-9, t + 300e-9))
+        else:
+            edges.append(pulse_for(t, q))
+    write_run(folder, [hit(i, q, t) for i, (t, q) in enumerate(PILEUP_HITS)], edges,
+              9e-6, log)
+    return run("pileup", str(folder), VDD)
+
+
+def test_pileup_reads_each_hit_after_another(tmp_path):
+    # after the 50 pC hit 0.25 pC high, at the late hit 0.5 pC, after the overload 0.125 low
+    figures = run_pileup(tmp_path, [2, 2.25, 2.5, 1.875])
     assert figures["dq_pc"] == pytest.approx(0.25, abs=0.01)
+    assert figures["late_dq_pc"] == pytest.approx(0.5, abs=0.01)
+    assert figures["overload_dq_pc"] == pytest.approx(0.125, abs=0.01)
+    assert figures["late_pulses"] == 0
+    assert figures["overload_width_ns"] == pytest.approx(845, abs=0.5)
     assert figures["ready_dq_pc"] == pytest.approx(0.25, abs=0.01)
+    assert figures["ns_per_pc"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_pileup_readings_do_not_trade_places(tmp_path):
+    figures = run_pileup(tmp_path, [2, 1.875, 2.25, 2.5])
+    assert figures["dq_pc"] == pytest.approx(0.125, abs=0.01)
+    assert figures["late_dq_pc"] == pytest.approx(0.25, abs=0.01)
+    assert figures["overload_dq_pc"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_pileup_counts_a_pulse_of_the_late_hit(tmp_path):
+    figures = run_pileup(tmp_path, [2, 2, 2, 2], late_pulse=True)
+    assert figures["late_pulses"] == 1
 
 
 def test_pileup_without_ready_width_fails(tmp_path):
-    hits = [(1e-6, 2), (3e-6, 50), (4e-6, 2)]
-    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)],
-              [pulse_for(t, q) for t, q in hits], 6e-6)
+    with pytest.raises(MeasureError):
+        run_pileup(tmp_path, [2, 2, 2, 2], log="")
+
+
+def test_pileup_without_an_overload_fails(tmp_path):
+    hits = [(0.5e-6, 2), (1.5e-6, 50), (2.5e-6, 2), (5.5e-6, 2), (5.93e-6, 50)]
+    edges = [pulse_for(t, q) for t, q in hits[:4]]
+    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 7e-6,
+              "ready_w = 5.09e-07\n")
+    with pytest.raises(MeasureError):
+        run("pileup", str(tmp_path), VDD)
+
+
+def test_pileup_without_a_late_hit_fails(tmp_path):
+    hits = [(0.5e-6, 2), (1.5e-6, 50), (2.5e-6, 2), (7.0e-6, 500), (8.0e-6, 2)]
+    edges = [pulse_for(t, q) for t, q in hits[:3]] + [(7.005e-6, 7.85e-6), pulse_for(8e-6, 2)]
+    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 9e-6,
+              "ready_w = 5.09e-07\n")
     with pytest.raises(MeasureError):
         run("pileup", str(tmp_path), VDD)
 
@@ -190,9 +248,9 @@ def test_hit_without_time_fails():
 
 
 def test_missing_hit_pulse_fails(tmp_path):
-    hits = [(1e-6, 2), (3e-6, 10), (5e-6, 50)]
+    hits = FUNC_HITS
     write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)],
-              [pulse_for(1e-6, 2), pulse_for(5e-6, 50)], 7e-6)
+              [pulse_for(1e-6, 2), pulse_for(2.0025e-6, 2), pulse_for(5e-6, 50)], 7e-6)
     with pytest.raises(MeasureError):
         run("func", str(tmp_path), VDD)
 
@@ -210,7 +268,7 @@ def test_command_line_fails_without_run_folder(tmp_path):
 
 
 def test_command_line_prints_figures(tmp_path):
-    hits = [(1e-6, 2), (3e-6, 10), (5e-6, 50)]
+    hits = FUNC_HITS
     write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)],
               [pulse_for(t, q) for t, q in hits], 7e-6)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2")
@@ -220,36 +278,38 @@ def test_command_line_prints_figures(tmp_path):
     assert "q10_err_pc = " in result.stdout
 
 
-def test_late_hit_reading_and_its_missing_pulse(tmp_path):
-    hits = [(1e-6, 2), (2e-6, 10), (3e-6, 2), (3.43e-6, 50), (4.6e-6, 2)]
-    # the running 2 pC reading grows by 0.5 pC; the late hit gives no pulse
-    edges = [pulse_for(1e-6, 2), pulse_for(2e-6, 10), pulse_for(3e-6, 2.5), pulse_for(4.6e-6, 2)]
-    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 5.6e-6)
-    figures = run("late", str(tmp_path), VDD)
-    assert figures["dq_pc"] == pytest.approx(0.5, abs=0.01)
-    assert figures["late_pulses"] == 0
-    assert figures["recovery_dq_pc"] == pytest.approx(0.0, abs=0.01)
-
-
-def test_late_hit_that_starts_a_pulse_is_counted(tmp_path):
-    hits = [(1e-6, 2), (2e-6, 10), (3e-6, 2), (3.43e-6, 50), (4.6e-6, 2)]
-    edges = [pulse_for(1e-6, 2), pulse_for(2e-6, 10), (3.005e-6, 3.2e-6),
-             pulse_for(3.43e-6, 50), pulse_for(4.6e-6, 2)]
-    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 5.6e-6)
-    figures = run("late", str(tmp_path), VDD)
-    assert figures["late_pulses"] == 1
-
-
 def test_psrr_reading_shift_and_false_hit(tmp_path):
     hits = [(0.5e-6, 2), (1.6e-6, 10), (2.7e-6, 2), (3.9e-6, 2)]
     # the last 2 pC hit reads 0.25 pC high, and one pulse comes with no hit
     edges = [pulse_for(0.5e-6, 2), pulse_for(1.6e-6, 10), pulse_for(2.7e-6, 2),
              pulse_for(3.9e-6, 2.25), (6.0e-6, 6.3e-6)]
     write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 7e-6)
-    for bench in ("psrr", "calisol"):
-        figures = run(bench, str(tmp_path), VDD)
-        assert figures["dq_pc"] == pytest.approx(0.25, abs=0.01)
-        assert figures["false_hits"] == 1
+    figures = run("psrr", str(tmp_path), VDD)
+    assert figures["dq_pc"] == pytest.approx(0.25, abs=0.01)
+    assert figures["false_hits"] == 1
+
+
+CALISOL_HITS = [(0.5e-6, 2), (1.5e-6, 10), (2.5e-6, 2), (3.5e-6, 2), (4.5e-6, 2)]
+
+
+@pytest.mark.parametrize("readings", [(2.25, 1.9, 2.5), (1.9, 2.25, 2.5)])
+def test_calisol_keeps_the_test_edge_hit_apart(tmp_path, readings):
+    # CAL-step hits read 0.25 and 0.1 pC off in some order, the TEST edge hit 0.5 pC
+    edges = [pulse_for(0.5e-6, 2), pulse_for(1.5e-6, 10)]
+    edges += [pulse_for(t, q) for (t, _), q in zip(CALISOL_HITS[2:], readings)]
+    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(CALISOL_HITS)], edges, 5.5e-6)
+    figures = run("calisol", str(tmp_path), VDD)
+    assert figures["dq_pc"] == pytest.approx(0.25, abs=0.01)
+    assert figures["testedge_dq_pc"] == pytest.approx(0.5, abs=0.01)
+    assert figures["ns_per_pc"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_calisol_without_a_test_edge_hit_fails(tmp_path):
+    hits = CALISOL_HITS[:3]
+    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)],
+              [pulse_for(t, q) for t, q in hits], 3.5e-6)
+    with pytest.raises(MeasureError):
+        run("calisol", str(tmp_path), VDD)
 
 
 def test_startup_first_hit_against_the_last(tmp_path):
@@ -261,22 +321,24 @@ def test_startup_first_hit_against_the_last(tmp_path):
 
 @pytest.mark.parametrize("order", [(2.0, 2.3, 1.9), (1.9, 2.3, 2.0)])
 def test_phase_spread_is_highest_less_lowest_in_either_order(tmp_path, order):
-    times = [0.5e-6, 1.7025e-6, 2.905e-6]
-    hits = [(t, 2) for t in times] + [(4.1e-6, 10)]
+    times = [0.5e-6, 1.5025e-6, 2.505e-6]
+    hits = [(t, 2) for t in times] + [(3.5e-6, 10), (4.5e-6, 50)]
     # readings of 2.0, 2.3 and 1.9 pC in some order: the spread is 0.4 pC
-    edges = [pulse_for(t, q) for t, q in zip(times, order)] + [pulse_for(4.1e-6, 10)]
-    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 5.2e-6)
-    figures = run("phase", str(tmp_path), VDD)
-    assert figures["spread_pc"] == pytest.approx(0.4, abs=0.01)
-    assert figures["ns_per_pc"] == pytest.approx(4.0, abs=0.1)
+    edges = [pulse_for(t, q) for t, q in zip(times, order)]
+    edges += [pulse_for(3.5e-6, 10), pulse_for(4.5e-6, 50)]
+    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 5.5e-6)
+    figures = run("func", str(tmp_path), VDD)
+    # the gain from 2 to 10 pC reads the first hit, so it is 4 ns/pC only when that reads 2
+    gain = (8 + 2 - order[0]) * 4 / 8
+    assert figures["spread_pc"] == pytest.approx(0.4 * 4 / gain, abs=0.01)
 
 
-def test_phase_without_a_pulse_fails(tmp_path):
-    hits = [(0.5e-6, 2), (1.7e-6, 2), (2.9e-6, 10)]
-    edges = [pulse_for(0.5e-6, 2), pulse_for(2.9e-6, 10)]
-    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 4e-6)
+def test_func_with_one_phase_fails(tmp_path):
+    hits = [(1e-6, 2), (3e-6, 10), (5e-6, 50)]
+    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)],
+              [pulse_for(t, q) for t, q in hits], 7e-6)
     with pytest.raises(MeasureError):
-        run("phase", str(tmp_path), VDD)
+        run("func", str(tmp_path), VDD)
 
 
 OVERLOAD_HITS = [(0.5e-6, 2), (1.7e-6, 10), (2.9e-6, 500), (3.9e-6, 2), (6.9e-6, 2), (10.9e-6, 2)]
@@ -322,10 +384,3 @@ def test_overload_without_a_big_hit_fails(tmp_path):
     write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 4.9e-6)
     with pytest.raises(MeasureError):
         run("overload", str(tmp_path), VDD)
-
-
-def test_testedge_reads_the_shift_of_the_edge_hit(tmp_path):
-    hits = [(0.5e-6, 2), (1.7e-6, 10), (2.9e-6, 2)]
-    edges = [pulse_for(0.5e-6, 2), pulse_for(1.7e-6, 10), pulse_for(2.9e-6, 4.3)]
-    write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 4.4e-6)
-    assert run("testedge", str(tmp_path), VDD)["dq_pc"] == pytest.approx(2.3, abs=0.01)

@@ -18,7 +18,7 @@ xh6 pmt 0 qtc_hit q=2 t0=10.9u
 
 .control
 save v(out_pin)
-tran 0.2n 11.9u
+tran 5n 11.9u
 wrdata out.txt v(out_pin)
 .endc
 .end
