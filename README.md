@@ -28,39 +28,45 @@ lets a production tester read the pedestal and the gain.
 Every channel figure below is from the schematic with the integrator extracted from its drawn
 layout (transistors, kit resistors and capacitors, estimated wire loads between blocks, the
 sequencer in Icarus). All of them come from one sign-off run of 2026-12-21 in a fresh clone with
-an empty HOME (`.ci/run`, which runs `make test`, on the commit that added the VMID filter). The
+an empty HOME (`.ci/run`, which runs `make test`, on the commit that shortened the records). The
 integrator's own row is from the same run's `signoff run signoff/qtc_integrator.toml`, on the
-extracted layout. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -20 C with worst-case
-resistors and capacitors; fast is ff, 1.32 V, 85 C with best-case ones. Rows that are not met
-stand in signoff/pending with their reasons.
+extracted layout driven by the kit-built LNA and filter. Typical is tt, 1.2 V, 27 C; slow is ss,
+1.08 V, -20 C with worst-case resistors and capacitors; fast is ff, 1.32 V, 85 C with best-case
+ones. Rows that are not met stand in signoff/pending with their reasons. The bench that prints
+each figure is named before its dot.
 
 | Row | Limit | Typical | Slow | Fast | Met |
 |---|---|---|---|---|---|
-| 10 pC read back through the 2 and 50 pC line (func_typical, func_corners) | 0.3 pC | 0.230 | 0.210 | 0.082 | yes |
-| OUT rise after the 2 pC pulse starts (lead_time) | 15 ns | 9.48 | 9.71 | 9.58 | yes |
-| INL, 0.5 to 50 pC, share of full scale (inl) | 1.5 % (0.75 stretch) | 0.82 | 0.76 | 0.70 | yes (stretch no) |
-| 2 pC hit 1.0 us after 50 pC (pileup) | 0.1 pC | 0.008 | 0.042 | 0.007 | yes |
-| 2 pC hit 10 ns after the channel is ready (own row pileup_ready) | 0.1 pC | 0.007 | 0.052 | 0.060 | yes |
-| 50 pC hit 430 ns into a 2 pC conversion (own row late_hit) | 0.1 pC | 0.003 | 0.005 | 0.008 | yes |
-| 2 pC hits at four clock phases, spread (own row clock_phase) | 0.05 pC | 0.013 | 0.039 | 0.025 | yes |
-| TEST rising 0.3 us into a 2 pC conversion (own row mode_change) | 0.05 pC | 0.008 | 0.006 | 0.007 | yes |
-| 2 pC hit 1.0 us after a 500 pC hit (own row overload_recovery) | 0.1 pC | 0.034 | 0.066 | 0.002 | yes |
-| input-referred charge noise, .noise estimate (noise) | 0.05 pC | 0.113 | 0.096 |  | no |
-| trigger offset sigma at IN, 50 samples (offset) | 0.5 mV | 0.43 |  |  | yes |
-| 2 pC shift under 20 mVpp 50 MHz VDD ripple (psrr_charge) | 0.1 pC | 0.049 | 0.071 | 0.037 | yes |
-| false triggers under the same ripple (psrr_false_hits) | 0 | 0 | 0 | 0 | yes |
-| 2 pC shift from a 1 V CAL step, test mode off (cal_isolation) | 0.05 pC | 0.010 | 0.013 | 0.008 | yes |
-| power, hits at 1 MHz (power) | 4 mW | 3.56 |  |  | yes |
-| least phase margin of every loop (stability) | 45 deg | 55.9 | 58.7 | 48.9 | yes |
-| first 2 pC hit after the power-up time (startup) | 0.1 pC | 0.025 | 0.016 | 0.175 | no |
-| CAL ladder non-linearity (cal_ladder, stretch) | 0.5 % | 0.059 |  |  | yes |
-| the integrator alone, INL (integrator_inl, extracted) | 1.5 % | 0.196 | 0.119 | 0.130 | yes |
+| 10 pC read back through the 2 and 50 pC line (func.q10_err_pc) | 0.3 pC | 0.224 | 0.199 | 0.078 | yes |
+| OUT rise after the 2 pC pulse starts (func.lead_ns) | 15 ns | 9.49 | 9.71 | 9.60 | yes |
+| INL, 0.5 to 50 pC, share of full scale (inl.inl_pct) | 1.5 % (0.75 stretch) | 0.82 | 0.77 | 0.69 | yes (stretch no) |
+| 2 pC hit 1.0 us after 50 pC (pileup.dq_pc) | 0.1 pC | 0.008 | 0.041 | 0.008 | yes |
+| 2 pC hit 10 ns after the channel is ready (own row, pileup.ready_dq_pc) | 0.1 pC | 0.005 | 0.052 | 0.063 | yes |
+| 50 pC hit 430 ns into a 2 pC conversion (own row, pileup.late_dq_pc) | 0.1 pC | 0.011 | 0.019 | 0.021 | yes |
+| 2 pC hits at four clock phases, spread (own row, func.spread_pc) | 0.05 pC | 0.015 | 0.037 | 0.026 | yes |
+| TEST rising 0.3 us into a 2 pC conversion (own row, calisol.testedge_dq_pc) | 0.05 pC | 0.011 | 0.015 | 0.009 | yes |
+| 2 pC hit 1.0 us after a 500 pC hit (own row, pileup.overload_dq_pc) | 0.1 pC | 0.050 | 0.084 | 0.011 | yes |
+| input-referred charge noise, .noise estimate (noise.q_rms_pc) | 0.05 pC | 0.113 | 0.096 |  | no |
+| trigger offset sigma at IN, 50 samples (offset.trip_mv) | 0.5 mV | OFFSET |  |  | yes |
+| 2 pC shift under 20 mVpp 50 MHz VDD ripple (psrr.dq_pc) | 0.1 pC | 0.042 | 0.070 | 0.043 | yes |
+| false triggers under the same ripple (psrr.false_hits) | 0 | 0 | 0 | 0 | yes |
+| 2 pC shift from a 1 V CAL step, test mode off (calisol.dq_pc) | 0.05 pC | 0.008 | 0.015 | 0.003 | yes |
+| CAL T-switch off-state coupling, net (own row, cal_block.off_ff) | 10 fF | 0.079 | 0.087 | 0.071 | yes |
+| power, hits at 1 MHz (power.total_mw) | 4 mW | 3.56 |  |  | yes |
+| least phase margin of every loop (stability.pm_min_deg) | 45 deg | STAB |  |  | yes |
+| first 2 pC hit after the power-up time (startup.first_hit_err_pc) | 0.1 pC | 0.022 | 0.018 | 0.152 | no |
+| CAL ladder non-linearity (ladder.nonlin_pct, stretch) | 0.5 % | 0.058 |  |  | yes |
+| the integrator alone, INL (integrator.inl_pct, extracted) | 1.5 % | 0.79 | 0.65 | 0.71 | yes |
 
-After the 500 pC hit the overload bench reads its 2 pC hits within 0.1 pC from the first probe,
-1.0 us later, at every corner (recovery_us = 1). The model's agreement, the sequencer's
-self-checking bench and reset test, and its OpenROAD flow are not built yet. The crossings of
-the ranges and the mismatch samples are recorded in the design notes, and the blocks' misses
-at the crossings stand in signoff/pending.
+The integrator bench also prints XMF1's drain-source voltage less its saturation voltage at the
+50 pC peak: 126 mV at typical, -41 mV at slow and 319 mV at fast, so at slow the V/I's IN-side
+follower leaves saturation at full scale (signoff/pending). The model's agreement, the
+sequencer's self-checking bench and reset test, and its OpenROAD flow are not built yet. The
+crossings of the ranges and the mismatch samples are recorded in the design notes, and the
+blocks' misses at the crossings stand in signoff/pending.
+
+`make overload-recovery` (outside CI) reads 2 pC hits 1, 4 and 8 us after a hit of ten times
+full scale at the three corners: OVERLOAD.
 
 Under mismatch (`make mismatch`: func and inl on 20 fixed-seed samples at typical, schematic
 with the extracted integrator, 2026-12-21), 18 samples convert with W0 from 469 to 538 ns, the
@@ -125,9 +131,10 @@ power-up time.
 
 A hit of ten times full scale holds OUT to the window bound (about 845 ns). The termination takes
 most of its charge out of the VMID pin, which the bench's 10 ohm and 1 uF return with 10 us. The
-ladder sees VMID through its 20 us filter, so W0 moves little. The overload bench reads 2 pC hits
-1, 4 and 8 us after such a hit and prints when the reading is back within 0.1 pC; its figures
-at each corner are in the results. A stiffer VMID source shortens the recovery further.
+ladder sees VMID through its 20 us filter, so W0 moves little. The pileup bench reads a 2 pC hit
+1.0 us after such a hit, and `make overload-recovery` reads them 1, 4 and 8 us after it and
+prints when the reading is back within 0.1 pC; both are in the results. A stiffer VMID source
+shortens the recovery further.
 
 A hit that arrives while the channel is busy is lost, and without a clock a hit leaves OUT high.
 
@@ -143,6 +150,7 @@ A hit that arrives while the channel is busy is lost, and without a clock a hit 
 | VSTART - VREF from VMID through a ratio | 0.952 VMID from VMID filtered over 20 us, ladder on a 1:8 mirror, VREF 0.27 V, VSTART 0.6 V | W0 centred between ARM and the window bound, VSTART stiff against the reset pair's kicks, and the ladder deaf to the VMID pin's recovery after an overload |
 | about 1 nF behind at least 0.4 ohm | 1.2 nF behind 1.0 ohm | with 0.4 ohm the pin swung 21.7 mVpp, wider than the source |
 | power-up time at most 5 us | 4 us | the bias-filter bypass ends 2.1 to 3.3 us after the ramp |
+| clock through 50 ohm with 0.5 ns edges, about 20 s per us | the same edges from XSPICE's square source, no pin load, 5 ns largest step; 8 timepoints a clock period, about 30 s per us | the pin load and the source's breakpoints took 55 timepoints a period (design notes: simulation time) |
 
 ## Ports
 
@@ -183,6 +191,8 @@ Other targets:
 | `make crossings` | the block benches at the crossings of the ranges (slow and cold, fast and hot at 1.08 V, and passives against transistors), outside CI |
 | `make mismatch` | func and inl on 20 fixed-seed mismatch samples at typical, outside CI; `MISMATCH_CORNER=slow MISMATCH_BENCHES=func SEEDS=2` runs one draw of another bench at another corner |
 | `make lna-drive` | the LNA alone at 50 pC at the slow corner |
+| `make overload-recovery` | 2 pC hits 1, 4 and 8 us after a hit of ten times full scale at the three corners, outside CI |
+| `make timetable` | the simulated time, wall seconds and timepoints of every run of the last sign-off run |
 
 ## Layout of the repository
 
@@ -191,8 +201,8 @@ Other targets:
 | circuits/ | one hand-written SPICE subcircuit a block; qtc_channel.spice joins them |
 | layout/ | the KLayout script that draws qtc_integrator from the kit's PCells, and its picture script |
 | logic/ | the sequencer in SystemVerilog, its directed test and make rules |
-| benches/ | the channel benches (ngspice decks), benches/blocks/ the block benches, benches/crossings/ the crossing corners |
-| measure/ | the readout of OUT pulses and of the noise record, run after each bench |
+| benches/ | the channel benches (ngspice decks), benches/blocks/ the block benches, benches/crossings/ the crossing corners, benches/records/ the records outside CI |
+| measure/ | the readout of OUT pulses and of the noise record, run after each bench, and the run-time table |
 | signoff/ | the two sign-off configurations, the copied limits, and the pending list |
 | doc/ | design notes, the design review and the integrator's layout picture |
 | tests/ | unit tests of the readout, and the planted faults in tests/faults/ |
