@@ -17,16 +17,14 @@ XD1 ib_int ib_int 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XD2 ib_wc ib_wc 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XD3 ib_vref ib_vref 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* anode current ramp: IN from 2 mV above VMID to 3 mV below in 10 us, 5 pF and 1 nH as the PMT
-* At 0.5 mV/us the discriminator's delay of some tens of ns shifts every trip point alike by
-* about 20 uV, which leaves the sigma alone.
-IPMT pmt 0 pwl(0 -40u 1u -40u 11u 60u)
+* anode current ramp: IN from 2 mV above VMID to 3 mV below in 30 us, 5 pF and 1 nH as the PMT
+IPMT pmt 0 pwl(0 -40u 1u -40u 31u 60u)
 CPMT pmt 0 5p
 LPMT pmt in_pin 1n
 
 .control
 save v(disc_d) v(vmid_pin) v(in_pin)
-tran 10n 11u
+tran 10n 31u
 let depth = (v(vmid_pin) - v(in_pin))*1000
 meas tran trip_mv find depth when v(disc_d)=0.5 rise=1
 .endc

@@ -311,7 +311,11 @@ Overload and the VMID pin
    passes to W0 only in part. The V/I still takes VMID directly, where a move of VMID cancels.
    The 2 pC hit at 1.0 us then reads 0.034, 0.066 and 0.002 pC off at typical, slow and fast
    (sign-off run of 2026-12-21 in a fresh clone, schematic with the extracted integrator), so
-   the bench finds it recovered at its first probe.
+   the bench finds it recovered at its first probe. These probes now run outside CI in ``make overload-recovery``,
+   which gave 0.034, 0.067 and 0.005 pC at its first probe and recovery_us = 1 at every corner
+   with the new clock source (2026-12-21). In CI the pileup bench reads a 2 pC hit 1.0 us after
+   such a hit, there after a late 50 pC hit and against the 2 to 50 pC gain: 0.050, 0.084 and
+   0.011 pC.
 
 W0 at the lower edge
    With the V/I's zero-input current no longer steered, W0 fell to 444 ns at typical, so a
@@ -419,6 +423,26 @@ Integrator bench operating point at slow
    start left VMID at 0.23 V, still charging its 1 uF, so W0 fell under ARM and the bench read
    -77%. The bench now sets a 1 Tohm shunt on every node (rshunt), which lets gmin stepping
    converge.
+
+Integrator bench on ideal pulses
+   The integrator bench drove the V/I with ideal alpha pulses of 77 mV peak at 50 pC, where the
+   filter gives 94 mV at slow and 145 to 170 mV at the low-supply crossings, so the row of the
+   drawn integrator was taken on a gentler drive than the channel gives it. The bench now
+   drives the V/I through qtc_lna and qtc_lpf from the PMT source (5 pF, 1 nH), with the front
+   end on the bias block, the VMID pin's 10 ohm and 1 uF, and the channel's wire loads. Its
+   eight hits are 1 us apart with steps of at most 2 ns, about 7,000 timepoints against 29,000
+   (against 0.5 ns steps the widths moved by 0.054 ns or less and the INL by 0.002 %). The INL
+   rose from 0.20, 0.12 and 0.13 % to 0.79, 0.65 and 0.71 % at typical, slow and fast, and the
+   filter output peaks at 106, 99 and 115 mV at 50 pC. The rise is at the top of the range,
+   where the width grows by 4.2 to 4.6 ns/pC from 35 to 50 pC against 4.5 to 4.8 below 20 pC,
+   and the filter output alone carries 1.8, 2.8 and 1.9 % less area per pC inside the gate at
+   50 pC than at 0.5 pC. The bench prints XMF1's drain-source voltage less its saturation
+   voltage at that peak, read from a copy of XMF1a held at the extracted d1 and s1 (the
+   extracted devices are renumbered; on the schematic the copy reads the same as XMF1a, and a
+   unit test keeps its size equal to the schematic's): 126 mV at typical, -41 mV at slow with a
+   saturation voltage of 0.22 V, and 319 mV at fast. At slow the IN-side follower leaves
+   saturation at full scale, which stands in signoff/pending with the full-scale compression
+   (signoff sim and signoff run, extracted integrator, 2026-12-21).
 
 Crossings and mismatch
 ----------------------
@@ -537,8 +561,9 @@ Filter buffer slewing with best-case passives (open)
    375 uA pull-up while node1 falls ahead of it through C4. OUT lags the ideal response by up to
    50 mV and then overshoots. Its area falls short of the input's by 0.7% at ss_best_passives
    and 1.7% at fast_low. The buffer slews at slow too (gate at 0.38 V), but there the area is
-   only 0.4% short. Small pulses do not slew, so this is a compression at full scale, and the
-   integrator bench cannot see it because it drives the V/I from ideal pulses. We propose a
+   only 0.4% short. Small pulses do not slew, so this is a compression at full scale. The
+   integrator bench now takes its drive from the LNA and the filter (below), so its INL row
+   sees it at the three sign-off corners, though not at these crossings. We propose a
    class-AB pull-up, for example with its gate driven from the drive node through a capacitor,
    checked against the supply rejection that the class-A output was chosen for.
 
@@ -692,3 +717,139 @@ Mismatch at slow and fast
    ns (integrator alone 18.7 ns, LNA alone 12.4 ns, on the same 20 draws), so the causes are
    those at typical. No design change has been tried for it yet. The inl bench did not run at
    slow or fast under mismatch. This stands in signoff/pending.
+
+Simulation time
+---------------
+
+Every channel bench simulates the whole channel on transistors, with the integrator extracted
+from its layout (247 transistors of about 360) and the sequencer in Icarus. Its cost is the
+number of timepoints the solver accepts times about 21 ms a timepoint at typical, nearly all of
+it in the transistor models, so the work went into the timepoints and into the length of the
+records. A whole sign-off run took 60 to 87 minutes on 8 cores before, about 21,000 CPU seconds
+in its benches.
+
+Clock pin and breakpoints
+   A 1.5 us copy of the func bench at typical (one-off decks, not committed, with ngspice's
+   ``rusage``; other sign-off jobs ran on the machine) shows where the timepoints went. The
+   10 fF wire load behind the clock's 50 ohm has a time constant of 0.5 ps. After each of the
+   PULSE source's four corners a period the truncation error of its charge held the step near
+   1 ps, and the step then doubled 12 to 14 times. Without the load, the source's own
+   breakpoints were left: after a permanent breakpoint ngspice cuts the next step to a tenth of
+   the smaller of the last step and the distance to the next breakpoint, so each flat part of
+   the clock took about seven steps. XSPICE's square source places its corners as temporary
+   breakpoints, where the step is only cut to land on them.
+
+   =================  =========  ============  ===========  ==============
+   Clock source       Pin load   Largest step  Timepoints   Transient (s)
+   =================  =========  ============  ===========  ==============
+   PULSE              10 fF      0.2 ns        13,927       141
+   PULSE              10 fF      5 ns          8,472        122
+   square             10 fF      5 ns          9,497        118
+   PULSE              none       5 ns          3,967        55
+   square             none       5 ns          2,208        48
+   stopped            none       5 ns          765          16
+   =================  =========  ============  ===========  ==============
+
+   The benches now take the clock from the square source through the same 50 ohm, with 0.5 ns
+   edges and no load on the pin, and run with a largest step of 5 ns (``tran 5n``). A quiet
+   clock period costs 8 timepoints. The load moved the logic's clock edge by 0.5 ps. The
+   solver's tolerance is not a lever: with reltol 1e-3 the func bench ran in 40 % less time but
+   its 10 pC read-back moved by 0.010 pC at typical and 0.019 pC at slow, so it stays at 1e-4.
+   Nor is the offset bench's ramp: over 10 us in place of 30 it would save about 300 s, but
+   the sigma of the 50 samples moved from 0.434 to 0.425 mV, so the ramp stays at 30 us.
+
+Temporary breakpoints on another source's corner
+   With the square source a run stopped at 510 ns on "timestep too small": the hit's PWL
+   corner and the clock's falling edge sat at the same time, rounded differently, and the
+   temporary breakpoint left a step of 2.5e-22 s. The clock now runs at 99.75 MHz for its first
+   50 ns, so its corners sit 0.125 ns off the 10 ns grid on which every other source of the
+   benches has its corners.
+
+Figures before and after
+   The func, pileup and phase benches as they were (same records) with the old clock and with
+   the new one, at the three corners, on the schematic with the extracted integrator
+   (``signoff sim``, 2026-12-21). The largest change is 0.0021 pC.
+
+   ==========================  =======  =======  =======  =======  =======  =======
+   Figure (pC)                 typ old  typ new  slow old slow new fast old fast new
+   ==========================  =======  =======  =======  =======  =======  =======
+   func, 10 pC read-back       0.2305   0.2307   0.2097   0.2076   0.0815   0.0830
+   pileup                      0.0083   0.0078   0.0417   0.0413   0.0072   0.0081
+   pileup at the ready time    0.0071   0.0063   0.0521   0.0527   0.0602   0.0593
+   clock phase spread          0.0133   0.0139   0.0385   0.0376   0.0246   0.0255
+   ==========================  =======  =======  =======  =======  =======  =======
+
+Records
+   Each bench now simulates what its rows need, with hits 1.0 us apart. Rows that share only a
+   reference hit share a deck, each read from its own hit: the clock-phase hits are in func,
+   the late hit and the overload in pileup, and the TEST edge in calisol. The overload bench's
+   later probes and its recovery time moved to ``make overload-recovery``. The planted fault
+   in the CAL T-switch is now caught by a row on the switch alone (cal_block, the net charge
+   that a 1 V step puts into IN with test mode off, 0.07 to 0.09 fF against its 10 fF budget),
+   so the fault's rerun costs seconds rather than three channel runs. The ripple of the psrr
+   bench costs about 8,500 timepoints a us, because the solver follows the supply network's
+   ringing after every 1 ns edge, so the ripple runs only from 0.2 us before the first rippled
+   hit to the end of the record.
+
+   ============  ==============  ==============  ========================================
+   Bench         Record before   Record now      Hits now
+   ============  ==============  ==============  ========================================
+   func          5.0 us          6.45 us         2, 2, 2, 2 (four clock phases), 10, 50
+   phase         6.3 us          in func
+   inl           12.5 us         8.45 us         0.5 to 50 pC, eight charges
+   pileup        5.6 us          8.65 us         2, 50, 2, 50, ready hit, 2 with a late 50,
+                                                 500, 2
+   late          5.5 us          in pileup
+   overload      11.9 us         in pileup       later probes in ``make overload-recovery``
+   psrr          9.5 us          6.6 us          2, 10, four rippled 2 pC
+   calisol       5.0 us          5.15 us         2, 10, 2 and 2 with CAL steps, 2 with TEST
+   testedge      4.4 us          in calisol
+   startup       8.5 us          7.75 us         ramp, 4 us power-up, 2, 10, 2
+   power         5.0 us (typ)    5.0 us (typ)    2, 10, 50, 2
+   ladder        11 us (typ)     11 us (typ)     CAL 1 to 8 pC
+   all corners   239 us          145 us
+   ============  ==============  ==============  ========================================
+
+Time table
+   Every run of the channel's configuration in the fresh-clone ``.ci/run`` of TTRUN, made
+   by ``make timetable`` from its run folders (wall seconds from the writing of each deck to
+   the last line of its log, with eight runs side by side on 8 cores; timepoints are the rows
+   that wrdata wrote). The .noise, .ac and operating-point benches have no record length.
+
+TIMETABLE
+
+   The whole ``.ci/run`` took TTWALL on 8 cores and TTCPU CPU seconds (user and system,
+   from ``time -v``), of which the drawn integrator's configuration took about 210 s in its
+   three bench runs and under a minute in DRC, LVS and extraction. A 2-core machine
+   therefore needs about TT2CORE minutes.
+
+CPU budget
+   The benches are held to 8,000 CPU seconds for the whole run, so that a 2-core machine
+   finishes well inside CI's 120 minutes. The psrr bench is the largest item: under the ripple
+   the solver follows the supply network's ringing after every edge of the ripple and of the
+   clock, about 6,000 timepoints per us against 1,800 without it.
+
+   ===================================================  ============
+   Item                                                 CPU s
+   ===================================================  ============
+   psrr, three corners                                  1,950
+   pileup, three corners                                1,150
+   inl, three corners                                   1,050
+   func, three corners                                  800
+   calisol, three corners                               750
+   startup, three corners                               620
+   ladder and power, typical                            580
+   offset (50 samples), noise, stability, cal_block     BUDGETSMALL
+   integrator configuration (DRC, LVS, extraction,      300
+   three runs, the layout fault)
+   set-up, unit tests, directed test of the sequencer   100
+   **channel model bench and its planted fault**        600
+   **logic bench, reset test and their fault**          50
+   **sequencer flow (slow and fast corners)**           300
+   ===================================================  ============
+
+   The last three items are not built yet. The model bench runs its block decks and a
+   transistor channel run of 2 and 50 pC (about 2.5 us) at each corner, and its fault reruns
+   it, so each costs about 300 s. The logic bench and reset test run in Icarus in seconds, and
+   the flow synthesises and routes a sequencer of a few hundred cells. With them the run is
+   expected at about BUDGETTOTAL CPU seconds and under 25 minutes on 8 cores.

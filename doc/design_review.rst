@@ -6,7 +6,9 @@ calculation, against the specification and the kit's figures (rows 1 to 9). The 
 then simulated on its schematic at typical, slow and fast, and the revised plan read once more
 against the first cut's netlists (rows 10 to 22). Rows 23 to 26 were met while building the
 channel, rows 27 to 31 at the crossings of the ranges, and rows 32 and 33 in the mismatch
-runs. Each row is a case that broke the plan or the circuit, worked through to a number.
+runs. Rows 34 to 42 come from measuring the channel with its drawn integrator as a whole
+(a sign-off run in a fresh clone, the noise record device by device, cases outside the project
+at the three corners) and from a second hand check of the fixes. Each row is a case that broke the plan or the circuit, worked through to a number.
 "Covered by" names the bench or run that must show each fix; where the fix does not yet meet
 its figure, the row stands in signoff/pending.
 
@@ -282,3 +284,99 @@ its figure, the row stands in signoff/pending.
        sampled while idle at the V/I's reference input. Open in signoff/pending.
      - func at fast on seed 2 (``make mismatch MISMATCH_CORNER=fast``); the block-by-block
        estimate in the design notes
+   * - 34
+     - 2 pC hits at several clock phases under mismatch. At ARM the V/I's input moves from the
+       filter's output to VMID, so the front end's offset at that input (0.80 uA sigma from the
+       LNA and 0.36 uA from the filter, through the V/I) flows on Cint only until ARM, which
+       follows the clock. That is 0.07 pC at IN peak to peak for each sigma, and 0.039 pC at
+       slow with no mismatch against the clock_phase row's 0.05 pC.
+     - serious
+     - None yet. A correction held as a current: a slow servo, tracking only while idle and
+       held by RELEASE, sets a long device of at most 10 uS that cancels Gm times the front
+       end's offset and is switched off at ARM with the V/I's input. Open in signoff/pending.
+     - the current step at ARM from two operating points on each mismatch sample at typical,
+       slow and fast; the clock-phase hits of func on the worst sample
+   * - 35
+     - The stability bench broke the V/I's follower loops in a hand-kept copy that still had
+       the old folding bias, and took the margin as 180 deg less the phase lost from 1 kHz,
+       which credits phase already lost below it.
+     - serious
+     - STABILITY_FIX
+     - STABILITY_COVER
+   * - 36
+     - The window under mismatch. At slow the 50 pC width is 819 ns against the bound at 840
+       to 850 ns and spreads 24 ns sigma (one of five samples reached 839 ns); at fast one of
+       five samples has W0 near 432 ns against ARM plus the width comparator at 444 ns. W0's
+       corner spread (about 100 ns of it from Cint's 10 % corner), the 0.5 to 50 pC span and
+       3 sigma at each end need about 475 ns where 396 ns are free.
+     - serious
+     - None yet. A lower gain (about 3.4 ns/pC with the offset correction of row 34), with Idis
+       and VSTART - VREF raised together to keep W0 centred, and a faster width comparator.
+       Open in signoff/pending.
+     - func and inl in ``make mismatch`` at slow and fast, with the least margin to ARM and to
+       the bound
+   * - 37
+     - A hit of 1000 pC reads 811.7 ns at typical and 832.4 ns at fast, shorter than a 500 pC
+       hit at the bound, and at fast its OUT rises 17.6 ns after the pulse. IN falls to
+       -1.35 V, the LNA's output first dips to 0.2 V and the filter's output falls below VMID
+       for 30 ns, so Cint first loses charge. At 500 pC IN is held only by the CAL switch's
+       drain junction.
+     - serious
+     - None yet. An LNA and filter buffer that never turn the wrong way when overdriven, a
+       clamp that holds IN above about -0.5 V up to 1000 pC (in the macro or the pad's ESD
+       diode in the benches), guard rings on IN and the filtered nodes, and a stated maximum
+       charge. Open in signoff/pending.
+     - the overload bench with 100, 500 and 1000 pC at every corner (widths, lead times, IN's
+       least voltage)
+   * - 38
+     - The integrator bench drove the V/I with ideal pulses of 77 mV peak at 50 pC, where the
+       filter gives 94 mV at slow and 145 to 170 mV at the low-supply crossings, so the
+       integrator's own INL row was taken on a gentler drive than the channel gives.
+     - serious
+     - The integrator bench drives the V/I through the kit-built LNA and filter from the PMT
+       source, and prints XMF1's drain-source voltage less its saturation voltage at the 50 pC
+       peak. integrator_inl is met at 0.79, 0.65 and 0.71 %, but at slow XMF1 leaves saturation
+       by 41 mV, which stands in signoff/pending with the full-scale compression.
+     - integrator_inl and the bench's headroom figure at every corner
+   * - 39
+     - A whole CI run took 60 to 87 minutes on 8 cores and about 21,000 CPU seconds in its
+       benches, against 30 minutes, a hard limit of 120, and machines with 2 cores. About 55
+       timepoints followed each clock period, and the records were 239 us in all.
+     - serious
+     - The clock comes from XSPICE's square source through the same 50 ohm with no pin load, and
+       the benches run with a 5 ns largest step: 8 timepoints a quiet clock period against 55,
+       with func, pileup and phase within 0.0021 pC of their old figures. Rows that share a
+       reference hit share a deck, hits are 1.0 us apart, the overload's later probes are a make
+       target, and the planted CAL fault is caught on a block bench: 145 us of channel records
+       against 239 (design notes, simulation time).
+     - the CI log's duration; the time table in the design notes
+   * - 40
+     - Noise device by device at typical: the V/I's own devices 0.084 pC over the width, the LNA
+       0.046, the ladder 0.041 sampled, the filter 0.025, the discharge 0.020, the reset and the
+       bias 0.018 each, the width comparator 0.011; 0.113 pC in all. The V/I's followers run
+       with a gm below 1/RG, so the noise of their sinks and loads reaches Cint amplified, and
+       the ladder's 1:8 mirror multiplies its diode's noise by eight.
+     - serious
+     - None yet. The followers' bias kept off Cint (an output mirror scaled down with RG cut),
+       degenerated sources on Cint, a ladder mirror that does not multiply its diode's noise,
+       Rterm = Rin = 100 ohm with Rf 250 ohm, and the filter buffer's pull-up current moved
+       where it buys noise. The noise row stays open in signoff/pending.
+     - noise at typical and slow with each block's share; power in the same run
+   * - 41
+     - A 10 pC hit read back through the 2 and 50 pC line at typical process, 1.2 V and -20 C
+       is 0.337 pC off against the func rows' 0.3 pC. The curve bows: an off-grid 27 pC hit
+       reads 1.1 to 1.3 % of full scale above the line, with the filter buffer slewing and the
+       LNA compressing at full scale.
+     - serious
+     - None yet. The full-scale slewing and compression mended for INL at or under 0.75 % at
+       every corner. Open in signoff/pending.
+     - func and inl at typical process at -20 C and 85 C in ``make crossings``; inl at every
+       corner
+   * - 42
+     - VDD falling 30 mV in 5 ns, 0.2 us into a 2 pC conversion, moves the reading by
+       -0.33 pC, and +0.25 pC when it rises back inside the next.
+     - minor
+     - None yet. The paths (Idis, the V/I's zero-input current, the ladder's settling) traced
+       and the sensitivity stated in the datasheet, with 0.1 pC for such a step as the aim.
+       Open in signoff/pending.
+     - a supply-step channel bench outside CI

@@ -66,7 +66,9 @@ crossings of the ranges and the mismatch samples are recorded in the design note
 blocks' misses at the crossings stand in signoff/pending.
 
 `make overload-recovery` (outside CI) reads 2 pC hits 1, 4 and 8 us after a hit of ten times
-full scale at the three corners: OVERLOAD.
+full scale at the three corners. The first, 1.0 us after it, already reads within 0.1 pC
+(0.034, 0.067 and 0.005 pC at typical, slow and fast, so recovery_us = 1; schematic with the
+extracted integrator, 2026-12-21).
 
 Under mismatch (`make mismatch`: func and inl on 20 fixed-seed samples at typical, schematic
 with the extracted integrator, 2026-12-21), 18 samples convert with W0 from 469 to 538 ns, the
@@ -150,7 +152,7 @@ A hit that arrives while the channel is busy is lost, and without a clock a hit 
 | VSTART - VREF from VMID through a ratio | 0.952 VMID from VMID filtered over 20 us, ladder on a 1:8 mirror, VREF 0.27 V, VSTART 0.6 V | W0 centred between ARM and the window bound, VSTART stiff against the reset pair's kicks, and the ladder deaf to the VMID pin's recovery after an overload |
 | about 1 nF behind at least 0.4 ohm | 1.2 nF behind 1.0 ohm | with 0.4 ohm the pin swung 21.7 mVpp, wider than the source |
 | power-up time at most 5 us | 4 us | the bias-filter bypass ends 2.1 to 3.3 us after the ramp |
-| clock through 50 ohm with 0.5 ns edges, about 20 s per us | the same edges from XSPICE's square source, no pin load, 5 ns largest step; 8 timepoints a clock period, about 30 s per us | the pin load and the source's breakpoints took 55 timepoints a period (design notes: simulation time) |
+| clock through 50 ohm with 0.5 ns edges, about 20 s per simulated us | the same edges from XSPICE's square source with no pin load and a 5 ns largest step: 8 timepoints a quiet clock period, about 40 s per us | a PULSE source with the pin load took 55 timepoints a period, 55 to 120 s per us (design notes: simulation time) |
 
 ## Ports
 
