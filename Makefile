@@ -41,7 +41,7 @@ sim: logic layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # block benches at one corner
-BLOCK_BENCHES := lna_block lpf_block disc_block integ_block wcomp_block vref_block reset_block decap_block seq_cosim
+BLOCK_BENCHES := lna_block lpf_block disc_block integ_block wcomp_block vref_block reset_block decap_block seq_cosim stability
 blocks: logic
 	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 

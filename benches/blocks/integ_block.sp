@@ -37,38 +37,13 @@ IBI3 vdd ibi3 10u
 XI3 vmid vmid vstart vdd vdd cint3 ibi3 vdd 0 qtc_integrator
 VC3 cint3 0 0.45
 
-.include benches/include/vi_probe.inc
-
-IBP1 vdd ibp1 10u
-VVIP vip 0 0.6
-VINFS infs 0 0.443
-XP1 vmid vmid vip d1p1 d1g1 d2p1 d2p1 ibp1 vdd 0 qtc_vi_probe
-LP1 d1p1 d1g1 1g
-CP1 d1g1 inj1 1g
-VINJ1 inj1 0 dc 0 ac 1
-IBP2 vdd ibp2 10u
-XP2 vmid vmid vip d1p2 d1p2 d2p2 d2g2 ibp2 vdd 0 qtc_vi_probe
-LP2 d2p2 d2g2 1g
-CP2 d2g2 inj2 1g
-VINJ2 inj2 0 dc 0 ac 1
-IBP3 vdd ibp3 10u
-XP3 infs vmid vip d1p3 d1g3 d2p3 d2p3 ibp3 vdd 0 qtc_vi_probe
-LP3 d1p3 d1g3 1g
-CP3 d1g3 inj3 1g
-VINJ3 inj3 0 dc 0 ac 1
-IBP4 vdd ibp4 10u
-XP4 infs vmid vip d1p4 d1p4 d2p4 d2g4 ibp4 vdd 0 qtc_vi_probe
-LP4 d2p4 d2g4 1g
-CP4 d2g4 inj4 1g
-VINJ4 inj4 0 dc 0 ac 1
-
 * The operating point can fail to converge here, and the transient would then open on
 * the pin's 1 uF still charging, so the slow nodes get a start.
 .nodeset v(vmid)=0.35 v(vstart)=0.6 v(vref)=0.3 v(cint)=0.6
 .ic v(vmid)=0.35
 
 .control
-save v(cint) v(below) v(vstart) v(vref) i(vddi) i(vc3) v(cint2) v(d1p1) v(d1g1) v(d2p2) v(d2g2) v(d1p3) v(d1g3) v(d2p4) v(d2g4)
+save v(cint) v(below) v(vstart) v(vref) i(vddi) i(vc3) v(cint2)
 op
 let idis_ua=-1e6*i(vc3)
 print idis_ua
@@ -76,47 +51,6 @@ ac lin 1 1meg 1meg
 let cint_pf=abs(imag(1/v(cint2)))/(2*pi*1e6)*1e12
 print cint_pf
 
-* follower loop gains
-alter ICK ac=0
-ac dec 50 1k 10g
-let t1=-v(d1p1)/v(d1g1)
-let t2=-v(d2p2)/v(d2g2)
-let t3=-v(d1p3)/v(d1g3)
-let t4=-v(d2p4)/v(d2g4)
-meas ac fv1 when vdb(t1)=0 fall=1
-meas ac fv2 when vdb(t2)=0 fall=1
-meas ac fv3 when vdb(t3)=0 fall=1
-meas ac fv4 when vdb(t4)=0 fall=1
-meas ac pv1 find vp(t1) at=fv1
-meas ac pv2 find vp(t2) at=fv2
-meas ac pv3 find vp(t3) at=fv3
-meas ac pv4 find vp(t4) at=fv4
-let vi1_pm_deg=180+pv1*180/pi
-let vi2_pm_deg=180+pv2*180/pi
-let vi1_fs_pm_deg=180+pv3*180/pi
-let vi2_fs_pm_deg=180+pv4*180/pi
-let vi1_fc_mhz=fv1/1e6
-let vi2_fc_mhz=fv2/1e6
-let vi1_fs_fc_mhz=fv3/1e6
-let vi2_fs_fc_mhz=fv4/1e6
-echo "vi1_pm_deg = $&vi1_pm_deg"
-echo "vi2_pm_deg = $&vi2_pm_deg"
-echo "vi1_fs_pm_deg = $&vi1_fs_pm_deg"
-echo "vi2_fs_pm_deg = $&vi2_fs_pm_deg"
-echo "vi1_fc_mhz = $&vi1_fc_mhz"
-echo "vi2_fc_mhz = $&vi2_fc_mhz"
-echo "vi1_fs_fc_mhz = $&vi1_fs_fc_mhz"
-echo "vi2_fs_fc_mhz = $&vi2_fs_fc_mhz"
-
-* close the probe loops for the transient
-alter LP1 = 1e-12
-alter CP1 = 1e-18
-alter LP2 = 1e-12
-alter CP2 = 1e-18
-alter LP3 = 1e-12
-alter CP3 = 1e-18
-alter LP4 = 1e-12
-alter CP4 = 1e-18
 tran 0.5n 14000n
 meas tran tb0 when v(below)=0.5 rise=1 from=9e-07
 let w0=(tb0-5e-07)*1e9

@@ -26,29 +26,8 @@ XWlout lout 0 cparasitic c=50f
 XMint_gate vdd fout vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2p ad=2p ps=22u pd=22u
 XWfout fout 0 cparasitic c=50f
 
-* LNA loop probe: the same LNA built from its amplifier and network, with the
-* loop opened at the amplifier output by Vloop_lna (voltage) and Iloop_lna (current)
-Ibias_lna_s vdd ib_lna_s 10u
-Ibias_lpf_s vdd ib_lpf_s 10u
-Vvmid_s vmid_src_s 0 0.35
-Rvmid_s vmid_src_s vmid_s 10
-Cvmid_s vmid_s 0 1u
-Cpmt_s pmt_s 0 5p
-Lbond_s pmt_s in_s 1n
-XRterm_s in_s vmid_s 0 rppd w=10u l=2.296u b=0
-XRin_s in_s inm_s 0 rppd w=4u l=2.808u b=0
-XRf_s inm_s lout_s 0 rppd w=4u l=7.423u b=0
-XAmp_s vmid_s inm_s amp_s ib_lna_s vdd 0 qtc_lna_amp
-Vloop_lna lout_s amp_s dc 0 ac 0
-Iloop_lna 0 lout_s dc 0 ac 0
-Xlpf_s lout_s fout_s ib_lpf_s vdd 0 qtc_lpf
-XMdisc_gate_s vdd lout_s vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2p ad=2p ps=22u pd=22u
-XWlout_s lout_s 0 cparasitic c=50f
-XMint_gate_s vdd fout_s vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2p ad=2p ps=22u pd=22u
-XWfout_s fout_s 0 cparasitic c=50f
-
 .control
-save v(in) v(vmid) v(lout) v(lout_s) v(amp_s) i(vsense_lna) i(vloop_lna)
+save v(in) v(vmid) v(lout) i(vsense_lna)
 
 * resting output against VMID
 op
@@ -76,27 +55,8 @@ let lna_psrr_db = 20*log10(ac1.sig_50m/ripple_50m)
 let lna_psrr_out_db = -20*log10(ripple_50m)
 print lna_psrr_db lna_psrr_out_db
 
-* loop gain, voltage then current injection (Middlebrook)
-alter @vsupply[acmag]=0
-alter @vloop_lna[acmag]=1
-ac dec 40 1k 3g
-let tv = -v(amp_s)/v(lout_s)
-alter @vloop_lna[acmag]=0
-alter @iloop_lna[acmag]=1
-ac dec 40 1k 3g
-let id = i(vloop_lna)
-let ti = id/(1-id)
-let loop = -({ac3.tv}*ti - 1)/({ac3.tv} + ti + 2)
-let loop_db = vdb(loop)
-let loop_ph = 180/pi*cph(loop)
-meas ac ugf when loop_db=0
-let lna_ugf_mhz = ugf/1e6
-meas ac lna_pm_deg find loop_ph at=ugf
-meas ac loop_dc_db find loop_db at=1k
-print lna_ugf_mhz
-
 * noise at IN
-alter @iloop_lna[acmag]=0
+alter @vsupply[acmag]=0
 alter @ipmt[acmag]=1
 delete all
 noise v(lout) ipmt dec 1 100k 10meg

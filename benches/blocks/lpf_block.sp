@@ -18,23 +18,8 @@ Xlpf fin fout ib_lpf vdd_lpf 0 qtc_lpf
 XMint_gate vdd fout vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2p ad=2p ps=22u pd=22u
 XWfout fout 0 cparasitic c=50f
 
-* buffer loop probe: the filter built from its amplifier and network, with the
-* loop opened at the amplifier output by Vloop_lpf (voltage) and Iloop_lpf (current)
-Ibias_lpf_s vdd ib_lpf_s 10u
-Vsig_s sig_src_s 0 0.35
-Rsig_s sig_src_s fin_s 10
-XR1_s fin_s node1_s 0 rppd w=4u l=7.423u b=0
-XR2_s node1_s node2_s 0 rppd w=4u l=7.423u b=0
-XC4_s node1_s fout_s cap_cmim w=184.6u l=184.6u
-XC3_s node2_s 0 cap_cmim w=171u l=171u
-XAmp_s node2_s fout_s amp_s ib_lpf_s vdd 0 qtc_lpf_amp
-Vloop_lpf fout_s amp_s dc 0 ac 0
-Iloop_lpf 0 fout_s dc 0 ac 0
-XMint_gate_s vdd fout_s vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2p ad=2p ps=22u pd=22u
-XWfout_s fout_s 0 cparasitic c=50f
-
 .control
-save v(fin) v(fout) v(fout_s) v(amp_s) i(vsense_lpf) i(vloop_lpf)
+save v(fin) v(fout) i(vsense_lpf)
 
 * response, corner and Q from the -90 degree point
 ac dec 50 1k 1g
@@ -57,27 +42,8 @@ meas ac ripple_50m find ripple at=50meg
 let lpf_psrr_db = -20*log10(ripple_50m)
 print lpf_psrr_db
 
-* loop gain, voltage then current injection (Middlebrook)
-alter @vsupply[acmag]=0
-alter @vloop_lpf[acmag]=1
-ac dec 40 1k 3g
-let tv = -v(amp_s)/v(fout_s)
-alter @vloop_lpf[acmag]=0
-alter @iloop_lpf[acmag]=1
-ac dec 40 1k 3g
-let id = i(vloop_lpf)
-let ti = id/(1-id)
-let loop = -({ac3.tv}*ti - 1)/({ac3.tv} + ti + 2)
-let loop_db = vdb(loop)
-let loop_ph = 180/pi*cph(loop)
-meas ac ugf when loop_db=0
-let lpf_ugf_mhz = ugf/1e6
-meas ac lpf_pm_deg find loop_ph at=ugf
-meas ac loop_dc_db find loop_db at=1k
-print lpf_ugf_mhz
-
 * output noise
-alter @iloop_lpf[acmag]=0
+alter @vsupply[acmag]=0
 alter @vsig[acmag]=1
 delete all
 noise v(fout) vsig dec 1 100k 1meg
