@@ -47,6 +47,13 @@ SINK_STEP = 50e-6
 for step in range(1, 6):
     LOOPS[f"reset_{round(step * SINK_STEP * 1e6)}ua"] = (RESET, "idle", step * SINK_STEP)
 
+# Local loops whose gain must stay below 0 dB at every frequency: the reset amplifier's
+# cross-coupled loads, at 5/8 of the diodes. The Sallen-Key path closes through the filter
+# buffer's loop, and the width comparator's hysteresis is meant to latch.
+LOCAL = {
+    "reset_xc": (probes.Break("qtc_integrator", "rp", "sg13_lv_pmos", "g", "load", beside="rq"), "idle", 0),
+}
+
 # Every copy has its own pins, so that no probe reaches another copy through them.
 PORTS = """
 VSUP_{s} vsup_{s} 0 {{vdd}}
@@ -141,11 +148,15 @@ def nodesets(rest, s):
     return lines
 
 
+def copies():
+    return LOOPS | LOCAL
+
+
 def loop_deck(known, pins, rest):
     # Newton takes up to some 100 steps from the resting point in the LNA's copy, and
     # several hundred for all copies at once with the default solver, but some 30 with KLU.
     parts = [".option itl1=500 klu"]
-    for s, (broken, state, sink) in LOOPS.items():
+    for s, (broken, state, sink) in copies().items():
         cell = f"{broken.cell}_{s}"
         start = rest[round(sink / SINK_STEP)]
         net = probes.net_in_parent(known, "qtc_channel", broken.cell, broken.net)
@@ -157,15 +168,15 @@ def loop_deck(known, pins, rest):
     control = [
         ".control",
         "save " + " ".join(f"v(drive_{s}) v(load_{s}) i(vprobe_{s}) v(cint_{s}) v(xdut_{s}.vstart)"
-                           f" v(xdut_{s}.lpf_out) v(vmid_{s})" for s in LOOPS),
+                           f" v(xdut_{s}.lpf_out) v(vmid_{s})" for s in copies()),
         "op",
         "set filetype=ascii",
         "write op.raw",
-        *[f"alter @vprobe_{s}[acmag]=1" for s in LOOPS],
+        *[f"alter @vprobe_{s}[acmag]=1" for s in copies()],
         SWEEP,
         "write voltage.raw",
-        *[f"alter @vprobe_{s}[acmag]=0" for s in LOOPS],
-        *[f"alter @iprobe_{s}[acmag]=1" for s in LOOPS],
+        *[f"alter @vprobe_{s}[acmag]=0" for s in copies()],
+        *[f"alter @iprobe_{s}[acmag]=1" for s in copies()],
         SWEEP,
         "write current.raw",
         ".endc",
@@ -187,19 +198,23 @@ def simulate(folder, name, text):
 
 
 def margins(folder):
+    """Phase margins of LOOPS and gain margins of LOCAL."""
     frequency, voltages = loops.read_ac(os.path.join(folder, "voltage.raw"),
-                                        [f"v({side}_{s})" for s in LOOPS for side in ("drive", "load")])
-    again, currents = loops.read_ac(os.path.join(folder, "current.raw"), [f"i(vprobe_{s})" for s in LOOPS])
+                                        [f"v({side}_{s})" for s in copies() for side in ("drive", "load")])
+    again, currents = loops.read_ac(os.path.join(folder, "current.raw"), [f"i(vprobe_{s})" for s in copies()])
     if len(frequency) != len(again) or max(abs(frequency / again - 1)) > 1e-9:
         raise MeasureError("the two injection runs have other frequencies")
-    results = {}
-    for s in LOOPS:
+    phases, gains = {}, {}
+    for s in copies():
         ratio = loops.return_ratio(voltages[f"v(drive_{s})"], voltages[f"v(load_{s})"], currents[f"i(vprobe_{s})"])
         try:
-            results[s] = loops.margin(frequency, ratio)
+            if s in LOCAL:
+                gains[s] = loops.gain_margin(frequency, ratio)
+            else:
+                phases[s] = loops.margin(frequency, ratio)
         except MeasureError as error:
             raise MeasureError(f"loop {s}: {error}")
-    return results
+    return phases, gains
 
 
 def main():
@@ -213,7 +228,7 @@ def main():
             raise MeasureError(f"the resting channel has {len(rest)} operating points")
         simulate(folder, "loops", loop_deck(known, pins, rest))
         point = loops.read_op(os.path.join(folder, "op.raw"))
-        results = margins(folder)
+        results, local = margins(folder)
         lines = loops.figure_lines(results)
     except MeasureError as error:
         print(f"stability: {error}", file=sys.stderr)
@@ -227,6 +242,8 @@ def main():
         if sink:
             print(f"{s}_cint_mv = {1000 * (point[f'cint_{s}'] - point[f'xdut_{s}.vstart']):.2f}")
         print(f"{s}_dc_db = {results[s][2]:.1f}")
+    for s, (decibels, peak) in local.items():
+        print(f"{s}_gm_db = {decibels:.2f}")
     print("\n".join(lines))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")

@@ -146,6 +146,20 @@ def margin(frequency, ratio):
     return worst, crossover, gain_db[0]
 
 
+def gain_margin(frequency, ratio):
+    """(gain margin in dB, frequency of the peak) of a loop whose gain stays below 0 dB at
+    every frequency, so that it cannot encircle -1 whatever its sign."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    ratio = numpy.asarray(ratio, dtype=complex)
+    if frequency.shape != ratio.shape or len(frequency) < 2 or not numpy.all(numpy.isfinite(ratio)):
+        raise MeasureError("frequency and loop gain differ in length, or the gain is not finite")
+    peak = int(numpy.argmax(numpy.abs(ratio)))
+    gain_db = 20 * numpy.log10(abs(ratio[peak]))
+    if gain_db >= 0:
+        raise MeasureError(f"the loop gain reaches {gain_db:.1f} dB at {frequency[peak]:g} Hz")
+    return -gain_db, frequency[peak]
+
+
 NAME = re.compile(r"^[a-z]\w*$")
 
 

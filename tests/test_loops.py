@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from measure.loops import figure_lines, margin, read_ac, read_op, read_points, return_ratio
+from measure.loops import figure_lines, gain_margin, margin, read_ac, read_op, read_points, return_ratio
 from measure.probes import Break, net_in_parent, probed, subcircuits, wrapped
 from measure.pulses import MeasureError
 
@@ -85,6 +85,26 @@ def test_phase_past_minus_180_gives_a_negative_margin():
     ratio = 1e4 / ((1 + s / 1e3) * (1 + s / 1e6) ** 2)
     degrees, _, _ = margin(frequency, ratio)
     assert degrees < 0
+
+
+# loops below 0 dB
+
+def test_a_loop_below_0_db_keeps_its_gain_margin():
+    frequency = grid()
+    s = 1j * frequency
+    for sign in (1, -1):
+        decibels, peak = gain_margin(frequency, sign * 0.39 / (1 + s / 3e7) ** 2)
+        assert decibels == pytest.approx(-20 * math.log10(0.39), abs=0.01)
+        assert peak == pytest.approx(1.0)
+
+
+def test_a_loop_that_reaches_0_db_is_rejected():
+    frequency = grid()
+    s = 1j * frequency
+    with pytest.raises(MeasureError, match="reaches"):
+        gain_margin(frequency, -1.5 / (1 + s / 3e7))
+    with pytest.raises(MeasureError, match="reaches"):
+        gain_margin(frequency, -0.5 * (1 + s / 1e6) / (1 + s / 1e7) ** 2)
 
 
 # several crossings
