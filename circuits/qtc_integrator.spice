@@ -57,7 +57,9 @@ XMG1 d1 vbn c1 VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=
 XMU1 d1 pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2 as=4.1p ad=2.7p ps=33u pd=17u
 XMF1a s1 d1 VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=41u pd=41u
 XMF1b s1 d1 VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=41u pd=41u
-XCF1 d1 VDD cap_cmim w=11u l=11u
+* sized for 45+ deg at full scale on the drawn block, whose shielded fold node c1
+* carries some 80 fF more than the schematic
+XCF1 d1 VDD cap_cmim w=14u l=14u
 
 * input follower, VMID side: sinks the signal current through an NMOS
 XMI2 c2 VMID s2 s2 sg13_lv_pmos w=80u l=1u ng=8 as=15p ad=14p ps=100u pd=92u
