@@ -43,7 +43,7 @@ sim: logic layout
 
 # block benches at one corner
 BLOCK_BENCHES := lna_block lpf_block disc_block integ_block wcomp_block vref_block reset_block decap_block
-BLOCK_BENCHES += cal_block seq_cosim
+BLOCK_BENCHES += cal_block seq_cosim stability
 blocks: logic
 	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
