@@ -41,10 +41,11 @@ LOOPS = {
     "vmid": (VMID, "idle", 0),
 }
 
-# The slew boost carries the excess of the reset amplifier's output over its idle current.
-# A load on Cint holds it on at each of these currents, as on the way back from a hit.
+# The slew boost carries the excess of the reset amplifier's output over its idle current,
+# from about 75 uA. A load on Cint holds it on at each of these currents, as on the way back
+# from a hit.
 SINK_STEP = 50e-6
-for step in range(1, 6):
+for step in range(2, 6):
     LOOPS[f"reset_{round(step * SINK_STEP * 1e6)}ua"] = (RESET, "idle", step * SINK_STEP)
 
 # Local loops whose gain must stay below 0 dB at every frequency: the reset amplifier's
@@ -155,7 +156,7 @@ def copies():
 def loop_deck(known, pins, rest):
     # Newton takes up to some 100 steps from the resting point in the LNA's copy, and
     # several hundred for all copies at once with the default solver, but some 30 with KLU.
-    parts = [".option itl1=500 klu"]
+    parts = [".option itl1=500 klu keepopinfo"]
     for s, (broken, state, sink) in copies().items():
         cell = f"{broken.cell}_{s}"
         start = rest[round(sink / SINK_STEP)]
@@ -169,12 +170,12 @@ def loop_deck(known, pins, rest):
         ".control",
         "save " + " ".join(f"v(drive_{s}) v(load_{s}) i(vprobe_{s}) v(cint_{s}) v(xdut_{s}.vstart)"
                            f" v(xdut_{s}.lpf_out) v(vmid_{s})" for s in copies()),
-        "op",
         "set filetype=ascii",
-        "write op.raw",
         *[f"alter @vprobe_{s}[acmag]=1" for s in copies()],
         SWEEP,
         "write voltage.raw",
+        "setplot op1",
+        "write op.raw",
         *[f"alter @vprobe_{s}[acmag]=0" for s in copies()],
         *[f"alter @iprobe_{s}[acmag]=1" for s in copies()],
         SWEEP,

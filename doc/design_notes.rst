@@ -420,6 +420,107 @@ Integrator bench operating point at slow
    -77%. The bench now sets a 1 Tohm shunt on every node (rshunt), which lets gmin stepping
    converge.
 
+Loop stability
+--------------
+
+The stability bench (benches/stability.py) measures every loop of the channel as signoff
+supplies it, so the integrator is the extracted one. It reads the cells from
+``$SIGNOFF_NETLIST`` and the channel from circuits/qtc_channel.spice, moves the device
+terminals at each break onto a net of their own, and places a voltage and a current injection
+there (Middlebrook's double injection, in one probe). Each loop has its own copy of the channel
+with its own pins, so it keeps every load it has in the channel. The loop gain comes from the
+two AC runs (1 Hz to 3 GHz, 20 points a decade). Its sign is checked at 1 Hz, and the margin is
+180 deg plus its phase at the 0 dB crossing, unwrapped from 1 Hz, the worst crossing where there
+are several. The channel at rest is solved once and starts every copy's operating point, which
+gmin stepping otherwise takes minutes to find for all copies at once. A run takes about 45 s of
+CPU at each corner. The block benches no longer carry loop probes of their own, and ``make
+blocks`` runs this bench with them.
+
+=========================  ================================  ==============================================
+Loop                       Opened at                         State
+=========================  ================================  ==============================================
+lna                        the LNA amplifier's output        at rest
+lpf                        the filter buffer's output        at rest
+vi1, vi2                   the gates of XMF1a/b, of XMF2     at rest
+vi1_fs, vi2_fs             the same                          0.74 mA drawn from IN, RELEASE high, Cint held
+reset                      the gates of XMRA                 at rest, RELEASE low
+reset_100ua to 250ua       the same                          100 to 250 uA drawn from Cint
+vmid                       the VMID op-amp's minus input     at rest
+reset_xc                   the gates of XMRX                 at rest, gain below 0 dB at every frequency
+=========================  ================================  ==============================================
+
+The 0.74 mA puts the filter output 93 mV above VMID at typical, the peak of a 50 pC hit, and 101
+and 84 mV at slow and fast, as the LNA's 125 ohm follows the resistors. In that state Cint is held
+at its resting level by a source. Left floating, its own pole near 10 kHz and the opened
+follower's drain form a mode of the opened loop that the closed one lacks, and the loop gain
+circles the origin once near 20 kHz.
+
+Margins in deg with the crossover in MHz, from ``signoff sim signoff/ibaqt.toml stability``
+(integrator extracted, XCF1 at 14 um):
+
+====================  ============  ============  ============
+Loop                  Typical       Slow          Fast
+====================  ============  ============  ============
+lna                   76.1 (44.6)   81.2 (38.5)   70.3 (48.6)
+lpf                   57.0 (58.1)   59.6 (59.0)   55.3 (53.0)
+vi1                   94.9 (21.5)   91.4 (23.0)   98.5 (19.7)
+vi2                   110.8 (8.2)   106.4 (8.5)   117.3 (7.3)
+vi1_fs                53.8 (67.0)   93.6 (21.7)   52.1 (59.3)
+vi2_fs                72.2 (61.5)   74.9 (50.6)   110.9 (23.5)
+reset                 69.3 (17.2)   72.0 (14.6)   66.6 (19.2)
+vmid                  70.3 (13.4)   72.8 (13.0)   69.0 (13.3)
+reset, 100 uA         -0.5 (26.2)   0.2 (21.0)    6.3 (26.9)
+reset, 150 uA         -10.6 (31.6)  53.9 (9.2)    -10.5 (33.9)
+reset, 200 uA         -11.4 (32.3)  54.2 (13.9)   -15.3 (37.1)
+reset, 250 uA         -6.4 (29.2)   57.4 (14.3)   -16.9 (38.5)
+reset_xc, gain        -9.5 dB       -9.6 dB       -9.5 dB
+====================  ============  ============  ============
+
+The plain deck that this bench replaced gave 55.9, 58.7 and 48.9 deg at typical, slow and fast.
+Where the circuit is unchanged the figures agree: at typical the LNA had 76.7 deg against 76.1,
+the filter buffer 55.9 against 57.0 and the VMID loop 70.9 against 70.3. It measured the phase
+from 1 kHz, which credited what was lost below (under 2 deg in these loops), and its V/I and
+reset amplifier were hand copies. With the schematic integrator the new bench gives 72.4 deg
+for the reset loop against 74.0, and 57.9 deg for the IN follower at full scale against 59.4.
+The VMID-side follower differs most (109.8 and 105.3 deg at rest and at full scale, against
+118.6 and 79.6), because the copy still had the folding bias of two stacked diodes. The drawn
+integrator costs the reset loop 3 deg and the IN follower at full scale 16 deg.
+
+V/I follower at full scale on the drawn block
+   On the extracted integrator the IN-side follower loop had 41.5 deg at typical and 42.8 deg at
+   fast with the 50 pC peak on its input, against 57.9 deg on the schematic. The VSS shields
+   beside the follower nodes add some 80 fF to the fold node c1, which alone costs 7 deg. XCF1
+   went from 11 to 14 um a side, for 53.8, 93.6 and 52.1 deg at typical, slow and fast. At 13 um
+   the loop had 49.4 deg, and at 16 um 66.6 deg with the VMID-side loop down to 67.6 deg (typical,
+   extracted). The loop's crossover at rest fell from 25.9 to 21.5 MHz.
+   integ_block at typical then read an INL of 0.226 % against 0.195 %, 4.508 against 4.520
+   ns/pC, and the same W0.
+
+Reset amplifier with its slew boost on (open)
+   With 100 to 250 uA drawn from Cint the boost carries the excess over the main output, and
+   the loop has -0.5 to -11.4 deg at typical, 0.2 deg at slow (100 uA) and down to -16.9 deg at
+   fast. A transient at typical with 175 uA drawn from Cint oscillates at 26 MHz with 32 mVpp on
+   Cint. Near its onset the boost adds some 19 times the main output's current gain, which lifts
+   the loop gain by 14 dB and the crossover from 17 to some 30 MHz, and its own nodes rw and rbd
+   add poles between 20 and 50 MHz. At rest the boost is off and the loop keeps 69.3 deg. The
+   changes below were tried on the schematic integrator at typical, where the worst load read
+   -2.9 deg, and none is kept:
+
+   - a faster boost mirror (XMOS and XMSD at 0.3 um, or XMSD and XMRM at two and four times their
+     width): -5.7, -9.3 and -10.0 deg, with the crossover at 42 to 47 MHz;
+   - a lead capacitor of 8 to 16 um a side from Cint to rp or rq: -10.9 to -1.1 deg, and up to
+     8 deg less at rest;
+   - 20, 50 or 150 kOhm into XMOS's gate: 3.4, 13.8 and 32.9 deg, but at 150 kOhm the boost
+     turns off with some 45 ns instead of the keeper's few ns;
+   - a boost threshold of 37.5 or 50 uA instead of 25: 40.7 and 58.3 deg, but at 50 uA the
+     amplifier sources about 260 uA within 0.16 V of VSTART instead of 700 uA. With the boost
+     mirror at 36 or 48 times to win the current back, 34.5 and 35.9 deg;
+   - cross-coupled loads at half the diodes instead of 5/8: 5.8 deg.
+
+   The boost needs a wider input range than the pair's, for example a degenerated pair of its
+   own, so that near its onset its gain stays close to the main output's. That is not built, and
+   the stability row stands pending.
+
 Crossings and mismatch
 ----------------------
 
