@@ -108,6 +108,9 @@ def return_ratio(voltage_drive, voltage_load, current):
     return (by_voltage * by_current - 1) / (by_voltage + by_current + 2)
 
 
+MAX_STEP_DEG = 45
+
+
 def margin(frequency, ratio):
     """(phase margin in deg, crossover in Hz, DC gain in dB) of a loop gain.
 
@@ -136,6 +139,12 @@ def margin(frequency, ratio):
     crossings = numpy.nonzero(above[:-1] != above[1:])[0]
     if len(crossings) == 0:
         raise MeasureError(f"the loop gain stays above 0 dB up to {frequency[-1]:g} Hz")
+    # Unwrapping takes the shorter way round, so a step this large may have gone the other.
+    steps = numpy.abs(numpy.diff(phase[:crossings[-1] + 2]))
+    if numpy.max(steps) > MAX_STEP_DEG:
+        i = int(numpy.argmax(steps))
+        raise MeasureError(f"the phase moves {steps[i]:.0f} deg between {frequency[i]:g} and "
+                           f"{frequency[i + 1]:g} Hz, too fast for the sweep")
     found = []
     for i in crossings:
         share = gain_db[i] / (gain_db[i] - gain_db[i + 1])

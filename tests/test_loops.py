@@ -107,6 +107,14 @@ def test_a_loop_that_reaches_0_db_is_rejected():
         gain_margin(frequency, -0.5 * (1 + s / 1e6) / (1 + s / 1e7) ** 2)
 
 
+def test_a_resonance_faster_than_the_sweep_is_rejected():
+    frequency = grid(per_decade=5)
+    s = 1j * frequency
+    resonance = 1 / (1 + s / (50 * 1e5) + (s / 1e5) ** 2)
+    with pytest.raises(MeasureError, match="too fast for the sweep"):
+        margin(frequency, two_pole(frequency, 1e4, 1e3, 1e7) * resonance)
+
+
 # several crossings
 
 def three_crossings(worst_first):
@@ -116,10 +124,10 @@ def three_crossings(worst_first):
     decades = numpy.log10(frequency)
     gain_db = 80 - 20 * decades + 20 * numpy.exp(-0.5 * ((decades - math.log10(5e4)) / 0.1) ** 2)
     step = 1 / (1 + numpy.exp(-(decades - math.log10(2e4)) / 0.01))
+    rise = 1 / (1 + numpy.exp(-(decades - 1) / 0.2))
     early, late = (-150, -100) if worst_first else (-100, -150)
-    phase = early + (late - early) * step
+    phase = early * rise + (late - early) * step
     ratio = 10 ** (gain_db / 20) * numpy.exp(1j * numpy.radians(phase))
-    ratio[0] = abs(ratio[0])
     return frequency, ratio
 
 
