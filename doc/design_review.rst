@@ -301,8 +301,13 @@ its figure, the row stands in signoff/pending.
        the old folding bias, and took the margin as 180 deg less the phase lost from 1 kHz,
        which credits phase already lost below it.
      - serious
-     - STABILITY_FIX
-     - STABILITY_COVER
+     - The stability bench opens every loop in the channel as signoff supplies it, with the
+       integrator extracted, and takes the margin from 1 Hz with the sign of the loop gain
+       checked. On the drawn block the V/I's IN follower at full scale had 41.5 deg, and XCF1
+       went from 11 to 14 um. The reset amplifier with its slew boost conducting has -11 to
+       -17 deg and oscillates at 26 MHz in a transient; the changes tried fell short, and the
+       stability row stands pending.
+     - stability at every corner
    * - 36
      - The window under mismatch. At slow the 50 pC width is 819 ns against the bound at 840
        to 850 ns and spreads 24 ns sigma (one of five samples reached 839 ns); at fast one of

@@ -47,20 +47,22 @@ each figure is named before its dot.
 | TEST rising 0.3 us into a 2 pC conversion (own row, calisol.testedge_dq_pc) | 0.05 pC | 0.011 | 0.015 | 0.009 | yes |
 | 2 pC hit 1.0 us after a 500 pC hit (own row, pileup.overload_dq_pc) | 0.1 pC | 0.050 | 0.084 | 0.011 | yes |
 | input-referred charge noise, .noise estimate (noise.q_rms_pc) | 0.05 pC | 0.113 | 0.096 |  | no |
-| trigger offset sigma at IN, 50 samples (offset.trip_mv) | 0.5 mV | OFFSET |  |  | yes |
+| trigger offset sigma at IN, 50 samples (offset.trip_mv) | 0.5 mV | 0.43 |  |  | yes |
 | 2 pC shift under 20 mVpp 50 MHz VDD ripple (psrr.dq_pc) | 0.1 pC | 0.042 | 0.070 | 0.043 | yes |
 | false triggers under the same ripple (psrr.false_hits) | 0 | 0 | 0 | 0 | yes |
 | 2 pC shift from a 1 V CAL step, test mode off (calisol.dq_pc) | 0.05 pC | 0.008 | 0.015 | 0.003 | yes |
 | CAL T-switch off-state coupling, net (own row, cal_block.off_ff) | 10 fF | 0.079 | 0.087 | 0.071 | yes |
 | power, hits at 1 MHz (power.total_mw) | 4 mW | 3.56 |  |  | yes |
-| least phase margin of every loop (stability.pm_min_deg) | 45 deg | STAB |  |  | yes |
+| least phase margin of every loop (stability.pm_min_deg) | 45 deg | -11.4 | 0.2 | -16.9 | no |
 | first 2 pC hit after the power-up time (startup.first_hit_err_pc) | 0.1 pC | 0.022 | 0.018 | 0.152 | no |
 | CAL ladder non-linearity (ladder.nonlin_pct, stretch) | 0.5 % | 0.058 |  |  | yes |
 | the integrator alone, INL (integrator.inl_pct, extracted) | 1.5 % | 0.79 | 0.65 | 0.71 | yes |
 
 The integrator bench also prints XMF1's drain-source voltage less its saturation voltage at the
 50 pC peak: 126 mV at typical, -41 mV at slow and 319 mV at fast, so at slow the V/I's IN-side
-follower leaves saturation at full scale (signoff/pending). The model's agreement, the
+follower leaves saturation at full scale (signoff/pending). Every loop keeps 52 deg or more
+except the reset amplifier while its slew boost conducts, with 100 to 250 uA drawn from Cint,
+where a transient oscillates at 26 MHz (design notes, loop stability). The model's agreement, the
 sequencer's self-checking bench and reset test, and its OpenROAD flow are not built yet. The
 crossings of the ranges and the mismatch samples are recorded in the design notes, and the
 blocks' misses at the crossings stand in signoff/pending.
