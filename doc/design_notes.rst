@@ -442,7 +442,9 @@ Integrator bench on ideal pulses
    unit test keeps its size equal to the schematic's): 126 mV at typical, -41 mV at slow with a
    saturation voltage of 0.22 V, and 319 mV at fast. At slow the IN-side follower leaves
    saturation at full scale, which stands in signoff/pending with the full-scale compression
-   (signoff sim and signoff run, extracted integrator, 2026-12-21).
+   (signoff sim and signoff run, extracted integrator, 2026-12-21). With XCF1 at 14 um (loop
+   stability, below) the fresh-clone run on c4383a3 gave an INL of 0.83, 0.71 and 0.76 % and
+   a headroom of 129, -38 and 324 mV.
 
 Loop stability
 --------------
@@ -518,7 +520,11 @@ V/I follower at full scale on the drawn block
    the loop had 49.4 deg, and at 16 um 66.6 deg with the VMID-side loop down to 67.6 deg (typical,
    extracted). The loop's crossover at rest fell from 25.9 to 21.5 MHz.
    integ_block at typical then read an INL of 0.226 % against 0.195 %, 4.508 against 4.520
-   ns/pC, and the same W0.
+   ns/pC, and the same W0. In the channel the slower follower costs linearity at full scale.
+   Between the fresh-clone runs on 05bcbb8 and c4383a3, which differ in XCF1 and the stability
+   bench alone, the 10 pC read-back went from 0.224, 0.199 and 0.078 pC to 0.249, 0.225 and
+   0.116 pC at typical, slow and fast, and the INL from 0.82, 0.77 and 0.69 % to 0.87, 0.83
+   and 0.75 %. Both stay inside their rows.
 
 Reset amplifier with its slew boost on (open)
    With 100 to 250 uA drawn from Cint the boost carries the excess over the main output, and
@@ -871,14 +877,14 @@ Figures before and after
    the new one, at the three corners, on the schematic with the extracted integrator
    (``signoff sim``, 2026-12-21). The largest change is 0.0021 pC.
 
-   ==========================  =======  =======  =======  =======  =======  =======
-   Figure (pC)                 typ old  typ new  slow old slow new fast old fast new
-   ==========================  =======  =======  =======  =======  =======  =======
-   func, 10 pC read-back       0.2305   0.2307   0.2097   0.2076   0.0815   0.0830
-   pileup                      0.0083   0.0078   0.0417   0.0413   0.0072   0.0081
-   pileup at the ready time    0.0071   0.0063   0.0521   0.0527   0.0602   0.0593
-   clock phase spread          0.0133   0.0139   0.0385   0.0376   0.0246   0.0255
-   ==========================  =======  =======  =======  =======  =======  =======
+   ==========================  ========  ========  ========  ========  ========  ========
+   Figure (pC)                 typ old   typ new   slow old  slow new  fast old  fast new
+   ==========================  ========  ========  ========  ========  ========  ========
+   func, 10 pC read-back       0.2305    0.2307    0.2097    0.2076    0.0815    0.0830
+   pileup                      0.0083    0.0078    0.0417    0.0413    0.0072    0.0081
+   pileup at the ready time    0.0071    0.0063    0.0521    0.0527    0.0602    0.0593
+   clock phase spread          0.0133    0.0139    0.0385    0.0376    0.0246    0.0255
+   ==========================  ========  ========  ========  ========  ========  ========
 
 Records
    Each bench now simulates what its rows need, with hits 1.0 us apart. Rows that share only a
@@ -912,17 +918,54 @@ Records
    ============  ==============  ==============  ========================================
 
 Time table
-   Every run of the channel's configuration in the fresh-clone ``.ci/run`` of TTRUN, made
-   by ``make timetable`` from its run folders (wall seconds from the writing of each deck to
+   Every run of both configurations in the fresh-clone ``.ci/run`` on c4383a3 (2026-12-21),
+   made by ``make timetable`` from its run folders (wall seconds from the writing of each deck to
    the last line of its log, with eight runs side by side on 8 cores; timepoints are the rows
    that wrdata wrote). The .noise, .ac and operating-point benches have no record length.
 
-TIMETABLE
+   ===========  ========  =========  ======  =====================
+   Bench        Corner    Record us  Wall s  Timepoints per us
+   ===========  ========  =========  ======  =====================
+   cal_block    typ       0.40       1
+   cal_block    slow      0.40       2
+   cal_block    fast      0.40       1
+   calisol      typ       5.15       164     1,826
+   calisol      slow      5.15       162     1,797
+   calisol      fast      5.15       176     1,805
+   func         typ       6.45       205     1,775
+   func         slow      6.45       228     1,759
+   func         fast      6.45       207     1,730
+   inl          typ       8.45       261     1,823
+   inl          slow      8.45       290     1,794
+   inl          fast      8.45       267     1,771
+   ladder       typ       11.00      322     1,836
+   noise        typ                  17
+   noise        slow                 27
+   offset       typ, 50   31.00      209
+   pileup       typ       8.65       289     1,902
+   pileup       slow      8.65       277     1,869
+   pileup       fast      8.65       265     1,881
+   power        typ       5.00       136     1,676
+   psrr         typ       6.60       504     6,009
+   psrr         slow      6.60       500     6,054
+   psrr         fast      6.60       523     5,909
+   stability    typ                  49
+   stability    slow                 55
+   stability    fast                 45
+   startup      typ       7.75       162     1,367
+   startup      slow      7.75       170     1,380
+   startup      fast      7.75       170     1,309
+   integrator   typ       9.40       72
+   integrator   slow      9.40       79
+   integrator   fast      9.40       68
+   all                    173.4      5,903
+   ===========  ========  =========  ======  =====================
 
-   The whole ``.ci/run`` took TTWALL on 8 cores and TTCPU CPU seconds (user and system,
-   from ``time -v``), of which the drawn integrator's configuration took about 210 s in its
-   three bench runs and under a minute in DRC, LVS and extraction. A 2-core machine
-   therefore needs about TT2CORE minutes.
+   The whole ``.ci/run`` took 15.6 minutes on 8 cores and 5,990 CPU seconds (user and system,
+   from ``time -v``), with the package installs, the unit and directed tests, DRC, LVS,
+   extraction and both planted faults. The first fresh-clone run of the shorter records
+   (05bcbb8, other jobs on the machine) took 18.7 minutes and 6,820 CPU seconds. A 2-core
+   machine needs about 50 minutes for the present run.
 
 CPU budget
    The benches are held to 8,000 CPU seconds for the whole run, so that a 2-core machine
@@ -930,27 +973,28 @@ CPU budget
    the solver follows the supply network's ringing after every edge of the ripple and of the
    clock, about 6,000 timepoints per us against 1,800 without it.
 
-   ===================================================  ============
-   Item                                                 CPU s
-   ===================================================  ============
-   psrr, three corners                                  1,950
-   pileup, three corners                                1,150
-   inl, three corners                                   1,050
-   func, three corners                                  800
-   calisol, three corners                               750
-   startup, three corners                               620
-   ladder and power, typical                            580
-   offset (50 samples), noise, stability, cal_block     BUDGETSMALL
-   integrator configuration (DRC, LVS, extraction,      300
-   three runs, the layout fault)
-   set-up, unit tests, directed test of the sequencer   100
-   **channel model bench and its planted fault**        600
-   **logic bench, reset test and their fault**          50
-   **sequencer flow (slow and fast corners)**           300
-   ===================================================  ============
+   ======================================================  ========
+   Item                                                    CPU s
+   ======================================================  ========
+   psrr, three corners                                     1,550
+   pileup, three corners                                   850
+   inl, three corners                                      850
+   func, three corners                                     650
+   calisol, three corners                                  520
+   startup, three corners                                  520
+   ladder and power, typical                               480
+   offset, noise, stability, cal_block and its fault       420
+   integrator configuration (DRC, LVS, extraction, three   300
+   runs, the layout fault)
+   set-up, unit tests, directed test of the sequencer      150
+   channel model bench and its planted fault (not built)   600
+   logic bench, reset test and their fault (not built)     50
+   sequencer flow at slow and fast (not built)             300
+   all                                                     7,240
+   ======================================================  ========
 
    The last three items are not built yet. The model bench runs its block decks and a
    transistor channel run of 2 and 50 pC (about 2.5 us) at each corner, and its fault reruns
    it, so each costs about 300 s. The logic bench and reset test run in Icarus in seconds, and
    the flow synthesises and routes a sequencer of a few hundred cells. With them the run is
-   expected at about BUDGETTOTAL CPU seconds and under 25 minutes on 8 cores.
+   expected at about 7,200 CPU seconds and under 20 minutes on 8 cores.

@@ -149,7 +149,8 @@ its figure, the row stands in signoff/pending.
      - serious
      - CALEN moves only while the channel is idle, two cycles after the synchroniser has shown
        no hit, and the CAL shunt holds Ccal's inner plate at VMID, the level of IN.
-     - testedge (own row mode_change) at every corner; the sequencer's directed test
+     - the TEST-edge hit of calisol (own row mode_change) at every corner; the sequencer's
+       directed test
    * - 17
      - 2 pC hits at four clock phases read 1.1 ns apart (0.27 pC), because steering the V/I off
        Cint at ARM also steered its zero-input current of about 4 uA, and ARM follows the clock.
@@ -158,16 +159,17 @@ its figure, the row stands in signoff/pending.
        to VMID, so only the signal leaves Cint and the V/I's zero-input current stays on Cint.
        The folding bias was moved so that the VMID side's common-gate device leaves triode,
        which brought that current from 3.8 to 0.07 uA at typical (3.7 uA at fast).
-     - phase (own row clock_phase) at every corner; late_hit
+     - the clock-phase hits of func (own row clock_phase) at every corner; late_hit
    * - 18
      - A hit of ten times full scale ends at the window bound, and a 2 pC hit 1.0 us later read
        0.13 pC low at typical. Nothing stated the channel's overload behaviour.
      - minor
-     - The overload bench runs at every corner and also prints when the 2 pC reading is back
-       within 0.1 pC. Three quarters of the big hit's charge leaves the VMID pin through the
-       termination, and W0 followed the pin's 10 us recovery, so qtc_vref now takes VMID
-       through a 20 us filter before the ladder.
-     - overload (own row overload_recovery) at every corner
+     - The pileup bench reads a 2 pC hit 1.0 us after such a hit at every corner, and ``make
+       overload-recovery`` prints when the 2 pC reading is back within 0.1 pC. Three quarters
+       of the big hit's charge leaves the VMID pin through the termination, and W0 followed
+       the pin's 10 us recovery, so qtc_vref now takes VMID through a 20 us filter before the
+       ladder.
+     - the overload hit of the pileup bench (own row overload_recovery) at every corner
    * - 19
      - 0.1 pC at IN is 0.30 mV on Cint, so a reset that just meets 0.37 mV leaves 0.12 pC.
        VSTART as a bare ladder node settled in 86 ns and VREF in 589 ns, and the width
@@ -202,7 +204,8 @@ its figure, the row stands in signoff/pending.
        readings see a hit in that interval.
      - serious
      - At ARM the V/I output is steered off Cint into a dummy node, and Idis stays on.
-     - the late bench, with its own rows late_hit and late_hit_pulses (met at every corner)
+     - the late hit of the pileup bench, with its own rows late_hit and late_hit_pulses (met
+       at every corner)
    * - 24
      - A 1 kOhm reset switch with 40 pF settles 0.45 V to 0.3 mV in 290 ns, not in the 100 ns
        reset. At W0 of 600 ns a 50 pC hit leaves 6 mV on Cint for the next hit 1.0 us later
@@ -340,8 +343,8 @@ its figure, the row stands in signoff/pending.
      - serious
      - The integrator bench drives the V/I through the kit-built LNA and filter from the PMT
        source, and prints XMF1's drain-source voltage less its saturation voltage at the 50 pC
-       peak. integrator_inl is met at 0.79, 0.65 and 0.71 %, but at slow XMF1 leaves saturation
-       by 41 mV, which stands in signoff/pending with the full-scale compression.
+       peak. integrator_inl is met at 0.83, 0.71 and 0.76 %, but at slow XMF1 leaves saturation
+       by 38 mV, which stands in signoff/pending with the full-scale compression.
      - integrator_inl and the bench's headroom figure at every corner
    * - 39
      - A whole CI run took 60 to 87 minutes on 8 cores and about 21,000 CPU seconds in its

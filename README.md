@@ -28,7 +28,8 @@ lets a production tester read the pedestal and the gain.
 Every channel figure below is from the schematic with the integrator extracted from its drawn
 layout (transistors, kit resistors and capacitors, estimated wire loads between blocks, the
 sequencer in Icarus). All of them come from one sign-off run of 2026-12-21 in a fresh clone with
-an empty HOME (`.ci/run`, which runs `make test`, on the commit that shortened the records). The
+an empty HOME (`.ci/run`, which runs `make test`, on the commit that set the README's stability
+and offset figures, c4383a3; 15.6 minutes and 5,990 CPU seconds on 8 cores). The
 integrator's own row is from the same run's `signoff run signoff/qtc_integrator.toml`, on the
 extracted layout driven by the kit-built LNA and filter. Typical is tt, 1.2 V, 27 C; slow is ss,
 1.08 V, -20 C with worst-case resistors and capacitors; fast is ff, 1.32 V, 85 C with best-case
@@ -37,29 +38,29 @@ each figure is named before its dot.
 
 | Row | Limit | Typical | Slow | Fast | Met |
 |---|---|---|---|---|---|
-| 10 pC read back through the 2 and 50 pC line (func.q10_err_pc) | 0.3 pC | 0.224 | 0.199 | 0.078 | yes |
+| 10 pC read back through the 2 and 50 pC line (func.q10_err_pc) | 0.3 pC | 0.249 | 0.225 | 0.116 | yes |
 | OUT rise after the 2 pC pulse starts (func.lead_ns) | 15 ns | 9.49 | 9.71 | 9.60 | yes |
-| INL, 0.5 to 50 pC, share of full scale (inl.inl_pct) | 1.5 % (0.75 stretch) | 0.82 | 0.77 | 0.69 | yes (stretch no) |
-| 2 pC hit 1.0 us after 50 pC (pileup.dq_pc) | 0.1 pC | 0.008 | 0.041 | 0.008 | yes |
-| 2 pC hit 10 ns after the channel is ready (own row, pileup.ready_dq_pc) | 0.1 pC | 0.005 | 0.052 | 0.063 | yes |
-| 50 pC hit 430 ns into a 2 pC conversion (own row, pileup.late_dq_pc) | 0.1 pC | 0.011 | 0.019 | 0.021 | yes |
-| 2 pC hits at four clock phases, spread (own row, func.spread_pc) | 0.05 pC | 0.015 | 0.037 | 0.026 | yes |
-| TEST rising 0.3 us into a 2 pC conversion (own row, calisol.testedge_dq_pc) | 0.05 pC | 0.011 | 0.015 | 0.009 | yes |
-| 2 pC hit 1.0 us after a 500 pC hit (own row, pileup.overload_dq_pc) | 0.1 pC | 0.050 | 0.084 | 0.011 | yes |
+| INL, 0.5 to 50 pC, share of full scale (inl.inl_pct) | 1.5 % (0.75 stretch) | 0.87 | 0.83 | 0.75 | yes (stretch no) |
+| 2 pC hit 1.0 us after 50 pC (pileup.dq_pc) | 0.1 pC | 0.007 | 0.041 | 0.007 | yes |
+| 2 pC hit 10 ns after the channel is ready (own row, pileup.ready_dq_pc) | 0.1 pC | 0.005 | 0.053 | 0.061 | yes |
+| 50 pC hit 430 ns into a 2 pC conversion (own row, pileup.late_dq_pc) | 0.1 pC | 0.011 | 0.018 | 0.022 | yes |
+| 2 pC hits at four clock phases, spread (own row, func.spread_pc) | 0.05 pC | 0.015 | 0.038 | 0.025 | yes |
+| TEST rising 0.3 us into a 2 pC conversion (own row, calisol.testedge_dq_pc) | 0.05 pC | 0.010 | 0.015 | 0.011 | yes |
+| 2 pC hit 1.0 us after a 500 pC hit (own row, pileup.overload_dq_pc) | 0.1 pC | 0.048 | 0.084 | 0.010 | yes |
 | input-referred charge noise, .noise estimate (noise.q_rms_pc) | 0.05 pC | 0.113 | 0.096 |  | no |
 | trigger offset sigma at IN, 50 samples (offset.trip_mv) | 0.5 mV | 0.43 |  |  | yes |
-| 2 pC shift under 20 mVpp 50 MHz VDD ripple (psrr.dq_pc) | 0.1 pC | 0.042 | 0.070 | 0.043 | yes |
+| 2 pC shift under 20 mVpp 50 MHz VDD ripple (psrr.dq_pc) | 0.1 pC | 0.041 | 0.071 | 0.040 | yes |
 | false triggers under the same ripple (psrr.false_hits) | 0 | 0 | 0 | 0 | yes |
-| 2 pC shift from a 1 V CAL step, test mode off (calisol.dq_pc) | 0.05 pC | 0.008 | 0.015 | 0.003 | yes |
+| 2 pC shift from a 1 V CAL step, test mode off (calisol.dq_pc) | 0.05 pC | 0.008 | 0.015 | 0.005 | yes |
 | CAL T-switch off-state coupling, net (own row, cal_block.off_ff) | 10 fF | 0.079 | 0.087 | 0.071 | yes |
 | power, hits at 1 MHz (power.total_mw) | 4 mW | 3.56 |  |  | yes |
 | least phase margin of every loop (stability.pm_min_deg) | 45 deg | -11.4 | 0.2 | -16.9 | no |
-| first 2 pC hit after the power-up time (startup.first_hit_err_pc) | 0.1 pC | 0.022 | 0.018 | 0.152 | no |
-| CAL ladder non-linearity (ladder.nonlin_pct, stretch) | 0.5 % | 0.058 |  |  | yes |
-| the integrator alone, INL (integrator.inl_pct, extracted) | 1.5 % | 0.79 | 0.65 | 0.71 | yes |
+| first 2 pC hit after the power-up time (startup.first_hit_err_pc) | 0.1 pC | 0.022 | 0.019 | 0.153 | no |
+| CAL ladder non-linearity (ladder.nonlin_pct, stretch) | 0.5 % | 0.034 |  |  | yes |
+| the integrator alone, INL (integrator.inl_pct, extracted) | 1.5 % | 0.83 | 0.71 | 0.76 | yes |
 
 The integrator bench also prints XMF1's drain-source voltage less its saturation voltage at the
-50 pC peak: 126 mV at typical, -41 mV at slow and 319 mV at fast, so at slow the V/I's IN-side
+50 pC peak: 129 mV at typical, -38 mV at slow and 324 mV at fast, so at slow the V/I's IN-side
 follower leaves saturation at full scale (signoff/pending). Every loop keeps 52 deg or more
 except the reset amplifier while its slew boost conducts, with 100 to 250 uA drawn from Cint,
 where a transient oscillates at 26 MHz (design notes, loop stability). The model's agreement, the
@@ -82,7 +83,7 @@ the 444 ns budget of ARM plus the width comparator; a 0.5 pC hit there has Cint 
 about 1 ns after ARM. Both stand in signoff/pending.
 
 The integrator's layout (doc/qtc_integrator_layout.png, from `make layout-png`) measures
-105,090 um2 (`signoff run signoff/qtc_integrator.toml`), with Cint's nine MIM units over the
+106,120 um2 (`signoff run signoff/qtc_integrator.toml`), with Cint's nine MIM units over the
 transistor rows.
 ## How it works
 
