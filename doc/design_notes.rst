@@ -482,7 +482,8 @@ follower's drain form a mode of the opened loop that the closed one lacks, and t
 circles the origin once near 20 kHz.
 
 Margins in deg with the crossover in MHz, from ``signoff sim signoff/ibaqt.toml stability``
-(integrator extracted, XCF1 at 14 um):
+(2026-12-21, schematic with the integrator extracted, XCF1 at 14 um); the fresh-clone run on
+c4383a3 gave the same least margins:
 
 ====================  ============  ============  ============
 Loop                  Typical       Slow          Fast
@@ -892,7 +893,8 @@ Records
    the late hit and the overload in pileup, and the TEST edge in calisol. The overload bench's
    later probes and its recovery time moved to ``make overload-recovery``. The planted fault
    in the CAL T-switch is now caught by a row on the switch alone (cal_block, the net charge
-   that a 1 V step puts into IN with test mode off, 0.07 to 0.09 fF against its 10 fF budget),
+   that a 1 V step puts into IN with test mode off, 0.07 to 0.09 fF against its 10 fF budget,
+   schematic, fresh-clone run on c4383a3),
    so the fault's rerun costs seconds rather than three channel runs. The ripple of the psrr
    bench costs about 8,500 timepoints a us, because the solver follows the supply network's
    ringing after every 1 ns edge, so the ripple runs only from 0.2 us before the first rippled

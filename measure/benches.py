@@ -114,6 +114,14 @@ def late_hit(hits):
     raise MeasureError("the deck has no hit landing after the gate of a 2 pC hit")
 
 
+def overload_hit(hits):
+    """Index of the largest hit, which must lie past full scale."""
+    big = max(range(len(hits)), key=lambda i: hits[i][1])
+    if hits[big][1] <= 50.0:
+        raise MeasureError("the deck has no hit past full scale")
+    return big
+
+
 def pileup(hits, paired, spare):
     """Readings that follow other hits: a 50 pC hit 1.0 us before, a hit arriving after the
     gate, and a hit of ten times full scale 1.0 us before; each against the first 2 pC hit."""
@@ -125,9 +133,7 @@ def pileup(hits, paired, spare):
 
     after_50 = after_big(hits, first_of(hits, 50.0))
     running, late = late_hit(hits)
-    big = max(range(len(hits)), key=lambda i: hits[i][1])
-    if hits[big][1] <= 50.0:
-        raise MeasureError("the deck has no hit past full scale")
+    big = overload_hit(hits)
     return {
         "dq_pc": shift(after_50),
         "late_dq_pc": shift(running),
@@ -192,9 +198,7 @@ def overload(hits, paired, spare):
     constant. When the first probe already reads within 0.1 pC, its delay is given.
     """
     slope = slope_between(hits, paired, 2.0, 10.0)
-    big = max(range(len(hits)), key=lambda i: hits[i][1])
-    if hits[big][1] <= 50.0:
-        raise MeasureError("the deck has no hit past full scale")
+    big = overload_hit(hits)
     probes = [(i, shift) for i, shift in shifts_from_first(hits, paired, 2.0, slope) if i > big]
     if not probes:
         raise MeasureError("the deck has no 2 pC hit after the big one")

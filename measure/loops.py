@@ -4,53 +4,17 @@ import re
 
 import numpy
 
+from . import raw
 from .pulses import MeasureError
 
 
 def read_raw(path):
-    """(variable names in lower case, table of points by variables) of one plot of an
-    ASCII raw file. Complex plots give a complex table."""
-    try:
-        text = open(path).read()
-    except OSError as error:
-        raise MeasureError(f"no simulation record: {error}")
-    lines = text.split("\n")
-
-    def header(key):
-        found = [line.split(":", 1)[1].strip() for line in lines if line.startswith(key + ":")]
-        if len(found) != 1:
-            raise MeasureError(f"{path}: not one ASCII raw plot ({key!r} {len(found)} times)")
-        return found[0]
-
-    is_complex = "complex" in header("Flags")
-    try:
-        count, points = int(header("No. Variables")), int(header("No. Points"))
-        start, values_at = lines.index("Variables:") + 1, lines.index("Values:") + 1
-    except ValueError:
-        raise MeasureError(f"{path}: garbled header")
-    names = []
-    for line in lines[start:start + count]:
-        fields = line.split()
-        if len(fields) < 3:
-            raise MeasureError(f"{path}: garbled variable line {line!r}")
-        names.append(fields[1].lower())
-
-    numbers = []
-    for line in lines[values_at:]:
-        fields = line.split()
-        if not fields:
-            continue
-        parts = fields[-1].split(",")
-        try:
-            numbers.append(complex(float(parts[0]), float(parts[1])) if is_complex else float(parts[0]))
-        except (ValueError, IndexError):
-            raise MeasureError(f"{path}: garbled value line {line!r}")
-    if len(numbers) != count * points or points < 1:
-        raise MeasureError(f"{path}: {len(numbers)} values for {count} vectors of {points} points")
-    table = numpy.array(numbers).reshape(points, count)
-    if not numpy.all(numpy.isfinite(table)):
-        raise MeasureError(f"{path}: values that are not finite")
-    return names, table
+    """(variable names in lower case, table) of the one plot of an ASCII raw file."""
+    plots = raw.read_plots(path)
+    if len(plots) != 1:
+        raise MeasureError(f"{path}: {len(plots)} plots, not one")
+    names, table = plots[0]
+    return [name.lower() for name in names], table
 
 
 def read_ac(path, wanted):

@@ -2,10 +2,10 @@
 
 import math
 import os
-import re
 
 import numpy
 
+from . import raw
 from .pulses import MeasureError
 
 # Nets of qtc_integrator's bias filter and power-up bypass. A device on these alone, or a
@@ -36,49 +36,16 @@ TOTAL_TOLERANCE = 0.02
 
 
 def read_plots(path):
-    """Every plot of an ASCII raw file, as a list of (names, columns)."""
-    try:
-        text = open(path).read()
-    except OSError as error:
-        raise MeasureError(f"no noise record: {error}")
-    chunks = re.split(r"^Title:", text, flags=re.MULTILINE)[1:]
-    if not chunks:
-        raise MeasureError(f"{path}: not an ASCII raw file")
-    return [read_plot(path, chunk.split("\n")) for chunk in chunks]
-
-
-def read_plot(path, lines):
-    try:
-        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
-        points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError):
-        raise MeasureError(f"{path}: not an ASCII raw file")
-    names = []
-    for line in lines[start:start + count]:
-        fields = line.split("\t")
-        if len(fields) < 3:
-            raise MeasureError(f"{path}: garbled variable line {line!r}")
-        names.append(fields[2])
-    numbers = []
-    for line in lines[values_at:]:
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            numbers.append(float(fields[-1].split(",")[0]))
-        except ValueError:
-            raise MeasureError(f"{path}: garbled value line {line!r}")
-    if len(numbers) != count * points or points < 2:
-        raise MeasureError(f"{path}: {len(numbers)} values for {count} x {points}")
-    table = numpy.array(numbers).reshape(points, count)
-    if not numpy.all(numpy.isfinite(table)):
-        raise MeasureError(f"{path}: values that are not finite")
-    columns = {}
-    for index, name in enumerate(names):
-        columns.setdefault(name, table[:, index])
-    return names, columns
+    """Every plot of an ASCII raw file, as (names, columns by name)."""
+    plots = []
+    for names, table in raw.read_plots(path):
+        if numpy.iscomplexobj(table) or len(table) < 2:
+            raise MeasureError(f"{path}: a plot that is not a noise spectrum")
+        columns = {}
+        for index, name in enumerate(names):
+            columns.setdefault(name, table[:, index])
+        plots.append((names, columns))
+    return plots
 
 
 def kernel(frequency, window):

@@ -1,9 +1,4 @@
-"""Run time of every bench and corner of a sign-off run, from its run folders.
-
-python3 -m measure.timetable build/signoff/ibaqt prints one table row a run: the simulated
-time of the transient, the wall seconds from the deck's writing to the log's last line, and
-the accepted timepoints (the rows that wrdata wrote) per simulated us.
-"""
+"""Run time of every bench and corner of a sign-off run, from its run folders."""
 
 import os
 import re
@@ -15,7 +10,11 @@ TRAN = re.compile(r"^\s*tran\s+(\S+)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 def run_time(folder):
-    """(simulated us or None, wall seconds, timepoints per us or None) of one run folder."""
+    """(simulated us or None, wall seconds, timepoints per us or None) of one run folder.
+
+    The wall time runs from the writing of the deck to the log's last line, and the
+    timepoints are the rows that wrdata wrote.
+    """
     deck, log = os.path.join(folder, "run.sp"), os.path.join(folder, "run.log")
     try:
         text = open(deck).read()
