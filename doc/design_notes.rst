@@ -313,7 +313,7 @@ Overload and the VMID pin
    (sign-off run of 2026-12-21 in a fresh clone, schematic with the extracted integrator), so
    the bench finds it recovered at its first probe. These probes now run outside CI in ``make overload-recovery``,
    which gave 0.034, 0.067 and 0.005 pC at its first probe and recovery_us = 1 at every corner
-   with the new clock source (2026-12-21). In CI the pileup bench reads a 2 pC hit 1.0 us after
+   with the new clock source (2026-12-21, on 05bcbb8, before XCF1 went to 14 um). In CI the pileup bench reads a 2 pC hit 1.0 us after
    such a hit, there after a late 50 pC hit and against the 2 to 50 pC gain: 0.050, 0.084 and
    0.011 pC.
 

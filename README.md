@@ -71,7 +71,7 @@ blocks' misses at the crossings stand in signoff/pending.
 `make overload-recovery` (outside CI) reads 2 pC hits 1, 4 and 8 us after a hit of ten times
 full scale at the three corners. The first, 1.0 us after it, already reads within 0.1 pC
 (0.034, 0.067 and 0.005 pC at typical, slow and fast, so recovery_us = 1; schematic with the
-extracted integrator, 2026-12-21).
+extracted integrator, 2026-12-21, on 05bcbb8, before XCF1 went from 11 to 14 um).
 
 Under mismatch (`make mismatch`: func and inl on 20 fixed-seed samples at typical, schematic
 with the extracted integrator, 2026-12-21), 18 samples convert with W0 from 469 to 538 ns, the
@@ -83,7 +83,7 @@ the 444 ns budget of ARM plus the width comparator; a 0.5 pC hit there has Cint 
 about 1 ns after ARM. Both stand in signoff/pending.
 
 The integrator's layout (doc/qtc_integrator_layout.png, from `make layout-png`) measures
-106,120 um2 (`signoff run signoff/qtc_integrator.toml`), with Cint's nine MIM units over the
+106,120 um2 (`signoff run signoff/qtc_integrator.toml` in the fresh-clone run on c4383a3), with Cint's nine MIM units over the
 transistor rows.
 ## How it works
 
