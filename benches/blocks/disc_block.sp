@@ -1,7 +1,6 @@
 * disc_block: qtc_disc delay, width, offset, current and supply ripple
 .include sg13g2_stdcell.spice
 
-.param vdd={vdd}
 .param vmid=0.35
 .param vth={vmid + 1.5m}
 .param t2pc=1.2u
@@ -73,6 +72,9 @@ meas tran t_05pc_fall when v(disc)=vhalf fall=1 from=1.6u
 let delay_05pc_ns = (t_05pc_rise - 1.6u)*1e9
 let disc_width_ns = (t_05pc_fall - t_05pc_rise)*1e9
 
-print disc_i_ma delay_2pc_ns delay_05pc_ns disc_width_ns fires_05pc false_hits
+* comparator's own delay: the 2 pC input crosses the trip point (1.5 mV + offset) at 1.67 mV/ns
+let disc_prop_ns = delay_2pc_ns - (1.5 + dc1.offset_mv)/1.67
+
+print disc_prop_ns disc_i_ma delay_2pc_ns delay_05pc_ns disc_width_ns fires_05pc false_hits
 .endc
 .end

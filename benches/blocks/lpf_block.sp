@@ -21,6 +21,11 @@ XWfout fout 0 cparasitic c=50f
 .control
 save v(fin) v(fout) i(vsense_lpf)
 
+* resting output against its input
+op
+let lpf_offset_mv = 1000*(v(fout) - v(fin))
+print lpf_offset_mv
+
 * response, corner and Q from the -90 degree point
 ac dec 50 1k 1g
 let response = v(fout)/v(fin)

@@ -1,0 +1,129 @@
+"""The channel model's settings from its block benches, and its runs in Icarus."""
+
+import math
+import os
+import re
+import subprocess
+
+from .pulses import MeasureError, finite, pair, width
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL = os.path.join(ROOT, "build", "qtc_model.vvp")
+TRAN = re.compile(r"^\s*tran\s+\S+\s+(\S+)", re.I | re.M)
+EDGE = re.compile(r"^(rise|fall|end) (-?\d+\.\d+)$")
+FINISH = re.compile(r"\$finish called at")
+
+# the LNA block bench reads its gain at these frequencies (sig_1m, sig_50m)
+LOW_MHZ = 1.0
+HIGH_MHZ = 50.0
+
+
+def need(figures, block, name):
+    if name not in figures:
+        raise MeasureError(f"the {block} block bench printed no {name}")
+    return finite(f"{block}.{name}", figures[name])
+
+
+def settings(measured, vdd):
+    """The model's plusargs from the block figures of one corner."""
+    for block in ("lna", "lpf", "disc", "vi", "integrator"):
+        if block not in measured:
+            raise MeasureError(f"no figures of the {block} block bench")
+    lna, lpf, disc, vi, integrator = (measured[block] for block in ("lna", "lpf", "disc", "vi", "integrator"))
+
+    gain = -need(lna, "lna", "lna_gain")
+    if gain <= 0:
+        raise MeasureError(f"the LNA's gain is {-gain:g}, not inverting")
+
+    # one pole from the gain's fall between the two frequencies
+    fall = need(lna, "lna", "sig_1m") / need(lna, "lna", "sig_50m")
+    if not 1 < fall < HIGH_MHZ / LOW_MHZ:
+        raise MeasureError(f"the LNA's gain falls by {fall:g} from 1 to 50 MHz, which no one pole gives")
+    pole = math.sqrt((HIGH_MHZ ** 2 - (fall * LOW_MHZ) ** 2) / (fall ** 2 - 1))
+
+    values = {
+        "vdd": vdd,
+        "rin_ohm": need(lna, "lna", "lna_rin_ohm"),
+        "lna_gain": gain,
+        "lna_pole_mhz": pole,
+        "lna_base_mv": need(lna, "lna", "lna_base_mv"),
+        "lpf_fc_mhz": need(lpf, "lpf", "lpf_fc_mhz"),
+        "lpf_q": need(lpf, "lpf", "lpf_q"),
+        "lpf_gain": need(lpf, "lpf", "lpf_gain_dc"),
+        "lpf_offset_mv": need(lpf, "lpf", "lpf_offset_mv"),
+        "disc_offset_mv": need(disc, "disc", "offset_mv"),
+        "disc_delay_ns": need(disc, "disc", "disc_prop_ns"),
+    }
+    for name in ("gm_ms", "vi_max_ua", "vi_min_ua", "cint_pf", "idis_ua"):
+        values[name] = need(vi, "vi", name)
+    for name in ("vstart_v", "vref_v", "reset_tau_ns", "wcomp_delay_ns"):
+        values[name] = need(integrator, "integrator", name)
+
+    # Whatever else sets the ramp from the release to the crossing is the reset's charge at
+    # the release, as the model puts it on Cint.
+    ramp_ns = need(integrator, "integrator", "ramp_ns")
+    values["pedestal_fc"] = (values["idis_ua"] * ramp_ns - values["cint_pf"] * 1e3 * (values["vstart_v"] - values["vref_v"]))
+    for name in ("rin_ohm", "lna_pole_mhz", "lpf_fc_mhz", "lpf_q", "gm_ms", "cint_pf", "idis_ua", "reset_tau_ns",
+                 "wcomp_delay_ns", "disc_delay_ns", "vi_max_ua"):
+        if values[name] <= 0:
+            raise MeasureError(f"{name} is {values[name]:g}, not positive")
+    if values["vstart_v"] <= values["vref_v"]:
+        raise MeasureError("VSTART is not above VREF")
+    return values
+
+
+def record_end(deck_path):
+    """Stop time of a deck's transient, in ns."""
+    from .pulses import spice_number
+    match = TRAN.search(open(deck_path).read())
+    if not match:
+        raise MeasureError(f"{deck_path} has no tran line")
+    return spice_number(match.group(1)) * 1e9
+
+
+def edges(text):
+    """OUT's (rise, fall) pulses in ns from the record bench's output, and its end."""
+    pulses, rise, end = [], None, None
+    for line in text.split("\n"):
+        line = line.strip()
+        if not line or FINISH.search(line):
+            continue
+        match = EDGE.match(line)
+        if not match:
+            raise MeasureError(f"the model printed {line!r}")
+        kind, when = match.group(1), float(match.group(2))
+        if kind == "end":
+            end = when
+        elif kind == "rise":
+            if rise is not None:
+                raise MeasureError(f"OUT rose twice, at {rise} and {when} ns")
+            rise = when
+        elif rise is not None:
+            pulses.append((rise, when))
+            rise = None
+    if end is None:
+        raise MeasureError("the model's record did not reach its end")
+    if rise is not None:
+        pulses.append((rise, None))
+    return pulses
+
+
+def run(folder, name, values, events, end_ns, extra=()):
+    """Widths in ns of each (start_ns, q_pc) hit of a record run on the model."""
+    path = os.path.join(folder, name + ".events")
+    with open(path, "w") as out:
+        for start, charge in events:
+            out.write(f"hit {start:.4f} {charge:.6g}\n")
+        for line in extra:
+            out.write(line + "\n")
+        out.write(f"end {end_ns:.4f} 0\n")
+    command = ["vvp", "-n", MODEL, f"+events={path}", *[f"+{key}={value!r}" for key, value in values.items()]]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    open(os.path.join(folder, name + ".log"), "w").write(done.stdout + done.stderr)
+    if done.returncode != 0 or done.stderr.strip():
+        raise MeasureError(f"the model failed on {name} (exit {done.returncode}): {done.stderr.strip()[:200]}")
+    found = edges(done.stdout)
+    paired, spare = pair(sorted(events), found, window=60.0)
+    if spare:
+        raise MeasureError(f"the model's {name} record has {len(spare)} OUT pulses of no hit")
+    return {hit: width(pulse) for hit, pulse in zip(sorted(events), paired)}
