@@ -9,7 +9,7 @@ CORNER ?= typ
 include logic/logic.mk
 
 .PHONY: all deps func test unit signoff pending blocks lna-drive mismatch crossings
-.PHONY: overload-recovery timetable clean
+.PHONY: overload-recovery timetable flow clean
 
 all: logic
 
@@ -36,6 +36,10 @@ signoff: logic layout
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# the sequencer through the kit's OpenROAD flow: routing markers and slack at slow and fast, in build/flow
+flow:
+	$(PYTHON) -B -m flow
 
 # one bench at one corner while designing: make sim BENCH=psrr CORNER=slow
 sim: logic layout

@@ -181,6 +181,29 @@ Icarus and ``$isunknown`` of a concatenation
    Icarus 13 returns 1 for ``$isunknown({a, b})`` with every bit known. The test gathers the
    outputs into one vector wire before it checks them.
 
+TEST and STROBE left unconstrained by a bare max delay
+   The first cut of the flow's constraints bounded RST_N, TEST and STROBE with
+   ``set_max_delay -from`` alone. OpenSTA starts no path at an input without a clock, so
+   check_setup listed the first flops of the TEST and STROBE synchronisers as unconstrained
+   endpoints, and the slack left them out. Each asynchronous input now has an input delay of 0
+   on clk under the same 10 ns bound, and ``make flow`` fails when check_setup reports anything.
+
+The routed sequencer
+   ``make flow`` takes qtc_seq through the kit's OpenROAD flow and times the routed design at
+   the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5% derates. DISC and
+   BELOW are clocks of their own, because each clocks one flop, and every crossing between them
+   and clk is bounded to one period with no hold check. DISC to OUT and RELEASE, and BELOW to
+   OUT, get 2 ns, since they add to the time pick-off and to the width. The fillers are placed
+   before detailed routing, so the router's markers cover them, and it leaves none. On one
+   thread a run takes 147 to 175 CPU seconds and 2.4 to 2.9 minutes.
+
+   ===============  ======  ======  ======================================
+   Figure           Slow    Fast    Worst path
+   ===============  ======  ======  ======================================
+   setup slack, ns  1.003   1.601   HIT to OUT, against the 2 ns bound
+   hold slack, ns   0.284   0.119   the STROBE synchroniser's second stage
+   ===============  ======  ======  ======================================
+
 Channel and benches
 -------------------
 

@@ -1,0 +1,1 @@
+"""The sequencer's OpenROAD flow and the reading of its reports."""

@@ -63,8 +63,11 @@ The integrator bench also prints XMF1's drain-source voltage less its saturation
 50 pC peak: 129 mV at typical, -38 mV at slow and 324 mV at fast, so at slow the V/I's IN-side
 follower leaves saturation at full scale (signoff/pending). Every loop keeps 52 deg or more
 except the reset amplifier while its slew boost conducts, with 100 to 250 uA drawn from Cint,
-where a transient oscillates at 26 MHz (design notes, loop stability). The model's agreement, the
-sequencer's self-checking bench and reset test, and its OpenROAD flow are not built yet. The
+where a transient oscillates at 26 MHz (design notes, loop stability). The model's agreement and
+the sequencer's self-checking bench and reset test are not built yet. The sequencer's OpenROAD
+flow came later than that run: on its own (`signoff sim signoff/ibaqt.toml flow`) it routes with
+no marker and leaves 1.003 ns of setup slack and 0.119 ns of hold slack at the slow and fast
+Liberty corners with 5% derates (design notes, sequencer). The
 crossings of the ranges and the mismatch samples are recorded in the design notes, and the
 blocks' misses at the crossings stand in signoff/pending.
 
@@ -184,7 +187,8 @@ failed is on the pending list, signoff/pending, which `make test` prints at its 
 runs both configurations: signoff/ibaqt.toml (the channel, kind models) and
 signoff/qtc_integrator.toml (the drawn integrator, kind analog, with DRC, LVS and its own row).
 The project also needs ngspice 45 with its XSPICE code models, Icarus Verilog, KLayout, Magic,
-Netgen and the IHP SG13G2 kit under PDK_ROOT.
+Netgen, the IHP SG13G2 kit under PDK_ROOT, and OpenROAD, Yosys with read_slang and
+OpenROAD-flow-scripts under FLOW_HOME for the sequencer's flow.
 
 Other targets:
 
@@ -198,6 +202,7 @@ Other targets:
 | `make lna-drive` | the LNA alone at 50 pC at the slow corner |
 | `make overload-recovery` | 2 pC hits 1, 4 and 8 us after a hit of ten times full scale at the three corners, outside CI |
 | `make timetable` | the simulated time, wall seconds and timepoints of every run of the last sign-off run |
+| `make flow` | the sequencer through the kit's OpenROAD flow in build/flow, printing its routing markers and its worst setup and hold slack |
 
 ## Layout of the repository
 
@@ -206,8 +211,9 @@ Other targets:
 | circuits/ | one hand-written SPICE subcircuit a block; qtc_channel.spice joins them |
 | layout/ | the KLayout script that draws qtc_integrator from the kit's PCells, and its picture script |
 | logic/ | the sequencer in SystemVerilog, its directed test and make rules |
+| flow/ | the sequencer's OpenROAD flow: its configuration, constraints, timing script and report reader |
 | benches/ | the channel benches (ngspice decks), benches/blocks/ the block benches, benches/crossings/ the crossing corners, benches/records/ the records outside CI |
 | measure/ | the readout of OUT pulses and of the noise record, run after each bench, and the run-time table |
 | signoff/ | the two sign-off configurations, the copied limits, and the pending list |
 | doc/ | design notes, the design review and the integrator's layout picture |
-| tests/ | unit tests of the readout, and the planted faults in tests/faults/ |
+| tests/ | unit tests of the readout and of the flow's report reader (their inputs in tests/cases/), and the planted faults in tests/faults/ |
