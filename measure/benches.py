@@ -71,14 +71,29 @@ def inl(hits, paired, spare):
     }
 
 
+def ladder_conversions(hits, paired):
+    """(charges, widths, pedestal) of a ladder run: the CAL steps and its one STROBE conversion."""
+    strobes = [width(p) for (_, q), p in zip(hits, paired) if q == 0.0]
+    if len(strobes) != 1:
+        raise MeasureError(f"the ladder needs one STROBE conversion, the deck has {len(strobes)}")
+    steps = [(q, width(p)) for (_, q), p in zip(hits, paired) if q != 0.0]
+    return [q for q, _ in steps], [w for _, w in steps], strobes[0]
+
+
 def ladder(hits, paired, spare):
-    charges = [q for _, q in hits]
-    widths = [width(p) for p in paired]
+    """The CAL ladder's line and the STROBE pedestal against its intercept.
+
+    nonlin_pct comes from the CAL steps alone. cal_offset_pc is the intercept less the
+    pedestal, read as charge through the ladder's gain: what the CAL switch adds to a step.
+    """
+    charges, widths, pedestal = ladder_conversions(hits, paired)
     slope, intercept, residual = linearity(charges, widths)
     return {
         "nonlin_pct": 100.0 * (residual / slope) / max(charges),
         "ns_per_pc": slope * 1e9,
         "w0_ns": intercept * 1e9,
+        "pedestal_ns": pedestal * 1e9,
+        "cal_offset_pc": (intercept - pedestal) / slope,
         "false_hits": len(spare),
     }
 

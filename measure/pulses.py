@@ -5,7 +5,7 @@ import re
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?[a-z]*$", re.IGNORECASE)
-HIT = re.compile(r"^\s*x\S*\s+(\S+)\s+(\S+)\s+(?:qtc_hit|qtc_calstep)\s+(.*)$", re.IGNORECASE)
+HIT = re.compile(r"^\s*x\S*\s+(\S+)\s+(\S+)\s+(qtc_hit|qtc_calstep|qtc_strobe)\s+(.*)$", re.IGNORECASE)
 
 
 class MeasureError(Exception):
@@ -72,13 +72,21 @@ def pulses(times, values, level):
 
 
 def deck_hits(deck_text):
-    """(t0, q_pc) of every qtc_hit or qtc_calstep instance in the deck, in time order."""
+    """(t0, q_pc) of every qtc_hit, qtc_calstep or qtc_strobe instance in the deck, in time order.
+
+    A STROBE edge starts a conversion with no charge, so it is a hit of 0 pC.
+    """
     hits = []
     for line in deck_text.split("\n"):
         match = HIT.match(line)
         if not match:
             continue
-        params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", match.group(3)))
+        params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", match.group(4)))
+        if match.group(3).lower() == "qtc_strobe":
+            if set(params) != {"t0"}:
+                raise MeasureError(f"strobe without t0 alone: {line.strip()}")
+            hits.append((spice_number(params["t0"]), 0.0))
+            continue
         if set(params) != {"q", "t0"}:
             raise MeasureError(f"hit without q and t0: {line.strip()}")
         hits.append((spice_number(params["t0"]), spice_number(params["q"])))

@@ -35,6 +35,18 @@ def extra(bench, figures, logged, hits, paired):
         figures["ready_dq_pc"] = abs(logged["ready_w"] - (reference[1] - reference[0])) / slope
 
 
+def conversions(folder, vdd):
+    """The deck's hits, each hit's OUT pulse or None, and the pulses no hit explains."""
+    try:
+        deck = open(os.path.join(folder, "run.sp")).read()
+    except OSError as error:
+        raise MeasureError(str(error))
+    hits = deck_hits(deck)
+    times, values = read_wave(os.path.join(folder, "out.txt"))
+    paired, spare = pair(hits, pulses(times, values, vdd / 2))
+    return hits, paired, spare
+
+
 def run(bench, folder, vdd):
     if bench == "noise":
         figures = noise.figures(os.path.join(folder, "noise.raw"))
@@ -42,13 +54,10 @@ def run(bench, folder, vdd):
     if bench not in benches.BENCHES:
         raise MeasureError(f"no bench {bench}")
     try:
-        deck = open(os.path.join(folder, "run.sp")).read()
         log = open(os.path.join(folder, "run.log")).read()
     except OSError as error:
         raise MeasureError(str(error))
-    hits = deck_hits(deck)
-    times, values = read_wave(os.path.join(folder, "out.txt"))
-    paired, spare = pair(hits, pulses(times, values, vdd / 2))
+    hits, paired, spare = conversions(folder, vdd)
     figures = benches.BENCHES[bench](hits, paired, spare)
     extra(bench, figures, log_figures(log), hits, paired)
     return {name: finite(name, value) for name, value in figures.items()}

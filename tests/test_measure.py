@@ -2,6 +2,7 @@ import os
 import subprocess
 import sys
 
+import numpy
 import pytest
 
 from measure import benches
@@ -214,15 +215,66 @@ def test_power_missing_pin_fails(tmp_path):
         run("power", str(tmp_path), VDD)
 
 
+LADDER_STEPS = [1, 2, 3, 4, 5, 6, 7, 8]
+LADDER_TIMES = [1.7e-6 + 1.25e-6 * i for i in range(8)]
+
+
+def run_ladder(folder, readings, strobes=(0.9e-6,), pedestal=500e-9):
+    """CAL steps that read these charges, and STROBE conversions of this width."""
+    lines = [f"xs{i} strobe_s 0 qtc_strobe t0={t}" for i, t in enumerate(strobes)]
+    lines += [f"xc{i} a b qtc_calstep q={q} t0={t}"
+              for i, (t, q) in enumerate(zip(LADDER_TIMES, LADDER_STEPS))]
+    edges = [(t + 25e-9, t + 25e-9 + pedestal) for t in strobes]
+    edges += [pulse_for(t, q) for t, q in zip(LADDER_TIMES, readings)]
+    write_run(folder, lines, sorted(edges), 11.4e-6)
+    return run("ladder", str(folder), VDD)
+
+
 def test_ladder_known_answer(tmp_path):
-    charges = [1, 2, 3, 4, 5, 6, 7, 8]
-    times = [1e-6 + 1.25e-6 * i for i in range(8)]
-    edges = [pulse_for(t, q + (0.04 if q == 4 else 0)) for t, q in zip(times, charges)]
-    lines = [f"xc{i} a b qtc_calstep q={q} t0={t}" for i, (t, q) in enumerate(zip(times, charges))]
-    write_run(tmp_path, lines, edges, 12e-6)
-    figures = run("ladder", str(tmp_path), VDD)
+    readings = [q + (0.04 if q == 4 else 0) for q in LADDER_STEPS]
+    figures = run_ladder(tmp_path, readings, pedestal=499.2e-9)
     # 0.04 pC off, less the fit's share, against 8 pC
     assert 0.3 < figures["nonlin_pct"] < 0.5
+    assert figures["ns_per_pc"] == pytest.approx(4.0, abs=0.01)
+    assert figures["w0_ns"] == pytest.approx(500.0, abs=0.1)
+    assert figures["pedestal_ns"] == pytest.approx(499.2, abs=0.01)
+    # the intercept 0.8 ns over the pedestal is 0.2 pC at 4 ns/pC
+    assert figures["cal_offset_pc"] == pytest.approx(0.2, abs=0.01)
+    assert figures["false_hits"] == 0
+
+
+@pytest.mark.parametrize("bends", [{2: 0.08, 7: -0.02}, {2: -0.02, 7: 0.08}])
+def test_ladder_picks_the_worst_step_in_either_order(tmp_path, bends):
+    readings = [q + bends.get(q, 0.0) for q in LADDER_STEPS]
+    figures = run_ladder(tmp_path, readings)
+    slope, intercept = numpy.polyfit(LADDER_STEPS, readings, 1)
+    worst = max(abs(r - (intercept + slope * q)) for q, r in zip(LADDER_STEPS, readings))
+    assert figures["nonlin_pct"] == pytest.approx(100 * worst / slope / 8, rel=1e-3)
+
+
+@pytest.mark.parametrize("strobes", [(), (0.9e-6, 2.3e-6)])
+def test_ladder_needs_one_strobe(tmp_path, strobes):
+    with pytest.raises(MeasureError, match="one STROBE"):
+        run_ladder(tmp_path, LADDER_STEPS, strobes=strobes)
+
+
+def test_ladder_strobe_without_a_pulse_fails(tmp_path):
+    folder = tmp_path / "run"
+    run_ladder(folder, LADDER_STEPS)
+    deck = (folder / "run.sp").read_text()
+    (folder / "run.sp").write_text(deck.replace("t0=9e-07", "t0=1.2e-06"))
+    with pytest.raises(MeasureError):
+        run("ladder", str(folder), VDD)
+
+
+def test_strobe_is_a_hit_of_no_charge():
+    hits = deck_hits("xs1 strobe_s 0 qtc_strobe t0=0.9u\nxc1 a b qtc_calstep q=1 t0=1.7u\n")
+    assert hits == [(pytest.approx(0.9e-6), 0.0), (pytest.approx(1.7e-6), 1.0)]
+
+
+def test_strobe_with_a_charge_fails():
+    with pytest.raises(MeasureError):
+        deck_hits("xs1 strobe_s 0 qtc_strobe q=1 t0=0.9u\n")
 
 
 def test_garbled_wave_fails(tmp_path):
