@@ -9,7 +9,7 @@ CORNER ?= typ
 include logic/logic.mk
 
 .PHONY: all deps func test unit signoff pending blocks lna-drive mismatch crossings
-.PHONY: overload-recovery timetable clean
+.PHONY: overload-recovery tester-fit ladder-png timetable clean
 
 all: logic
 
@@ -74,6 +74,23 @@ RECORDS := benches/records/records.toml
 # 2 pC hits 1, 4 and 8 us after a hit of ten times full scale, at the three corners
 overload-recovery: logic layout
 	$(SIGNOFF) sim $(RECORDS) overload --corner typ,slow,fast -j 3 --out build/records/overload
+
+# The tester's fit of one ladder run, from its folder DIR of
+# signoff sim signoff/ibaqt.toml ladder --corner typ --out DIR
+LADDER_RUN ?= build/ladder_typ
+LADDER_FOLDER := $(LADDER_RUN)/spec/ladder/$(CORNER)
+LADDER_RECORD := $(LADDER_FOLDER)/tester_record.txt
+
+$(LADDER_RECORD): $(LADDER_FOLDER)/out.txt
+	$(PYTHON) -m tester.record $(LADDER_FOLDER) $@
+
+tester-fit: $(LADDER_RECORD)
+	$(PYTHON) -m tester $(LADDER_RECORD)
+
+# the same record's fit for the datasheet; matplotlib is needed here alone
+ladder-png: $(LADDER_RECORD)
+	$(PYTHON) -m pip install -q -r requirements-plot.txt
+	$(PYTHON) -m tester.plot $(LADDER_RECORD) doc/cal_ladder_fit.png
 
 # wall seconds and timepoints of every run of the last sign-off run
 timetable:

@@ -1,0 +1,1 @@
+"""The production tester's reading of pedestal and gain through the charge-injection test mode."""
