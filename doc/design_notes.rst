@@ -216,6 +216,20 @@ Operating point of psrr and calisol (open)
    benches converged only through ngspice's transient fallback, so a node may start unsettled.
    Both benches give the channel 0.5 us before the first hit. The cause has not been traced.
 
+STROBE pedestal in the ladder bench
+   The ladder bench now reads the pedestal from a STROBE conversion ahead of the CAL steps. The
+   sequencer drops a STROBE edge that comes before it is ready, so the edge waits for the end of
+   the 500 ns settle after CALEN has followed TEST (ready at about 0.85 us, edge at 0.9 us). A
+   STROBE conversion raises OUT on a clock edge and skips the hit synchroniser, so ARM comes
+   390 ns after OUT rises, against 400 to 410 ns for a hit. W0 does not depend on that edge, and
+   at typical the pedestal (501.21 ns) lies 0.10 ns under the ladder's intercept, 0.022 pC
+   through the gain. OUT falls at 1.43 us and the channel is ready about 1.56 us, so the first
+   step moved from 1.0 to 1.7 us, which also leaves room for a W0 up to about 630 ns. We ended
+   the record 0.15 us after the last step starts back up, where 0.45 us had followed it, so the
+   record grew only from 11.0 to 11.4 us (364 CPU seconds at typical on one core, ``signoff
+   sim``, schematic with the extracted integrator, 2026-12-21). nonlin_pct read 0.049 % against
+   0.034 % in the fresh-clone run on c4383a3, a change of 0.0012 pC at the worst step.
+
 Active reset
 ------------
 
@@ -915,8 +929,8 @@ Records
    testedge      4.4 us          in calisol
    startup       8.5 us          7.75 us         ramp, 4 us power-up, 2, 10, 2
    power         5.0 us (typ)    5.0 us (typ)    2, 10, 50, 2
-   ladder        11 us (typ)     11 us (typ)     CAL 1 to 8 pC
-   all corners   239 us          145 us
+   ladder        11 us (typ)     11.4 us (typ)   STROBE, CAL 1 to 8 pC
+   all corners   239 us          146 us
    ============  ==============  ==============  ========================================
 
 Time table
@@ -984,7 +998,7 @@ CPU budget
    func, three corners                                     650
    calisol, three corners                                  520
    startup, three corners                                  520
-   ladder and power, typical                               480
+   ladder and power, typical                               495
    offset, noise, stability, cal_block and its fault       420
    integrator configuration (DRC, LVS, extraction, three   300
    runs, the layout fault)
@@ -992,7 +1006,7 @@ CPU budget
    channel model bench and its planted fault (not built)   600
    logic bench, reset test and their fault (not built)     50
    sequencer flow at slow and fast (not built)             300
-   all                                                     7,240
+   all                                                     7,255
    ======================================================  ========
 
    The last three items are not built yet. The model bench runs its block decks and a

@@ -143,6 +143,48 @@ shortens the recovery further.
 
 A hit that arrives while the channel is busy is lost, and without a clock a hit leaves OUT high.
 
+## Production test
+
+The tester reads each channel's pedestal and gain in test mode. With TEST high it gives one
+STROBE edge, whose conversion carries no charge and so gives the pedestal, and then a ladder of
+falling CAL steps from 1 to 8 pC (125 mV a pC), one conversion each. We keep the OUT widths in a
+plain-text record, one line for the STROBE conversion and one for each step, in ns and pC:
+
+    # ibaqt CAL ladder record: charge in pC, width in ns
+    strobe 501.2076
+    cal 1 505.9232
+    cal 2 510.5039
+    ...
+
+`python3 -m tester RECORD` fits width = intercept + gain * q to the steps by least squares and
+prints its figures as `name = number` lines, then a pass or FAIL for each limit and a verdict.
+It exits with 0 for a good channel, 1 for a channel out of limits and 2 for a record it cannot
+read (missing, empty or garbled, without exactly one strobe line, or with fewer than three step
+charges).
+
+| Figure | Meaning | Limit | From |
+|---|---|---|---|
+| gain_ns_per_pc | slope of the ladder's line | above 0 | channel timing, since the width is the only reading of charge |
+| intercept_ns | the ladder's line at 0 pC | | |
+| pedestal_ns | width of the STROBE conversion (W0) | above 444 ns | channel timing, the latest ARM (410 ns) plus the width comparator |
+| cal_offset_pc | intercept less pedestal, through the gain: the charge that the CAL switch adds to a step | within 0.1 pC | specification, the 0.1 pC of a reading shift |
+| residual_pct | largest step's distance from the line, as a share of 8 pC | at most 0.5 % | specification, the CAL ladder row |
+| width_50pc_ns | pedestal plus 50 pC through the gain | below 840 ns | channel timing, the earliest window bound |
+
+The ladder bench (benches/ladder.sp) runs the same sequence on transistors. STROBE rises at
+0.9 us, once the channel is ready after the mode change, and the steps follow from 1.7 us, 1.25 us
+apart. Its measure prints pedestal_ns and cal_offset_pc beside nonlin_pct, which still comes from
+the steps alone. `make tester-fit` writes the record of a ladder run and passes it through the
+tester. It takes the folder of `signoff sim signoff/ibaqt.toml ladder --corner typ --out DIR` as
+`LADDER_RUN=DIR` (build/ladder_typ by default).
+
+On that run at typical (schematic with the extracted integrator, 2026-12-21, on e4c4c82, 6.1
+minutes and 364 CPU seconds on one core for the 11.4 us record) the tester reads a gain of
+4.598 ns/pC, an intercept of 501.31 ns and a STROBE pedestal of 501.21 ns, so the CAL switch adds
+0.022 pC. The largest residual is 0.049 % of 8 pC (ladder.nonlin_pct, the same figure) and the
+50 pC width 731 ns, and the channel passes. doc/cal_ladder_fit.png is drawn from that record by
+`make ladder-png`, and the record itself is tests/cases/ladder_typ.txt.
+
 ## Changes from the plan
 
 | Plan | Now | Reason |
@@ -198,6 +240,8 @@ Other targets:
 | `make lna-drive` | the LNA alone at 50 pC at the slow corner |
 | `make overload-recovery` | 2 pC hits 1, 4 and 8 us after a hit of ten times full scale at the three corners, outside CI |
 | `make timetable` | the simulated time, wall seconds and timepoints of every run of the last sign-off run |
+| `make tester-fit LADDER_RUN=DIR` | the tester's record and verdict of a ladder run made with `--out DIR` |
+| `make ladder-png LADDER_RUN=DIR` | the same record's fit in doc/cal_ladder_fit.png, with matplotlib from requirements-plot.txt |
 
 ## Layout of the repository
 
@@ -208,6 +252,7 @@ Other targets:
 | logic/ | the sequencer in SystemVerilog, its directed test and make rules |
 | benches/ | the channel benches (ngspice decks), benches/blocks/ the block benches, benches/crossings/ the crossing corners, benches/records/ the records outside CI |
 | measure/ | the readout of OUT pulses and of the noise record, run after each bench, and the run-time table |
+| tester/ | the production tester's fit of the CAL ladder and STROBE record, its record writer and the fit's picture |
 | signoff/ | the two sign-off configurations, the copied limits, and the pending list |
-| doc/ | design notes, the design review and the integrator's layout picture |
-| tests/ | unit tests of the readout, and the planted faults in tests/faults/ |
+| doc/ | design notes, the design review, the integrator's layout picture and the CAL ladder's fit |
+| tests/ | unit tests of the readout and the tester, their input files in tests/cases/, and the planted faults in tests/faults/ |
