@@ -1,9 +1,7 @@
 """Model bench: block parameters at this corner, then the channel model against transistors."""
 
-import math
 import os
 import resource
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

@@ -1,21 +1,18 @@
 """Stability bench: the loop gain of every loop of the channel, on the cells that signoff supplies."""
 
 import os
-import re
 import resource
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure import loops, probes  # noqa: E402
+from measure import loops, probes, spice  # noqa: E402
 from measure.pulses import MeasureError  # noqa: E402
 
 SWEEP = "ac dec 20 1 3g"
 CHANNEL = os.path.join(ROOT, "circuits", "qtc_channel.spice")
 PINS = os.path.join(ROOT, "benches", "include", "pins.inc")
-STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # The filter output sits 93 mV above VMID at the peak of a 50 pC hit at typical. The LNA
 # turns current drawn from IN into that level at 125 ohm, so the whole chain is held there.
@@ -92,9 +89,6 @@ VPROBE_{s} drive_{s} load_{s} dc 0 ac 0
 IPROBE_{s} 0 drive_{s} dc 0 ac 0
 """
 
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                   r"unable to open|too (few|many) parameters|is not a valid|transient op|non-existent node", re.I | re.M)
-
 
 def copy_lines(s, model, state, probe, cint=0.0, sink=0.0):
     """A copy's pins, state and probe. Its channel has Cint as a port, after the probe's."""
@@ -114,19 +108,12 @@ def netlists():
     return known | channel, [".subckt bench_pins vmid_pin vth_pin iref_pin", *pins, ".ends bench_pins"]
 
 
-def head(title):
-    return [f"* ibaqt stability: {title}",
-            f'.include "{os.environ["SIGNOFF_HEADER"]}"',
-            f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-            f'.include "{os.path.expandvars(STDCELLS)}"']
-
-
 def rest_deck(known, pins, sinks):
     """The channel at rest, unprobed, and then with each load on Cint. These operating
     points start the copies' own, which Newton does not find from nothing."""
     channel = known["qtc_channel"]
     text = "\n".join([f".subckt qtc_channel_rest {' '.join(channel.ports)} CINT", *channel.lines, ".ends"])
-    return "\n".join([*head("the channel at rest"), text, *pins, copy_lines("rest", "qtc_channel_rest", "idle", False),
+    return "\n".join([*spice.head("ibaqt stability: the channel at rest"), text, *pins, copy_lines("rest", "qtc_channel_rest", "idle", False),
                       ".control", f"dc ISINK_rest 0 {max(sinks)!r} {SINK_STEP!r}", "set filetype=ascii",
                       "write rest.raw", ".endc", ".end"]) + "\n"
 
@@ -183,19 +170,8 @@ def loop_deck(known, pins, rest):
         ".endc",
         ".end",
     ]
-    return "\n".join([*head("one channel a loop, each opened by a double-injection probe"),
+    return "\n".join([*spice.head("ibaqt stability: one channel a loop, each opened by a double-injection probe"),
                       *pins, *parts, *control]) + "\n"
-
-
-def simulate(folder, name, text):
-    path = os.path.join(folder, name + ".sp")
-    open(path, "w").write(text)
-    log = os.path.join(folder, name + ".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    errors = [line.strip() for line in open(log).read().split("\n") if ERROR.search(line)]
-    if done.returncode != 0 or errors:
-        raise MeasureError(f"ngspice failed on {name}.sp (exit {done.returncode}): {'; '.join(errors[:3])}")
 
 
 def margins(folder):
@@ -223,11 +199,11 @@ def main():
     try:
         known, pins = netlists()
         sinks = sorted({sink for _, _, sink in LOOPS.values()})
-        simulate(folder, "rest", rest_deck(known, pins, sinks))
+        spice.simulate(folder, "rest", rest_deck(known, pins, sinks))
         rest = loops.read_points(os.path.join(folder, "rest.raw"))
         if len(rest) != round(max(sinks) / SINK_STEP) + 1:
             raise MeasureError(f"the resting channel has {len(rest)} operating points")
-        simulate(folder, "loops", loop_deck(known, pins, rest))
+        spice.simulate(folder, "loops", loop_deck(known, pins, rest))
         point = loops.read_op(os.path.join(folder, "op.raw"))
         results, local = margins(folder)
         lines = loops.figure_lines(results)

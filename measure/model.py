@@ -13,6 +13,10 @@ TRAN = re.compile(r"^\s*tran\s+\S+\s+(\S+)", re.I | re.M)
 EDGE = re.compile(r"^(rise|fall|end) (-?\d+\.\d+)$")
 FINISH = re.compile(r"\$finish called at")
 
+# levels of Cint at which the V/I block bench holds it for the discharge and for Gm
+IDIS_AT_V = 0.45
+GM_AT_V = 0.6
+
 # the LNA block bench reads its gain at these frequencies (sig_1m, sig_50m)
 LOW_MHZ = 1.0
 HIGH_MHZ = 50.0
@@ -54,15 +58,14 @@ def settings(measured, vdd):
         "disc_offset_mv": need(disc, "disc", "offset_mv"),
         "disc_delay_ns": need(disc, "disc", "disc_prop_ns"),
     }
-    for name in ("gm_ms", "vi_max_ua", "vi_min_ua", "cint_pf", "idis_ua"):
+    for name in ("gm_ms", "gm2_ms_per_v", "gm_cint_per_v", "vi_max_ua", "vi_min_ua", "cint_pf", "idis_ua",
+                 "idis_slope_us"):
         values[name] = need(vi, "vi", name)
+    values["idis_at_v"] = IDIS_AT_V
+    values["gm_at_v"] = GM_AT_V
     for name in ("vstart_v", "vref_v", "reset_tau_ns", "wcomp_delay_ns"):
         values[name] = need(integrator, "integrator", name)
-
-    # Whatever else sets the ramp from the release to the crossing is the reset's charge at
-    # the release, as the model puts it on Cint.
-    ramp_ns = need(integrator, "integrator", "ramp_ns")
-    values["pedestal_fc"] = (values["idis_ua"] * ramp_ns - values["cint_pf"] * 1e3 * (values["vstart_v"] - values["vref_v"]))
+    values["pedestal_fc"] = pedestal_fc(values, need(integrator, "integrator", "ramp_ns"))
     for name in ("rin_ohm", "lna_pole_mhz", "lpf_fc_mhz", "lpf_q", "gm_ms", "cint_pf", "idis_ua", "reset_tau_ns",
                  "wcomp_delay_ns", "disc_delay_ns", "vi_max_ua"):
         if values[name] <= 0:
@@ -70,6 +73,21 @@ def settings(measured, vdd):
     if values["vstart_v"] <= values["vref_v"]:
         raise MeasureError("VSTART is not above VREF")
     return values
+
+
+def pedestal_fc(values, ramp_ns):
+    """The reset's charge at the release, in fC, that brings Cint from VSTART to VREF in the
+    block bench's ramp. The discharge grows with Cint's level, so the ramp is an exponential
+    towards the level at which the discharge would vanish."""
+    cint = values["cint_pf"] * 1e-12
+    slope = values["idis_slope_us"] * 1e-6
+    at_ref = values["idis_ua"] * 1e-6 + slope * (values["vref_v"] - values["idis_at_v"])
+    if slope > 0:
+        floor = values["vref_v"] - at_ref / slope
+        start = floor + (values["vref_v"] - floor) * math.exp(ramp_ns * 1e-9 * slope / cint)
+    else:
+        start = values["vref_v"] + at_ref * ramp_ns * 1e-9 / cint
+    return (start - values["vstart_v"]) * cint * 1e15
 
 
 def record_end(deck_path):
@@ -108,8 +126,8 @@ def edges(text):
     return pulses
 
 
-def run(folder, name, values, events, end_ns, extra=()):
-    """Widths in ns of each (start_ns, q_pc) hit of a record run on the model."""
+def run_text(folder, name, values, events, end_ns, extra=()):
+    """What the record bench prints for (start_ns, q_pc) hits run on the model."""
     path = os.path.join(folder, name + ".events")
     with open(path, "w") as out:
         for start, charge in events:
@@ -122,7 +140,12 @@ def run(folder, name, values, events, end_ns, extra=()):
     open(os.path.join(folder, name + ".log"), "w").write(done.stdout + done.stderr)
     if done.returncode != 0 or done.stderr.strip():
         raise MeasureError(f"the model failed on {name} (exit {done.returncode}): {done.stderr.strip()[:200]}")
-    found = edges(done.stdout)
+    return done.stdout
+
+
+def run(folder, name, values, events, end_ns, extra=()):
+    """Widths in ns of each (start_ns, q_pc) hit of a record run on the model."""
+    found = edges(run_text(folder, name, values, events, end_ns, extra))
     paired, spare = pair(sorted(events), found, window=60.0)
     if spare:
         raise MeasureError(f"the model's {name} record has {len(spare)} OUT pulses of no hit")

@@ -52,14 +52,15 @@ def deck(path, folder):
 
 
 def simulate(folder, name, text):
-    """Runs one deck in folder; a non-zero exit or an error line in its log fails."""
+    """Runs one deck in folder and returns what it printed. A non-zero exit or an error line
+    fails. Its notes on stderr are kept apart, because they land in the middle of printed lines."""
     path = os.path.join(folder, name + ".sp")
     open(path, "w").write(text)
-    log = os.path.join(folder, name + ".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = open(log).read()
-    errors = [line.strip() for line in text.split("\n") if ERROR.search(line)]
+    log, notes = os.path.join(folder, name + ".log"), os.path.join(folder, name + ".err")
+    with open(log, "w") as out, open(notes, "w") as err:
+        done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=out, stderr=err)
+    printed, noted = open(log).read(), open(notes).read()
+    errors = [line.strip() for line in (printed + "\n" + noted).split("\n") if ERROR.search(line)]
     if done.returncode != 0 or errors:
         raise MeasureError(f"ngspice failed on {name}.sp (exit {done.returncode}): {'; '.join(errors[:3])}")
-    return text
+    return printed

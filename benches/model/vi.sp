@@ -18,7 +18,7 @@ XB3 ibi3 nb3 vdd model_bias
 XB4 ibi4 nb4 vdd model_bias
 XV vmid vref vstart ibv vdd 0 qtc_vref
 
-* V/I released with Cint held at VSTART's level, for its transfer
+* V/I released with Cint held at VSTART's level (GM_AT_V in the model's settings), for its transfer
 VVI vin2 0 0.35
 XI2 vin2 vmid vstart vdd 0 cint2 ibi2 vdd 0 qtc_integrator
 VC2 cint2 0 0.6
@@ -39,20 +39,35 @@ op
 let idis_ua = -1e6*i(vc4)
 print idis_ua
 
+* the discharge's slope against Cint's level, over the range that Cint sweeps
+dc VC4 0.3 0.8 0.5
+let idis_slope_us = -1e6*(i(vc4)[1] - i(vc4)[0])/0.5
+print idis_slope_us
+
 ac lin 1 1meg 1meg
 let cint_pf = abs(imag(1/v(cint3)))/(2*pi*1e6)*1e12
 print cint_pf
 
-* current onto Cint against the input, from 50 mV below VMID to 0.5 V above it
-dc VVI 0.30 0.85 5m
+* Current onto Cint against the input, from 50 mV below VMID to 0.5 V above it. Gm and its
+* rise with the input come from the points 10 and 100 mV above VMID.
+dc VVI 0.30 0.85 10m
 let onto = i(vc2)
 meas dc i_rest find onto at=0.35
 meas dc i_up find onto at=0.36
+meas dc i_far find onto at=0.45
 meas dc i_low find onto at=0.30
 meas dc i_top max onto
-let gm_ms = (i_up - i_rest)/10m*1e3
+let gm2_ms_per_v = ((i_far - i_rest)/0.1 - (i_up - i_rest)/0.01)/0.09*1e3
+let gm_ms = (i_up - i_rest)/0.01*1e3 - 0.01*gm2_ms_per_v
 let vi_max_ua = (i_top - i_rest)*1e6
 let vi_min_ua = (i_low - i_rest)*1e6
-print gm_ms vi_max_ua vi_min_ua
+print gm_ms gm2_ms_per_v vi_max_ua vi_min_ua
+
+* Gm again with Cint 0.2 V higher, as at the top of a full-scale hit
+alter VC2 dc=0.8
+dc VVI 0.35 0.36 10m
+let onto = i(vc2)
+let gm_cint_per_v = ((onto[1] - onto[0])/0.01*1e3/gm_ms - 1)/0.2
+print gm_cint_per_v
 .endc
 .end
