@@ -204,6 +204,72 @@ The routed sequencer
    hold slack, ns   0.284   0.119   the STROBE synchroniser's second stage
    ===============  ======  ======  ======================================
 
+The logic bench on the channel model
+   The logic bench (``signoff sim signoff/ibaqt.toml logic``, or ``make logic-bench``) compiles
+   qtc_seq and the channel model with two testbenches in Icarus from the sources at run time, so
+   a fault planted in a copy of the project is what gets simulated. In the channel testbench
+   (logic/tests/qtc_channel_test.sv) DISC comes from the model's discriminator and BELOW from its
+   Cint and width comparator, at the model's default values (the model bench gives it the block
+   benches' values in their place). We work the expected widths out from the defaults (W0
+   459.8 ns and 4.03 ns/pC) and hold every conversion to the time table (ibaqt, How it works)
+   edge by edge. OUT and RELEASE rise with DISC, one ARM comes 400 to
+   410 ns later, and OUT falls on the first BELOW edge after ARM or at the bound, on a clock edge
+   840 to 850 ns after DISC. RELEASE falls 20 to 30 ns after OUT, or with OUT at the bound, and
+   READY returns 100 ns after RELEASE falls. An ARM, a bound or a reset one cycle off misses
+   these limits at every clock phase but the edge itself.
+
+   =====================================================  ======  ===================================
+   Case                                                   Checks  Held to
+   =====================================================  ======  ===================================
+   0.5 to 50 pC, eight charges                            80      the computed width within 0.2 ns
+   2 and 50 pC, OUT at 13 phases of the clock             286     that charge's width within 0.02 ns
+   DISC forced for 2, 3, 5 and 10 ns at five phases       200     one conversion of W0 each
+   DISC in the gate, hits once armed and in the reset     10      one pulse, reading unchanged
+   second 5 pC hit, 10 ns before to 10 ns after READY     153     ignored, or clean within 0.05 ns
+   STROBE outside and in test mode                        58      in test mode one conversion of W0
+   TEST edges while idle and inside a conversion          68      CALEN moves only while idle
+   RST_N in the gate, armed, in the reset, in test mode   86      outputs low at once, next hit right
+   hit with the clock stopped                             17      see below
+   1000 and 200 pC, then 2 pC 1.0 us after each           36      bound, then the 2 pC width
+   after the first reset and at the end                   3       outputs low, a RELEASE each pulse
+   =====================================================  ======  ===================================
+
+   In the special cases the design does the following, and the bench holds it to that.
+
+   - A second hit whose DISC edge comes 0.01 ns or more before READY, or in READY's own time
+     step, is ignored. From 0.01 ns after READY it is taken, and a 5 pC hit then reads 0.021 ns
+     (0.005 pC) short, the residue of the 100 ns reset on Cint. HIT takes edges only, so a DISC
+     that is still high when READY returns gives no conversion.
+   - With the clock stopped, a hit raises OUT and RELEASE and holds them, because only the clock
+     can end a conversion. When the clock returns the synchroniser takes the hit up. ARM comes
+     400 ns after the first edge, and BELOW, which rose before ARM, cannot end the width, so OUT
+     falls at the bound 840 ns after that edge. The next hit reads right.
+   - When TEST moves inside a conversion, CALEN follows 30 ns after the reset of Cint ends. In
+     idle it follows 50 to 60 ns after the TEST edge. READY returns 490 ns after CALEN changes,
+     which is 540 to 550 ns after the TEST edge. The bench holds the 500 ns settle from the TEST
+     edge, as design review row 25 puts it. Counted from CALEN, as the overview puts it (ibaqt,
+     How it works), the settle is one cycle short.
+   - RST_N clears every output in its own time step, and READY is high as soon as RST_N rises,
+     so Cint has had only the length of RST_N to reset. In a one-off run (not kept) a 5 pC hit
+     5 ns after an RST_N of 10, 20 or 50 ns inside a conversion read 53.5, 19.7 and 1.0 ns
+     short. No width of RST_N is specified, and the bench's next hit comes 1 us later.
+
+Reset test
+   The reset test (logic/tests/qtc_reset_test.sv) starts RST_N unknown, drives it low at 1 ns and
+   high at 201 ns, and samples OUT, RELEASE, ARM and CALEN of qtc_seq and the channel's OUT at
+   250 falling clock edges. The samples run through one 10 pC conversion, so that a flop used
+   only inside a conversion is seen too. reset_unknown counts the outputs that were ever unknown.
+   With the hit flop's clear cut off from RST_N it reads 3 (OUT, RELEASE and the channel's OUT),
+   and with bound left out of the reset it reads 2 once the hit comes (local edits, not kept).
+
+Planted sequencer fault and the run
+   The planted fault (tests/faults/gate_one_cycle_short.patch) counts the gate one cycle short.
+   Every ARM check fails, 86 of 997, while the widths in the model do not move, because the
+   front end has come to rest long before ARM. On 6cd3d67 (``signoff sim signoff/ibaqt.toml
+   logic --corner typ``, 2026-12-22, other jobs on the machine) the channel testbench made 997
+   checks with no failure, reset_unknown was 0 over 250 samples, and the two Icarus runs took
+   11.4 CPU seconds.
+
 Channel and benches
 -------------------
 
@@ -1027,13 +1093,14 @@ CPU budget
    runs, the layout fault)
    set-up, unit tests, directed test of the sequencer      150
    channel model bench and its planted fault (not built)   600
-   logic bench, reset test and their fault (not built)     50
+   logic bench, reset test and their fault                 25
    sequencer flow at slow and fast (not built)             300
-   all                                                     7,255
+   all                                                     7,230
    ======================================================  ========
 
-   The last three items are not built yet. The model bench runs its block decks and a
+   The model and flow rows are estimates. The model bench runs its block decks and a
    transistor channel run of 2 and 50 pC (about 2.5 us) at each corner, and its fault reruns
-   it, so each costs about 300 s. The logic bench and reset test run in Icarus in seconds, and
-   the flow synthesises and routes a sequencer of a few hundred cells. With them the run is
-   expected at about 7,200 CPU seconds and under 20 minutes on 8 cores.
+   it, so each costs about 300 s. The logic bench and reset test take about 11 CPU seconds in
+   Icarus, and signoff runs them once clean and once under their fault. The flow synthesises
+   and routes a sequencer of a few hundred cells. With them the run is expected at about 7,200
+   CPU seconds and under 20 minutes on 8 cores.

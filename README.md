@@ -63,13 +63,14 @@ The integrator bench also prints XMF1's drain-source voltage less its saturation
 50 pC peak: 129 mV at typical, -38 mV at slow and 324 mV at fast, so at slow the V/I's IN-side
 follower leaves saturation at full scale (signoff/pending). Every loop keeps 52 deg or more
 except the reset amplifier while its slew boost conducts, with 100 to 250 uA drawn from Cint,
-where a transient oscillates at 26 MHz (design notes, loop stability). The model's agreement and
-the sequencer's self-checking bench and reset test are not built yet. The sequencer's OpenROAD
-flow came later than that run: on its own (`signoff sim signoff/ibaqt.toml flow`) it routes with
-no marker and leaves 1.003 ns of setup slack and 0.119 ns of hold slack at the slow and fast
-Liberty corners with 5% derates (design notes, sequencer). The
-crossings of the ranges and the mismatch samples are recorded in the design notes, and the
-blocks' misses at the crossings stand in signoff/pending.
+where a transient oscillates at 26 MHz (design notes, loop stability). The model's agreement is
+not built yet. The sequencer's logic bench came later than that run: on its own (`signoff sim
+signoff/ibaqt.toml logic`) its testbench on the channel model passes all 997 checks and no output
+is unknown after reset (design notes, sequencer). The sequencer's OpenROAD flow came later too:
+on its own (`signoff sim signoff/ibaqt.toml flow`) it routes with no marker and leaves 1.003 ns
+of setup slack and 0.119 ns of hold slack at the slow and fast Liberty corners with 5% derates
+(design notes, sequencer). The crossings of the ranges and the mismatch samples are recorded in
+the design notes, and the blocks' misses at the crossings stand in signoff/pending.
 
 `make overload-recovery` (outside CI) reads 2 pC hits 1, 4 and 8 us after a hit of ten times
 full scale at the three corners. The first, 1.0 us after it, already reads within 0.1 pC
@@ -244,6 +245,7 @@ Other targets:
 | `make lna-drive` | the LNA alone at 50 pC at the slow corner |
 | `make overload-recovery` | 2 pC hits 1, 4 and 8 us after a hit of ten times full scale at the three corners, outside CI |
 | `make timetable` | the simulated time, wall seconds and timepoints of every run of the last sign-off run |
+| `make logic-bench` | the sequencer's logic bench in build/logic: the testbench on the channel model and the reset test, as signoff runs them |
 | `make flow` | the sequencer through the kit's OpenROAD flow in build/flow, printing its routing markers and its worst setup and hold slack |
 | `make tester-fit LADDER_RUN=DIR` | the tester's record and verdict of a ladder run made with `--out DIR` |
 | `make ladder-png LADDER_RUN=DIR` | the same record's fit in doc/cal_ladder_fit.png, with matplotlib from requirements-plot.txt |
@@ -254,11 +256,11 @@ Other targets:
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block; qtc_channel.spice joins them |
 | layout/ | the KLayout script that draws qtc_integrator from the kit's PCells, and its picture script |
-| logic/ | the sequencer in SystemVerilog, its directed test and make rules |
+| logic/ | the sequencer in SystemVerilog, its directed test, the logic bench's testbench and reset test, and make rules |
 | flow/ | the sequencer's OpenROAD flow: its configuration, constraints, timing script and report reader |
 | benches/ | the channel benches (ngspice decks), benches/blocks/ the block benches, benches/crossings/ the crossing corners, benches/records/ the records outside CI |
 | measure/ | the readout of OUT pulses and of the noise record, run after each bench, and the run-time table |
 | tester/ | the production tester's fit of the CAL ladder and STROBE record, its record writer and the fit's picture |
 | signoff/ | the two sign-off configurations, the copied limits, and the pending list |
 | doc/ | design notes, the design review, the integrator's layout picture and the CAL ladder's fit |
-| tests/ | unit tests of the readout, the tester and the flow's report reader, their input files in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | unit tests of the readout, the tester, the flow's report reader and the logic bench's reader, their input files in tests/cases/, and the planted faults in tests/faults/ |
