@@ -10,6 +10,7 @@ include logic/logic.mk
 
 .PHONY: all deps func test unit signoff pending blocks lna-drive mismatch crossings
 .PHONY: overload-recovery tester-fit ladder-png timetable flow clean
+.PHONY: model-runs model-rate model-temperature model-supply model-resolution plots
 
 all: logic
 
@@ -95,6 +96,43 @@ tester-fit: $(LADDER_RECORD)
 ladder-png: $(LADDER_RECORD)
 	$(PYTHON) -m pip install -q -r requirements-plot.txt
 	$(PYTHON) -m tester.plot $(LADDER_RECORD) doc/cal_ladder_fit.png
+
+# Long records on the channel model, outside CI. model-runs makes the model bench's and the
+# noise bench's runs at typical that the others read, unless MODEL_RUN and NOISE_RUN name others.
+RECORDS_DIR := build/records
+MODEL_RUN ?= $(RECORDS_DIR)/runs/spec/model/typ
+NOISE_RUN ?= $(RECORDS_DIR)/runs/spec/noise/typ
+TEMPERATURES ?= -20,0,27,50,85
+
+model-runs: logic layout
+	$(SIGNOFF) sim $(CONFIG) model noise --corner typ -j 2 --out $(RECORDS_DIR)/runs
+
+# Poisson hits at a 1 MHz mean, each reading against the same charge alone
+model-rate: logic
+	$(PYTHON) -m measure.records rate $(MODEL_RUN) $(RECORDS_DIR)/rate
+
+# The model's pedestal and gain from block benches at each temperature (typical process, 1.2 V)
+# and at each DC supply (typical process, 27 C), beside the transistors' at 2 and 50 pC
+SUPPLIES ?= 1.08,1.2,1.32
+model-temperature: logic layout
+	$(SIGNOFF) sim $(CONFIG) model --corner typ --at temp=$(TEMPERATURES) -j 5 --out $(RECORDS_DIR)/temperature
+	$(PYTHON) -m measure.records temperature $(RECORDS_DIR)/temperature/spec/model $(RECORDS_DIR)/temperature
+
+model-supply: logic layout
+	$(SIGNOFF) sim $(CONFIG) model --corner typ --at vdd=$(SUPPLIES) -j 3 --out $(RECORDS_DIR)/supply
+	$(PYTHON) -m measure.records supply $(RECORDS_DIR)/supply/spec/model $(RECORDS_DIR)/supply
+
+# readings of 0.5, 2 and 50 pC with the .noise estimate added as seeded Gaussian samples
+model-resolution: logic
+	$(PYTHON) -m measure.records resolution $(MODEL_RUN) $(NOISE_RUN) $(RECORDS_DIR)/resolution
+
+# The datasheet's curves from the runs of a sign-off run (SIGNOFF_RUN) and the records
+SIGNOFF_RUN ?= build/signoff/ibaqt/spec
+plots: model-resolution
+	$(PYTHON) -m pip install -q -r requirements-plot.txt
+	$(PYTHON) -m measure.plots transfer $(SIGNOFF_RUN)/inl/typ doc/transfer_inl.png
+	$(PYTHON) -m measure.plots noise doc/noise_at_in.png $(SIGNOFF_RUN)/noise/typ $(SIGNOFF_RUN)/noise/slow
+	$(PYTHON) -m measure.plots resolution $(RECORDS_DIR)/resolution doc/charge_resolution.png
 
 # wall seconds and timepoints of every run of the last sign-off run
 timetable:

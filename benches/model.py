@@ -7,7 +7,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure import model, spice  # noqa: E402
+from measure import model, records, spice  # noqa: E402
 from measure.pulses import MeasureError, deck_hits, pair, pulses, read_wave, width  # noqa: E402
 from measure.readout import log_figures  # noqa: E402
 
@@ -20,9 +20,6 @@ BLOCKS = {
 }
 CHANNEL = "benches/model/channel.sp"
 COMPARED_PC = (2.0, 50.0)
-
-# a hit far beyond full scale, which ends at the window bound
-BOUND_PC = 1000.0
 
 
 def children_cpu():
@@ -63,10 +60,8 @@ def main():
         widths = model.run(folder, "record", settings, events, end_ns)
         model_s = children_cpu() - before
 
-        # the same record with the largest hit far beyond full scale, for the window bound
-        largest = max(events, key=lambda event: event[1])
-        bounded = [(start, BOUND_PC if (start, charge) == largest else charge) for start, charge in events]
-        bound_widths = model.run(folder, "bound", settings, bounded, end_ns)
+        # the model's own transfer curve, 0.5 to 50 pC
+        pedestal, gain, inl = records.transfer(folder, settings)
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -85,7 +80,9 @@ def main():
 
     for name, value in settings.items():
         print(f"{name} = {value:.6g}")
-    print(f"bound_margin_ns = {bound_widths[(largest[0], BOUND_PC)] - widths[largest]:.3f}")
+    print(f"model_pedestal_ns = {pedestal:.3f}")
+    print(f"model_gain_ns_per_pc = {gain:.4f}")
+    print(f"model_inl_pct = {inl:.3f}")
     print(f"tran_cpu_s = {transistor_s:.1f}")
     print(f"model_cpu_s = {model_s:.4f}")
     print(f"speedup = {transistor_s / model_s:.0f}")

@@ -2,6 +2,7 @@
 
 python3 -m measure.records rate MODEL_RUN OUT           Poisson hits at a 1 MHz mean
 python3 -m measure.records temperature MODEL_RUNS OUT   pedestal and gain against temperature
+python3 -m measure.records supply MODEL_RUNS OUT        pedestal and gain against the DC supply
 python3 -m measure.records resolution MODEL_RUN NOISE_RUN OUT
 """
 
@@ -9,11 +10,12 @@ import glob
 import json
 import math
 import os
+import re
 import sys
 
 import numpy
 
-from . import model
+from . import model, noise
 from .pulses import MeasureError, fit_line
 from .readout import log_figures
 
@@ -33,8 +35,8 @@ RESOLUTION_PC = (0.5, 2.0, 50.0)
 RESOLUTION_HITS = 2000
 
 # figures of a model bench run that are not settings of the model
-NOT_SETTINGS = {"tran_w2_ns", "model_w2_ns", "tran_w50_ns", "model_w50_ns", "bound_margin_ns", "tran_cpu_s",
-                "model_cpu_s", "speedup", "width_err_pct"}
+NOT_SETTINGS = {"tran_w2_ns", "model_w2_ns", "tran_w50_ns", "model_w50_ns", "tran_cpu_s", "model_cpu_s", "speedup",
+                "width_err_pct", "model_pedestal_ns", "model_gain_ns_per_pc", "model_inl_pct"}
 
 
 def run_figures(folder):
@@ -75,13 +77,13 @@ def transfer(folder, values):
     return pedestal, gain, 100 * residual / (ys[-1] - ys[0])
 
 
-def rate(model_run, out):
+def rate(model_run, out, hits=RATE_HITS):
     """Poisson hits at a 1 MHz mean, each reading against the same charge alone."""
     values = settings_of(run_figures(model_run))
     generator = numpy.random.default_rng(SEED)
-    gaps = generator.exponential(RATE_MEAN_NS, RATE_HITS)
+    gaps = generator.exponential(RATE_MEAN_NS, hits)
     starts = 500.0 + numpy.cumsum(gaps)
-    charges = generator.choice(RATE_PC, RATE_HITS)
+    charges = generator.choice(RATE_PC, hits)
 
     # Starts on the model's 1 ps grid, so that each hit is found again by its start.
     events = [(round(float(t), 3), float(q)) for t, q in zip(starts, charges)]
@@ -111,8 +113,8 @@ def rate(model_run, out):
         raise MeasureError("the rate record has no clean reading")
     clean, piled = numpy.array(clean), numpy.array(piled)
     figures = {
-        "hits": RATE_HITS,
-        "taken_pct": 100.0 * taken / RATE_HITS,
+        "hits": hits,
+        "taken_pct": 100.0 * taken / hits,
         "clean_pct": 100.0 * len(clean) / taken,
         "clean_error_max_pc": float(numpy.max(numpy.abs(clean))),
         "clean_error_rms_pc": float(numpy.sqrt(numpy.mean(clean ** 2))),
@@ -124,44 +126,47 @@ def rate(model_run, out):
     return figures
 
 
-def temperature(model_runs, out):
-    """Pedestal and gain of the model at each temperature's block figures, and the transistors'
-    two-point pedestal and gain from the same runs."""
+def setting_of(folder, key):
+    """The temperature (key temp) or supply (key vdd) of a run, from its header."""
+    try:
+        header = open(os.path.join(folder, "header.spice")).read()
+    except OSError as error:
+        raise MeasureError(f"no header in {folder}: {error}")
+    match = re.search(r"^\.temp\s+(\S+)" if key == "temp" else r"^\.param\s+vdd\s*=\s*(\S+)", header, re.M)
+    if not match:
+        raise MeasureError(f"no {key} in {folder}/header.spice")
+    return float(match.group(1))
+
+
+def drift(model_runs, out, key):
+    """Pedestal and gain of the model from each run's block figures, and the transistors'
+    two-point pedestal and gain from the same runs, against temperature or supply."""
     rows = []
     for folder in model_runs:
         figures = run_figures(folder)
-        try:
-            celsius = float(open(os.path.join(folder, "header.spice")).read().split(".temp")[1].split()[0])
-        except (OSError, IndexError, ValueError):
-            raise MeasureError(f"no temperature in {folder}/header.spice")
         pedestal, gain, inl = transfer(out, settings_of(figures))
         tran_gain = (figures["tran_w50_ns"] - figures["tran_w2_ns"]) / 48.0
-        rows.append({"temp_c": celsius, "pedestal_ns": pedestal, "gain_ns_per_pc": gain, "inl_pct": inl,
+        rows.append({key: setting_of(folder, key), "pedestal_ns": pedestal, "gain_ns_per_pc": gain, "inl_pct": inl,
                      "tran_pedestal_ns": figures["tran_w2_ns"] - 2.0 * tran_gain, "tran_gain_ns_per_pc": tran_gain,
                      "width_err_pct": figures["width_err_pct"]})
-    if len({row["temp_c"] for row in rows}) < 2:
-        raise MeasureError("a temperature drift needs runs at two temperatures or more")
-    rows.sort(key=lambda row: row["temp_c"])
+    if len({row[key] for row in rows}) < 2:
+        raise MeasureError(f"a drift needs runs at two values of {key} or more")
+    rows.sort(key=lambda row: row[key])
     low, high = rows[0], rows[-1]
-    span = high["temp_c"] - low["temp_c"]
-    figures = {
-        "pedestal_drift_ns_per_c": (high["pedestal_ns"] - low["pedestal_ns"]) / span,
-        "gain_drift_ppm_per_c": 1e6 * (high["gain_ns_per_pc"] / low["gain_ns_per_pc"] - 1) / span,
-        "pedestal_span_ns": max(r["pedestal_ns"] for r in rows) - min(r["pedestal_ns"] for r in rows),
-        "gain_span_pct": 100 * (max(r["gain_ns_per_pc"] for r in rows) / min(r["gain_ns_per_pc"] for r in rows) - 1),
-    }
+    span = high[key] - low[key]
+    unit = "c" if key == "temp" else "v"
+    figures = {}
+    for view in ("", "tran_"):
+        figures[f"{view}pedestal_ns_per_{unit}"] = (high[f"{view}pedestal_ns"] - low[f"{view}pedestal_ns"]) / span
+        figures[f"{view}gain_pct_per_{unit}"] = 100 * (high[f"{view}gain_ns_per_pc"] / low[f"{view}gain_ns_per_pc"] - 1) / span
+    figures["pedestal_span_ns"] = max(r["pedestal_ns"] for r in rows) - min(r["pedestal_ns"] for r in rows)
+    figures["gain_span_pct"] = 100 * (max(r["gain_ns_per_pc"] for r in rows) / min(r["gain_ns_per_pc"] for r in rows) - 1)
     return figures, rows
 
 
 def noise_of(noise_run):
-    path = os.path.join(noise_run, "run.log")
-    try:
-        figures = log_figures(open(path).read())
-    except OSError as error:
-        raise MeasureError(f"no noise bench output: {error}")
-    if "q_rms_pc" not in figures:
-        raise MeasureError(f"{path} has no q_rms_pc")
-    return figures["q_rms_pc"]
+    """The .noise estimate of a noise bench run folder."""
+    return noise.figures(os.path.join(noise_run, "noise.raw"))["q_rms_pc"]
 
 
 def resolution(model_run, noise_run, out):
@@ -196,11 +201,12 @@ def main(argv):
         if len(argv) == 4 and argv[1] == "rate":
             os.makedirs(argv[3], exist_ok=True)
             write(argv[3], "rate", rate(argv[2], argv[3]))
-        elif len(argv) == 4 and argv[1] == "temperature":
+        elif len(argv) == 4 and argv[1] in ("temperature", "supply"):
             runs = sorted(glob.glob(os.path.join(argv[2], "*")))
             os.makedirs(argv[3], exist_ok=True)
-            figures, rows = temperature([run for run in runs if os.path.isdir(run)], argv[3])
-            write(argv[3], "temperature", figures, rows)
+            figures, rows = drift([run for run in runs if os.path.isdir(run)], argv[3],
+                                  "temp" if argv[1] == "temperature" else "vdd")
+            write(argv[3], argv[1], figures, rows)
             for row in rows:
                 print(" ".join(f"{key}={value:.5g}" for key, value in row.items()))
         elif len(argv) == 5 and argv[1] == "resolution":

@@ -67,7 +67,7 @@ print gm_ms gm2_ms_per_v vi_max_ua vi_min_ua
 alter VC2 dc=0.8
 dc VVI 0.35 0.36 10m
 let onto = i(vc2)
-let gm_cint_per_v = ((onto[1] - onto[0])/0.01*1e3/gm_ms - 1)/0.2
+let gm_cint_per_v = ((onto[1] - onto[0])/0.01*1e3/dc2.gm_ms - 1)/0.2
 print gm_cint_per_v
 .endc
 .end
