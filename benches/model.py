@@ -56,9 +56,13 @@ def main():
 
         events = [(start * 1e9, charge) for start, charge in hits]
         end_ns = model.record_end(os.path.join(folder, "channel.sp"))
-        before = children_cpu()
-        widths = model.run(folder, "record", settings, events, end_ns)
-        model_s = children_cpu() - before
+        # the model's time is the least of three runs, as the machine runs other benches beside it
+        times = []
+        for _ in range(3):
+            before = children_cpu()
+            widths = model.run(folder, "record", settings, events, end_ns)
+            times.append(children_cpu() - before)
+        model_s = min(times)
 
         # the model's own transfer curve, 0.5 to 50 pC
         pedestal, gain, inl = records.transfer(folder, settings)

@@ -270,6 +270,99 @@ Planted sequencer fault and the run
    checks with no failure, reset_unknown was 0 over 250 samples, and the two Icarus runs took
    11.4 CPU seconds.
 
+Channel model
+-------------
+
+The real-number model (model/qtc_channel_model.sv) is the channel reduced to its equations, with
+qtc_seq as built inside it. The anode and CAL currents drawn out of IN give the LNA's target
+output u = Rin A i, where Rin is the input's 50 ohm and A the LNA's gain, and the LNA follows it
+with one pole, dx/dt = wp (u - x). The filter is the Sallen-Key's own second-order equation,
+y'' + (w0/Q) y' + w0^2 y = w0^2 G x. The V/I puts I = (Gm + Gm2 v) v (1 + kc (Vcint - 0.6 V))
+onto Cint, where v is the filter's output and the front end's offset above VMID until ARM and
+zero after it, within its clamps. Cint integrates I less the discharge, Idis + g (Vcint -
+0.45 V), while released, and the reset pulls it back to VSTART with its time constant. The reset's
+charge at the release (the pedestal) is added to Cint when RELEASE rises. DISC follows the LNA
+output's crossing of VTH less the LNA's offset, plus the discriminator's offset, after its delay,
+and BELOW follows Cint's crossing of VREF after the width comparator's delay, with 1.5 mV of
+hysteresis.
+
+While the input moves, and for 20 ns after, the front end is solved by Heun's method on a 0.1 ns
+step, and through the filter's tail on a 2 ns step. Once every state is under 1 uV we add the
+charge that the filter still holds, (y' + (w0/Q) y)/w0^2 + G x/wp times Gm, to Cint at once and
+stop stepping. Cint then follows an exponential, towards the level where the discharge meets the
+V/I's rest current while released and towards VSTART in reset, which is solved exactly from
+event to event, and the crossing is found from its logarithm. A comparator's edge is set back
+within its step by linear interpolation. Going from a 0.1 ns step everywhere to 1 and 2 ns in
+the tail moved the widths by 0.01 to 0.04 ns.
+
+Every parameter comes from a block bench at the same corner, run by the model bench
+(benches/model.py) through signoff's header and netlist in its own folder:
+
+===================================  =======================================================
+Parameter                            Block bench and figure
+===================================  =======================================================
+Rin, A, LNA pole, LNA offset         lna_block: lna_rin_ohm, lna_gain, the gain's fall from
+                                     1 to 50 MHz, lna_base_mv
+fc, Q, G, filter offset              lpf_block: lpf_fc_mhz, lpf_q, lpf_gain_dc, lpf_offset_mv
+discriminator offset and delay       disc_block: offset_mv, and disc_prop_ns, the 2 pC delay
+                                     less the input's time to the trip point
+Gm, Gm2, kc, clamps, Cint, Idis, g   benches/model/vi.sp: DC sweeps of the V/I with Cint held
+                                     at 0.6 and 0.8 V, Cint by AC, Idis at 0.45 V and its slope
+                                     from 0.3 to 0.8 V
+VSTART, VREF, pedestal, reset,       benches/model/integrator.sp: a release, ARM 410 ns later,
+width comparator's delay             the crossing and the reset, on the integrator with
+                                     qtc_vref and qtc_wcomp
+===================================  =======================================================
+
+The integrator decks take their bias from qtc_bias and the IREF pin's 10 uA with 1 MOhm, as the
+channel does. The model bench then runs the transistor channel with hits of 2 and 50 pC
+(benches/model/channel.sp, 2.45 us), runs the model on the same hits in Icarus, and prints each
+width, the model's own transfer curve from 0.5 to 50 pC, and width_err_pct, the larger of the two
+differences. It exits non-zero if a deck or the model fails, and writes nothing outside its run
+folder. Its row full_scale_window holds the transistor channel's 50 pC width under the window
+bound, 840 ns after DISC at the earliest.
+
+Model widths 5.7 % long at 50 pC
+   The first cut took Idis as a constant. The transistors read 4.47 ns/pC at typical and the
+   model 4.74. The net discharge on Cint grows with Cint's level, from 26.6 uA at 0.25 V to
+   33.1 uA at 0.85 V at typical, because the sinks and the V/I's output mirror have finite output
+   resistance, so the charge of a large hit goes out faster than the pedestal's. A transient on
+   the V/I alone with Cint held (a one-off deck) showed its pulse Gm within 3 % of the DC slope,
+   so the V/I was not the cause. With the discharge's slope (10.4 uS) and Gm's rise with the input
+   in the model, the 50 pC width came within 0.4 %.
+
+Model W0 6 ns short
+   The block decks first fed their blocks 10 uA from ideal sources. In the channel the bias comes
+   through qtc_bias from the IREF pin, whose 1 MOhm takes 0.47 uA of the bench's 10 uA, and the
+   discharge was 1 % lower than in the decks. The integrator decks now take their bias from
+   qtc_bias behind the same pin network.
+
+V/I deck of 126 s
+   With four copies of the extracted integrator in one deck, the release transient took 124 s at
+   typical against 19 s for one copy. The transient now runs on one copy
+   (benches/model/integrator.sp) and the DC and AC points on the others (benches/model/vi.sp).
+
+ngspice's notes inside printed figures
+   At slow a "Starting dynamic gmin stepping" note on stderr landed in the middle of a printed
+   line and the figure was lost. The command benches now keep stderr in a file of its own and
+   read figures from stdout alone.
+
+What the model leaves out
+   The front end's charge gain falls from 2 to 50 pC: 123.8 to 121.7 ohm at typical and 135.0 to
+   131.5 ohm at slow (one-off decks of the LNA with the filter, not kept). The LNA's DC transfer
+   is flat to 3.4 mA at slow, so the loss is dynamic, while the LNA slews and the input is no
+   longer a virtual ground. The model has no such term, and reads the 50 pC width up to 1.8 %
+   long at slow. Gm's fall with Cint's level is in the model, but the V/I's output current does
+   not otherwise follow XMF1 out of saturation at slow.
+
+Planted circuit fault
+   tests/faults/bias_integrator_mirror.patch draws the integrator's bias mirror in qtc_bias 6 um
+   wide for 8. The model bench's V/I deck reads a discharge a quarter low (21.5 uA for 29.2 at
+   typical), the pedestal and gain grow by a third, and the 50 pC width of the transistor
+   channel reaches the window bound (849.6 to 849.7 ns at the three corners), so
+   full_scale_window fails. The integrator deck's release lasts 1.1 us, so that it measures a W0
+   up to the bound, and the bench does not crash on such a fault.
+
 Channel and benches
 -------------------
 

@@ -128,7 +128,7 @@ def edges(text):
 
 def run_text(folder, name, values, events, end_ns, extra=()):
     """What the record bench prints for (start_ns, q_pc) hits run on the model."""
-    path = os.path.join(folder, name + ".events")
+    path = os.path.abspath(os.path.join(folder, name + ".events"))
     with open(path, "w") as out:
         for start, charge in events:
             out.write(f"hit {start:.4f} {charge:.6g}\n")
