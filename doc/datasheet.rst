@@ -131,4 +131,150 @@ A hit while the channel is busy is ignored, and so are a STROBE outside test mod
 stays high. Without a clock a hit leaves OUT high, and the conversion ends at the bound once the
 clock returns.
 
-{SECTIONS}
+Power-up
+--------
+
+The power-up time is 4 us from the moment VDD has reached its level. Until then the integrator's
+bias filter and the VMID filter in qtc_vref are bypassed, and a conversion that the supply ramp
+itself starts runs to the window bound. The first hit after the power-up time reads within
+{STARTUP} (startup bench, schematic, {RUN}), so at fast it misses the 0.1 pC of a later hit
+(see Known limits).
+
+Overload
+--------
+
+A hit beyond full scale holds OUT to the window bound, 840 to 850 ns after DISC, for charges up
+to ten times full scale (500 pC), and the channel reads a 2 pC hit 1.0 us later within {OVERLOAD}
+(pileup bench, schematic, {RUN}). Records outside CI read 2 pC hits 1, 4 and 8 us after such a
+hit, and the first is already within 0.1 pC at every corner (``make overload-recovery``). Above
+500 pC the front end is driven out of its input range: a 1000 pC hit reads shorter than a
+500 pC hit and at fast its OUT rises 17.6 ns after the pulse. The maximum input charge of this
+version is therefore 500 pC, and IN must not be driven below about -0.5 V. A clamp at IN is not
+yet in the macro.
+
+DC supply and temperature
+-------------------------
+
+The pedestal and the gain follow the DC supply and the temperature. At typical process we ran
+the model bench at each supply (27 C) and at each temperature (1.2 V), ``make model-supply`` and
+``make model-temperature`` on 156fb15. Each run gives the model's own line from 0.5 to 50 pC,
+with parameters from the block benches at that point, and the transistor channel's widths at 2
+and 50 pC, from which a two-point pedestal and gain follow.
+
+=============  =================  =================  =================  =================
+Point          Pedestal, model    Pedestal,          Gain, model        Gain, schematic
+               (ns)               schematic (ns)     (ns/pC)            (ns/pC)
+=============  =================  =================  =================  =================
+1.08 V, 27 C   511.1              512.6              4.698              4.529
+1.20 V, 27 C   500.8              501.6              4.535              4.465
+1.32 V, 27 C   489.6              490.2              4.444              4.381
+1.2 V, -20 C   488.4              489.5              4.471              4.393
+1.2 V, 0 C     492.9              493.9              4.499              4.424
+1.2 V, 50 C    508.4              509.0              4.562              4.493
+1.2 V, 85 C    520.4              520.7              4.592              4.505
+=============  =================  =================  =================  =================
+
+========================  ==================  ==================
+Sensitivity               Model               Schematic
+========================  ==================  ==================
+pedestal to DC supply     -90 ns/V            -93 ns/V
+gain to DC supply         -22 %/V             -14 %/V
+pedestal to temperature   +0.30 ns/C          +0.30 ns/C
+gain to temperature       +0.026 %/C          +0.024 %/C
+========================  ==================  ==================
+
+At the schematic's -93 ns/V a DC supply 10 mV off the one at which the tester calibrated the
+channel moves the pedestal by 0.93 ns, 0.21 pC through the gain, so the tester must calibrate at
+the operating supply, and a channel that drifts by more than 0.1 pC needs its supply held within
+5 mV. The ripple of the supply at 50 MHz is a separate figure, in the table above. The model
+reads the gain's fall with the supply larger than the transistors do, because it leaves out the
+front end's compression at full scale, which grows at low supply (design notes, channel model).
+
+Hit rate
+--------
+
+``make model-rate`` runs 4,000 hits with Poisson arrivals at a 1 MHz mean on the model at
+typical, each of 0.5, 2, 10 or 50 pC at random (seed 20261221, 156fb15), and reads each against
+the same charge alone. 58 % of the hits are converted, since a hit that comes while the channel is
+busy is lost (dead time at most 0.95 us). Of the converted hits, 41 % had no other hit within
+the microsecond before them or before their ARM, and these read within 0.018 pC of the lone hit
+(0.009 pC rms). The others carry the charge of a hit that came in their gate, or the tail of one
+that came just before, and read 18.6 pC rms off; the sequencer has no pile-up flag.
+
+Charge resolution
+-----------------
+
+The model carries no noise, so ``make model-resolution`` adds the .noise estimate of the noise
+bench at typical (0.113 pC rms, schematic) to each reading as a seeded Gaussian sample. 2,000
+lone hits at 0.5, 2 and 50 pC on the model at typical, read through the model's own line from
+0.5 to 50 pC (156fb15), give means of 0.457, 1.984 and 49.945 pC and a sigma of 0.114, 0.112 and
+0.112 pC (doc/charge_resolution.png). The offsets from the true charge are the model's
+non-linearity at those points. The sigma is the specification's noise figure, which the channel
+misses (see Known limits).
+
+Test mode and the tester
+------------------------
+
+With TEST high the CAL switch connects Ccal (8 pF) to IN, so a falling step on CAL draws 1 pC for
+each 125 mV. CALEN follows TEST only while the channel is idle, and no hit is taken for 500 ns
+after a mode change. A STROBE edge in test mode starts a conversion with no charge, which gives
+the pedestal. The tester gives one STROBE edge and then a ladder of steps from 1 to 8 pC, fits
+width = intercept + gain x q to the steps, and checks the pedestal, the gain and the ladder's
+residual against the limits below (``python3 -m tester RECORD``, see the README).
+
+==============  ==========================================  =============================
+Figure          Limit                                       Reason
+==============  ==========================================  =============================
+pedestal        above 444 ns                                the latest ARM plus the width
+                                                            comparator
+50 pC width     below 840 ns                                the earliest window bound
+CAL offset      intercept within 0.1 pC of the pedestal     a reading shift of 0.1 pC
+residual        at most 0.5 % of 8 pC                       the CAL ladder row
+gain            above 0                                     width is the only reading
+==============  ==========================================  =============================
+
+{TESTER}
+
+Known limits
+------------
+
+These figures are not met in this version, and stand on the project's pending list with their
+reasons.
+
+- Noise: {NOISE} against 0.05 pC rms. The V/I's own devices lead, then the LNA with its
+  resistors and the sampled levels.
+- The reset amplifier's loop is unstable while its slew boost conducts (least phase margin
+  {STABILITY}), after a large hit; every other loop keeps 52 degrees or more.
+- The first hit after power-up reads {STARTUP_FAST} off at fast.
+- Above 500 pC the reading falls as the charge grows (see Overload).
+- Under mismatch W0 spreads by about 19 ns sigma, and at fast a sample's W0 came within the
+  width comparator's delay of ARM; VTH must be trimmed on each channel to 1.5 mV above its own
+  trip point, since 2 of 20 samples at typical trip past the untrimmed level.
+- At slow the V/I's input follower leaves saturation at the peak of a 50 pC hit.
+- INL misses the 0.75 % stretch goal at typical and slow.
+- A 30 mV supply step inside a conversion moves its reading by about 0.33 pC.
+
+Curves
+------
+
+.. figure:: transfer_inl.png
+
+   OUT width against charge and its INL, inl bench at typical (schematic, {RUN}).
+
+.. figure:: noise_at_in.png
+
+   Noise of the currents into Cint referred to IN, .noise at typical and slow (schematic,
+   {RUN}).
+
+.. figure:: cal_ladder_fit.png
+
+   The CAL ladder's widths and the tester's fit, ladder bench at typical (schematic, {RUN}).
+
+.. figure:: charge_resolution.png
+
+   Readings of 0.5, 2 and 50 pC on the model with the .noise estimate added as seeded Gaussian
+   samples (model, 156fb15).
+
+.. figure:: qtc_integrator_layout.png
+
+   The integrator's layout, {AREA} um2.

@@ -363,6 +363,32 @@ Planted circuit fault
    full_scale_window fails. The integrator deck's release lasts 1.1 us, so that it measures a W0
    up to the bound, and the bench does not crash on such a fault.
 
+Records on the model
+   The long records are make targets outside CI (``make model-runs model-rate model-resolution
+   model-temperature model-supply``), and measure/records.py reads them. Each takes the model's
+   settings from a model bench run, so the records follow the block benches at that point.
+   The figures below are from 156fb15 at typical process.
+
+   - Hit rate: 4,000 hits with Poisson arrivals at a 1 MHz mean, each of 0.5, 2, 10 or 50 pC at
+     random (seed 20261221), took 66 s of CPU. 58 % were converted. 41 % of those had no other
+     hit in the microsecond before them or before their ARM, and read within 0.018 pC of the same
+     charge alone (0.009 pC rms). The rest read 18.6 pC rms off, because a hit inside the gate
+     adds its charge.
+   - Temperature, 1.2 V: the pedestal grows by 0.30 ns/C on the model and on the transistor
+     channel alike (488.4 to 520.4 ns from -20 to 85 C on the model), and the gain by 0.026 %/C
+     (0.024 %/C on transistors). The model agreed within 0.32 to 0.57 % at every temperature.
+   - Supply, 27 C: the pedestal falls by 90 ns/V on the model and 93 ns/V on transistors, and
+     the gain by 22 and 14 %/V. We looked at the model's parameters at 1.08, 1.2 and 1.32 V for
+     the cause: VSTART - VREF moves by 0.9 mV in all (0.3 %), while the net discharge grows from
+     28.61 to 29.86 uA (4.3 %, 18 %/V), which is the whole of the pedestal's 21.5 ns. The
+     discharge takes its bias from qtc_bias, whose PMOS output and the IREF pin's 1 MOhm both
+     follow VDD. The tester must therefore calibrate at the operating supply; 10 mV of DC supply
+     is 0.21 pC on the pedestal. The gain's fall is smaller on transistors than on the model,
+     since the model leaves out the front end's compression, which grows at low supply.
+   - Resolution: 2,000 lone hits at 0.5, 2 and 50 pC, read through the model's own line with the
+     noise bench's 0.113 pC rms at typical added as seeded Gaussian samples, give means of 0.457,
+     1.984 and 49.945 pC and a sigma of 0.112 to 0.114 pC.
+
 Channel and benches
 -------------------
 

@@ -51,7 +51,8 @@ its figure, the row stands in signoff/pending.
        ARM and the window bound at every corner.
      - serious
      - VSTART - VREF is VMID scaled by a resistor ratio and a mirror, never VDD.
-     - psrr_charge at every corner; the W0 of the model at each corner (pending with the model)
+     - psrr_charge at every corner; the model bench's pedestal (model_pedestal_ns) at every
+       corner, and ``make model-supply`` for W0 against the DC supply
    * - 5
      - 3-sigma mismatch: 1 mV of DC error ahead of the V/I moves W0 by 16 ns, taking W0 under
        ARM at fast and the 50 pC width past the bound at slow.
@@ -105,7 +106,9 @@ its figure, the row stands in signoff/pending.
      - serious
      - The ripple source keeps the mean at the corner's VDD from the start. VSTART - VREF comes
        from VMID through R1, a mirror and R2, with both mirror drains referred to ground.
-     - psrr_charge at every corner; the DC sensitivity figures of reset_block
+     - psrr_charge at every corner; the DC sensitivity figures of reset_block; the pedestal's
+       and gain's DC supply sensitivity in the datasheet (``make model-supply``: -93 ns/V and
+       -14 %/V on the schematic at typical), which the tester's calibration must allow for
    * - 12
      - 20 mVpp of square ripple through 1 ohm and 1 nH rings against 200 pF of decoupling near
        350 MHz and reaches 36 mVpp at the pin.

@@ -72,7 +72,7 @@ module qtc_channel_model (
     vi_min_ua = setting("vi_min_ua", -5.0);
     cint_pf = setting("cint_pf", 40.0);
     idis_ua = setting("idis_ua", 31.0);
-    idis_slope_us = setting("idis_slope_us", 10.0);
+    idis_slope_us = setting("idis_slope_us", 0.0);
     idis_at_v = setting("idis_at_v", 0.45);
     vstart_v = setting("vstart_v", 0.6);
     vref_v = setting("vref_v", 0.27);
@@ -84,8 +84,7 @@ module qtc_channel_model (
     ccal_pf = setting("ccal_pf", 8.0);
     cal_off_ff = setting("cal_off_ff", 0.1);
 
-    // A discharge flat against Cint's level would make the rest a line, which we do not solve.
-    if (idis_slope_us <= 0.0) $fatal(1, "idis_slope_us must be positive");
+    if (idis_slope_us < 0.0) $fatal(1, "idis_slope_us must not be negative");
 
     transresistance = rin_ohm * lna_gain;
     wp = 2.0 * PI * lna_pole_mhz * 1.0e-3;
@@ -157,6 +156,11 @@ module qtc_channel_model (
 
   // Where Cint runs to with the filter at rest, and how fast: released, it settles where the
   // discharge meets the V/I's current, with Cint over the discharge's slope; in reset, at VSTART.
+  // A discharge flat against Cint's level (the design's nominal) makes the released rest a line.
+  function logic rest_is_line();
+    return released && idis_slope == 0.0;
+  endfunction
+
   function real rest_level();
     if (!released) return vstart_v;
     return idis_at_v + (vi_current(0.0, v_cint) - idis0) / idis_slope;
@@ -174,8 +178,13 @@ module qtc_channel_model (
 
   // Time to the next crossing of the width comparator with the filter at rest
   function real next_crossing();
-    real level, target;
+    real level, target, slope;
     level = below_level ? below_up_v : vref_v;
+    if (rest_is_line()) begin
+      slope = cint_slope(0.0, v_cint);
+      if (slope == 0.0 || (level - v_cint) / slope <= 0.0) return NEVER_NS;
+      return (level - v_cint) / slope + 1.0e-3;
+    end
     target = rest_level();
     if ((level - target) * (v_cint - target) <= 0.0 || (level - target) / (v_cint - target) >= 1.0) return NEVER_NS;
     return rest_tau_ns() * $ln((v_cint - target) / (level - target)) + 1.0e-3;
@@ -202,8 +211,11 @@ module qtc_channel_model (
   // Cint over h ns with the filter at rest
   task cint_at_rest(input real h);
     real target;
-    target = rest_level();
-    v_cint = target + (v_cint - target) * $exp(-h / rest_tau_ns());
+    if (rest_is_line()) v_cint = v_cint + cint_slope(0.0, v_cint) * h;
+    else begin
+      target = rest_level();
+      v_cint = target + (v_cint - target) * $exp(-h / rest_tau_ns());
+    end
     if (v_cint > cint_top_v) v_cint = cint_top_v;
     if (v_cint < 0.0) v_cint = 0.0;
   endtask

@@ -249,6 +249,11 @@ Other targets:
 | `make flow` | the sequencer through the kit's OpenROAD flow in build/flow, printing its routing markers and its worst setup and hold slack |
 | `make tester-fit LADDER_RUN=DIR` | the tester's record and verdict of a ladder run made with `--out DIR` |
 | `make ladder-png LADDER_RUN=DIR` | the same record's fit in doc/cal_ladder_fit.png, with matplotlib from requirements-plot.txt |
+| `make model-runs` | the model bench and the noise bench at typical in build/records/runs, which the next two targets read |
+| `make model-rate` | 4,000 Poisson hits at a 1 MHz mean on the model, each read against the same charge alone |
+| `make model-resolution` | readings of 0.5, 2 and 50 pC on the model with the .noise estimate added as seeded Gaussian samples |
+| `make model-temperature`, `make model-supply` | the model bench at -20 to 85 C and at 1.08 to 1.32 V (typical process): pedestal and gain on the model and on transistors |
+| `make plots` | the datasheet's curves in doc/ from the runs of a sign-off run (SIGNOFF_RUN, build/signoff/ibaqt/spec by default) and the resolution record |
 
 ## Layout of the repository
 
@@ -257,10 +262,11 @@ Other targets:
 | circuits/ | one hand-written SPICE subcircuit a block; qtc_channel.spice joins them |
 | layout/ | the KLayout script that draws qtc_integrator from the kit's PCells, and its picture script |
 | logic/ | the sequencer in SystemVerilog, its directed test, the logic bench's testbench and reset test, and make rules |
+| model/ | the real-number channel model in SystemVerilog, with qtc_seq inside, and its record testbench |
 | flow/ | the sequencer's OpenROAD flow: its configuration, constraints, timing script and report reader |
 | benches/ | the channel benches (ngspice decks), benches/blocks/ the block benches, benches/crossings/ the crossing corners, benches/records/ the records outside CI |
-| measure/ | the readout of OUT pulses and of the noise record, run after each bench, and the run-time table |
+| measure/ | the readout of OUT pulses and of the noise record, run after each bench, the model's settings and records, the datasheet's table and curves, and the run-time table |
 | tester/ | the production tester's fit of the CAL ladder and STROBE record, its record writer and the fit's picture |
 | signoff/ | the two sign-off configurations, the copied limits, and the pending list |
-| doc/ | design notes, the design review, the integrator's layout picture and the CAL ladder's fit |
+| doc/ | the datasheet with its curves, design notes, the design review and the integrator's layout picture |
 | tests/ | unit tests of the readout, the tester, the flow's report reader and the logic bench's reader, their input files in tests/cases/, and the planted faults in tests/faults/ |
