@@ -6,19 +6,19 @@ hard macro in IHP SG13G2 on sg13_lv devices at 1.2 V. Each anode hit on IN becom
 OUT. The rising edge marks the hit, asynchronously to the clock, and the width is the pedestal
 W0 plus the charge times the gain, from 0.5 to 50 pC, with the channel ready again within 1 us.
 A charge-injection test mode gives a production tester the pedestal and the gain of each
-channel. The conversion control is a small synchronous sequencer on a 100 MHz clock, placed and
-routed with the analog blocks' digital neighbours.
+channel. The conversion control is a small sequencer on a 100 MHz clock, in SystemVerilog, which
+goes through the kit's OpenROAD flow.
 
 How the figures were made
 -------------------------
 
-Every figure names its view and its run. *Schematic* means the analog blocks as transistors
-with the kit's resistors and capacitors, junction areas and estimated wire loads, and the
-integrator extracted from its drawn layout (so every channel figure has the integrator
-extracted). *Extracted* means the integrator alone, on its extracted layout, driven by the
-kit-built LNA and filter. *Model* means the real-number channel model, whose parameters come from
-block benches at the same corner. Unless a table says otherwise the figures are from the
-sign-off run {RUN}. The corners are:
+Every figure names its view and its run. *Schematic* means the analog blocks as transistors with
+the kit's resistors and capacitors, junction areas and estimated wire loads, and the integrator
+extracted from its drawn layout (so every channel figure has the integrator extracted).
+*Extracted* means the integrator alone, on its extracted layout, driven by the kit-built LNA and
+filter. *Model* means the real-number channel model, whose parameters come from block benches at
+the same corner. Unless a table says otherwise the figures are from the fresh-clone sign-off run
+on a2f6ccd (``.ci/run``, 2026-12-22), the sign-off run below. The corners are:
 
 =======  =======  ======  ======  ================================
 Corner   Process  VDD     Temp.   Resistors and capacitors
@@ -58,22 +58,21 @@ when Cint crosses VREF. The clock therefore sets neither edge of OUT.
 Ports
 -----
 
-=============  =========  ==============================================  ==============================
-Port           Direction  Level                                           Source in the benches
-=============  =========  ==============================================  ==============================
-VDD, VSS       supply     1.08 to 1.32 V                                  VDD through 1 ohm and 1 nH
-IN             analog in  VMID at rest, pulses down to -167 mV at 50 pC   anode current, 5 pF, 1 nH
-VMID           bias in    0.35 V                                          10 ohm and 1 uF at the pin
-VTH            analog in  1.5 mV above the channel's own trip point       1 kOhm and 10 nF
-                          (0.6 mV at IN), trimmed on each channel
-CAL            analog in  falling steps of 125 mV a pC, test mode only    50 ohm, 15 ns edges
-IREF           current in 10 uA into the pin                              current source with 1 MOhm
-CLK            digital in 100 MHz                                         50 ohm, 0.5 ns edges
-RST_N          digital in active low, asynchronous                        50 ohm, 1 ns edges
-TEST, STROBE   digital in CMOS; STROBE acts only in test mode             50 ohm, 1 ns edges
-OUT            digital    CMOS, one pulse a conversion                    50 fF and a kit buffer
-               out
-=============  =========  ==============================================  ==============================
+=============  ===========  ==============================================  ==============================
+Port           Direction    Level                                           Source in the benches
+=============  ===========  ==============================================  ==============================
+VDD, VSS       supply       1.08 to 1.32 V                                  VDD through 1 ohm and 1 nH
+IN             analog in    VMID at rest, pulses down to -167 mV at 50 pC   anode current, 5 pF, 1 nH
+VMID           bias in      0.35 V                                          10 ohm and 1 uF at the pin
+VTH            analog in    1.5 mV above the channel's own trip point       1 kOhm and 10 nF
+                            (0.6 mV at IN), trimmed on each channel
+CAL            analog in    falling steps of 125 mV a pC, test mode only    50 ohm, 15 ns edges
+IREF           current in   10 uA into the pin                              current source with 1 MOhm
+CLK            digital in   100 MHz                                         50 ohm, 0.5 ns edges
+RST_N          digital in   active low, asynchronous                        50 ohm, 1 ns edges
+TEST, STROBE   digital in   CMOS; STROBE acts only in test mode             50 ohm, 1 ns edges
+OUT            digital out  CMOS, one pulse a conversion                    50 fF and a kit buffer
+=============  ===========  ==============================================  ==============================
 
 Operating conditions
 --------------------
@@ -97,21 +96,69 @@ IREF                                   10 uA; W0 and the gain follow IREF one fo
 Electrical characteristics
 --------------------------
 
-{TABLE}
+Min and Max are the least and the greatest over the corners, where a figure was made at more
+than one. The table is printed from the run's folders by ``python3 -m measure.datasheet
+build/signoff``. Own rows are the project's, beside the specification's. Rows with no limit are
+characteristics, not requirements.
+
+=========================================================  ==========================  ========  ========  =======  =========
+Parameter                                                  Limit                       Min       Typ       Max      View
+=========================================================  ==========================  ========  ========  =======  =========
+gain, ns/pC                                                                            4.494     4.494     4.868    schematic
+pedestal W0 (line at 0 pC), ns                                                         471.1     502       576.7    schematic
+width at 50 pC, ns                                                                     697       724.8     818.3    schematic
+width at 50 pC, transistor channel of the model bench, ns  at most 840 (own row)       697.1     724.8     818.3    schematic
+INL, 0.5 to 50 pC, % of full scale                         at most 1.5 (0.75 stretch)  0.7476    0.8713    0.8713   schematic
+10 pC read back through the 2 and 50 pC line, pC           at most 0.3                 0.1159    0.249     0.249    schematic
+OUT rise after the 2 pC pulse starts, ns                   at most 15                  9.489     9.489     9.711    schematic
+spread of 2 pC readings over four clock phases, pC         at most 0.05 (own row)      0.01467   0.01467   0.0382   schematic
+2 pC hit 1.0 us after 50 pC, shift, pC                     at most 0.1                 0.007057  0.007057  0.04071  schematic
+2 pC hit 10 ns after ready, shift, pC                      at most 0.1 (own row)       0.005061  0.005061  0.06066  schematic
+50 pC hit 430 ns into a 2 pC conversion, shift, pC         at most 0.1 (own row)       0.01083   0.01083   0.02242  schematic
+2 pC hit 1.0 us after 500 pC, shift, pC                    at most 0.1 (own row)       0.0101    0.04794   0.08398  schematic
+input-referred charge noise (.noise estimate), pC rms      at most 0.05                0.09628   0.1125    0.1125   schematic
+2 pC shift under 20 mVpp 50 MHz ripple on VDD, pC          at most 0.1                 0.04034   0.04146   0.0706   schematic
+false triggers under that ripple                           0                           0         0         0        schematic
+2 pC shift from a 1 V CAL step, test mode off, pC          at most 0.05                0.005053  0.008263  0.01477  schematic
+2 pC shift from TEST rising inside the conversion, pC      at most 0.05 (own row)      0.01047   0.01047   0.01518  schematic
+CAL switch off-state coupling, fF                          at most 10 (own row)        0.07111   0.07945   0.08742  schematic
+first 2 pC hit after power-up, error, pC                   at most 0.1                 0.01884   0.02206   0.1525   schematic
+least phase margin of every loop, deg                      at least 45                 -16.89    -11.44    0.21     schematic
+power, hits at 1 MHz, mW                                   at most 4                             3.556              schematic
+CAL ladder non-linearity, % of 8 pC                        at most 0.5 (stretch)                 0.04873            schematic
+STROBE pedestal in test mode, ns                                                                 501.2              schematic
+integrator alone, INL, %                                   at most 1.5                 0.7053    0.8296    0.8296   extracted
+model gain, ns/pC                                                                      4.535     4.535     5.153    model
+model pedestal W0, ns                                                                  471.3     500.8     573.1    model
+model against transistors, widths at 2 and 50 pC, %        at most 2                   0.3331    0.3331    1.751    model
+model's speed against transistors, same record                                         1357      1815      1878     model
+logic bench, failed checks                                 0                                     0                  logic
+outputs unknown after reset                                0                                     0                  logic
+sequencer's routing markers                                0                                     0                  routed
+sequencer's setup slack, slow and fast, ns                 at least 0                            1.003              routed
+sequencer's hold slack, slow and fast, ns                  at least 0                            0.119              routed
+trigger offset at IN, sigma of 50 samples, mV              at most 0.5                           0.4342             schematic
+=========================================================  ==========================  ========  ========  =======  =========
+
+The model's speed is its CPU time on the 2 and 50 pC record (least of three runs) against the
+transistor channel's on the same record, 74 to 99 CPU seconds for 2.45 us. The logic rows come
+from Icarus runs of the sequencer inside the model, and the flow rows from the routed sequencer
+at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % derates.
 
 Conversion timing
 -----------------
 
 ::
 
-   DISC    ___/‾‾‾\______________________________________________________________
-   OUT     ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________
-   RELEASE ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________
-   ARM     ___________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________
-   BELOW   ____________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
-   Cint    ‾‾‾\/‾‾‾‾‾‾‾‾‾‾\___________________________
-              ^ hit       ^ charge in          ^ ARM    ^ VREF crossed
-              0 ns        about 150 ns         400-410  W0 + gain x Q
+   DISC    ___/‾‾\_______________________________________________________________
+   OUT     ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________________
+   ARM     ________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________
+   BELOW   ________________________________________/‾‾‾‾‾‾‾‾‾‾‾\_________________
+   RELEASE ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________
+              ^                    ^                ^  ^                 ^
+              DISC                 ARM, 400-410 ns
+                                            OUT falls                    ready
+                                                   RELEASE and ARM fall, reset 100 ns
 
 ==========================================  ==============================================
 Event                                       Time after the DISC edge
@@ -136,21 +183,21 @@ Power-up
 
 The power-up time is 4 us from the moment VDD has reached its level. Until then the integrator's
 bias filter and the VMID filter in qtc_vref are bypassed, and a conversion that the supply ramp
-itself starts runs to the window bound. The first hit after the power-up time reads within
-{STARTUP} (startup bench, schematic, {RUN}), so at fast it misses the 0.1 pC of a later hit
-(see Known limits).
+itself starts runs to the window bound. The first hit after the power-up time reads within 0.022
+pC of a later one at typical, 0.019 pC at slow and 0.153 pC at fast (startup bench, schematic,
+the sign-off run), so at fast it misses the 0.1 pC of a later hit (see Known limits).
 
 Overload
 --------
 
 A hit beyond full scale holds OUT to the window bound, 840 to 850 ns after DISC, for charges up
-to ten times full scale (500 pC), and the channel reads a 2 pC hit 1.0 us later within {OVERLOAD}
-(pileup bench, schematic, {RUN}). Records outside CI read 2 pC hits 1, 4 and 8 us after such a
-hit, and the first is already within 0.1 pC at every corner (``make overload-recovery``). Above
-500 pC the front end is driven out of its input range: a 1000 pC hit reads shorter than a
-500 pC hit and at fast its OUT rises 17.6 ns after the pulse. The maximum input charge of this
-version is therefore 500 pC, and IN must not be driven below about -0.5 V. A clamp at IN is not
-yet in the macro.
+to ten times full scale (500 pC), and the channel reads a 2 pC hit 1.0 us later within 0.048,
+0.084 and 0.010 pC at typical, slow and fast (pileup bench, schematic, the sign-off run).
+Records outside CI read 2 pC hits 1, 4 and 8 us after such a hit, and the first is already
+within 0.1 pC at every corner (``make overload-recovery``). Above 500 pC the front end is driven
+out of its input range: a 1000 pC hit reads shorter than a 500 pC hit and at fast its OUT rises
+17.6 ns after the pulse. The maximum input charge of this version is therefore 500 pC, and IN
+must not be driven below about -0.5 V. A clamp at IN is not yet in the macro.
 
 DC supply and temperature
 -------------------------
@@ -233,7 +280,14 @@ residual        at most 0.5 % of 8 pC                       the CAL ladder row
 gain            above 0                                     width is the only reading
 ==============  ==========================================  =============================
 
-{TESTER}
+On the ladder bench at typical (schematic, the sign-off run) the tester reads a gain of 4.598
+ns/pC, an intercept of 501.31 ns and a STROBE pedestal of 501.21 ns, so the CAL switch adds
+0.022 pC. The largest residual is 0.049 % of 8 pC and the 50 pC width 731 ns, and the channel
+passes (doc/cal_ladder_fit.png, from ``make tester-fit`` and ``make ladder-png`` on that run).
+The ladder's gain is 2.3 % above the slope of the whole range (4.494 ns/pC, inl bench), because
+the front end compresses towards full scale. A 50 pC hit (724.8 ns at typical, func bench) read
+through the ladder's pedestal and gain reads 48.6 pC, so a tester that needs full scale to
+better than 3 % adds a large CAL step or uses the characterised line.
 
 Known limits
 ------------
@@ -241,11 +295,13 @@ Known limits
 These figures are not met in this version, and stand on the project's pending list with their
 reasons.
 
-- Noise: {NOISE} against 0.05 pC rms. The V/I's own devices lead, then the LNA with its
-  resistors and the sampled levels.
+- Noise: 0.113 pC rms at typical and 0.096 pC at slow (.noise estimate, schematic, the sign-off
+  run) against 0.05 pC rms. The V/I's own devices lead, then the LNA with its resistors and the
+  sampled levels.
 - The reset amplifier's loop is unstable while its slew boost conducts (least phase margin
-  {STABILITY}), after a large hit; every other loop keeps 52 degrees or more.
-- The first hit after power-up reads {STARTUP_FAST} off at fast.
+  -11.4, 0.2 and -16.9 degrees at typical, slow and fast), after a large hit; every other loop
+  keeps 52 degrees or more.
+- The first hit after power-up reads 0.153 pC off at fast.
 - Above 500 pC the reading falls as the charge grows (see Overload).
 - Under mismatch W0 spreads by about 19 ns sigma, and at fast a sample's W0 came within the
   width comparator's delay of ARM; VTH must be trimmed on each channel to 1.5 mV above its own
@@ -259,16 +315,17 @@ Curves
 
 .. figure:: transfer_inl.png
 
-   OUT width against charge and its INL, inl bench at typical (schematic, {RUN}).
+   OUT width against charge and its INL, inl bench at typical (schematic, the sign-off run).
 
 .. figure:: noise_at_in.png
 
    Noise of the currents into Cint referred to IN, .noise at typical and slow (schematic,
-   {RUN}).
+   the sign-off run).
 
 .. figure:: cal_ladder_fit.png
 
-   The CAL ladder's widths and the tester's fit, ladder bench at typical (schematic, {RUN}).
+   The CAL ladder's widths and the tester's fit, ladder bench at typical (schematic, the sign-
+   off run).
 
 .. figure:: charge_resolution.png
 
@@ -277,4 +334,5 @@ Curves
 
 .. figure:: qtc_integrator_layout.png
 
-   The integrator's layout, {AREA} um2.
+   The integrator's layout, 106,115 (``signoff run signoff/qtc_integrator.toml`` in the sign-off
+   run) um2.

@@ -291,7 +291,8 @@ step, and through the filter's tail on a 2 ns step. Once every state is under 1 
 charge that the filter still holds, (y' + (w0/Q) y)/w0^2 + G x/wp times Gm, to Cint at once and
 stop stepping. Cint then follows an exponential, towards the level where the discharge meets the
 V/I's rest current while released and towards VSTART in reset, which is solved exactly from
-event to event, and the crossing is found from its logarithm. A comparator's edge is set back
+event to event, and the crossing is found from its logarithm. A discharge flat against Cint's
+level, the design's nominal and the model's default, makes the released rest a line. A comparator's edge is set back
 within its step by linear interpolation. Going from a 0.1 ns step everywhere to 1 and 2 ns in
 the tail moved the widths by 0.01 to 0.04 ns.
 
@@ -322,6 +323,19 @@ differences. It exits non-zero if a deck or the model fails, and writes nothing 
 folder. Its row full_scale_window holds the transistor channel's 50 pC width under the window
 bound, 840 ns after DISC at the earliest.
 
+In the fresh-clone run on a2f6ccd the model agrees within 1.75 %, at the 50 pC width at slow,
+and its own INL from 0.5 to 50 pC is 0.13, 0.80 and 0.09 % (the transistors' 0.87, 0.83 and 0.75).
+It took 41 to 69 ms of CPU for the 2.45 us record, 1,357 to 1,878 times less than the transistor
+channel.
+
+=======  ============  ============  ============  ============  ==========
+Corner   2 pC, tran.   2 pC, model   50 pC, tran.  50 pC, model  Difference
+=======  ============  ============  ============  ============  ==========
+typ      510.51 ns     509.75 ns     724.85 ns     727.26 ns     0.33 %
+slow     586.06 ns     584.09 ns     818.34 ns     832.67 ns     1.75 %
+fast     479.85 ns     480.59 ns     697.11 ns     703.17 ns     0.87 %
+=======  ============  ============  ============  ============  ==========
+
 Model widths 5.7 % long at 50 pC
    The first cut took Idis as a constant. The transistors read 4.47 ns/pC at typical and the
    model 4.74. The net discharge on Cint grows with Cint's level, from 26.6 uA at 0.25 V to
@@ -341,6 +355,12 @@ V/I deck of 126 s
    With four copies of the extracted integrator in one deck, the release transient took 124 s at
    typical against 19 s for one copy. The transient now runs on one copy
    (benches/model/integrator.sp) and the DC and AC points on the others (benches/model/vi.sp).
+
+Logic bench failing after the discharge's slope went in
+   The logic bench works its expected widths out from the model's defaults with a flat
+   discharge. For a while the model's default slope was 10 uS, and in the fresh-clone run on
+   ff5b329 the bench failed 34 checks, every width 2.5 ns or more off its line. The default is
+   flat again, with the rest solved as a line, and the model bench passes the measured slope.
 
 ngspice's notes inside printed figures
    At slow a "Starting dynamic gmin stepping" note on stderr landed in the middle of a printed
@@ -1211,15 +1231,17 @@ CPU budget
    integrator configuration (DRC, LVS, extraction, three   300
    runs, the layout fault)
    set-up, unit tests, directed test of the sequencer      150
-   channel model bench and its planted fault (not built)   600
-   logic bench, reset test and their fault                 25
-   sequencer flow at slow and fast (not built)             300
-   all                                                     7,230
+   channel model bench and its planted fault               1,110
+   logic bench, reset test and their fault                 5
+   sequencer flow at slow and fast                         155
+   all                                                     7,575
    ======================================================  ========
 
-   The model and flow rows are estimates. The model bench runs its block decks and a
-   transistor channel run of 2 and 50 pC (about 2.5 us) at each corner, and its fault reruns
-   it, so each costs about 300 s. The logic bench and reset test take about 11 CPU seconds in
-   Icarus, and signoff runs them once clean and once under their fault. The flow synthesises
-   and routes a sequencer of a few hundred cells. With them the run is expected at about 7,200
-   CPU seconds and under 20 minutes on 8 cores.
+   The model, logic and flow rows are the walls of their runs in the fresh-clone run on a2f6ccd
+   (one thread each). The model bench took 150, 232 and 175 s at typical, slow and fast, about
+   85 s of it in the transistor channel and the rest in its block decks, and its planted fault
+   reruns it at every corner. That run's whole ``.ci/run`` took 21.9 minutes on 8 cores and
+   7,140 CPU seconds (user and system, ``time -v``), against the table's 7,575 and the 8,000
+   budget. The wall is set by the chain of the longest benches now, not by the cores: psrr's
+   three runs take about 8.5 minutes each, and the model bench's fault reruns come after the
+   clean pass.

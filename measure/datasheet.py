@@ -1,13 +1,14 @@
-"""The datasheet's table of electrical characteristics, printed from a sign-off run's folders.
-
-python3 -m measure.datasheet BUILD/signoff
-"""
+"""The datasheet's table of electrical characteristics, from a sign-off run's folders."""
 
 import os
 import sys
 
 from .pulses import MeasureError
 from .readout import log_figures
+
+USAGE = """\
+python3 -m measure.datasheet BUILD/signoff
+"""
 
 CORNERS = ("typ", "slow", "fast")
 
@@ -56,6 +57,15 @@ ROWS = [
     ("model pedestal W0, ns", "ibaqt", "model", "model_pedestal_ns", CORNERS, "", "model"),
     ("model against transistors, widths at 2 and 50 pC, %", "ibaqt", "model", "width_err_pct", CORNERS,
      "at most 2", "model"),
+    ("model's speed against transistors, same record", "ibaqt", "model", "speedup", CORNERS, "",
+     "model"),
+    ("logic bench, failed checks", "ibaqt", "logic", "failures", ("typ",), "0", "logic"),
+    ("outputs unknown after reset", "ibaqt", "logic", "reset_unknown", ("typ",), "0", "logic"),
+    ("sequencer's routing markers", "ibaqt", "flow", "route_violations", ("typ",), "0", "routed"),
+    ("sequencer's setup slack, slow and fast, ns", "ibaqt", "flow", "setup_slack_ns", ("typ",), "at least 0",
+     "routed"),
+    ("sequencer's hold slack, slow and fast, ns", "ibaqt", "flow", "hold_slack_ns", ("typ",), "at least 0",
+     "routed"),
 ]
 
 
@@ -116,7 +126,7 @@ def table(build):
 
 def main(argv):
     if len(argv) != 2:
-        print(__doc__.strip(), file=sys.stderr)
+        print(USAGE.strip(), file=sys.stderr)
         return 2
     try:
         print(table(argv[1]))

@@ -1,9 +1,4 @@
-"""Datasheet curves from run folders.
-
-python3 -m measure.plots transfer INL_RUN PNG           width against charge and its INL
-python3 -m measure.plots noise PNG NOISE_RUN...         input-referred noise density at IN
-python3 -m measure.plots resolution RECORDS_DIR PNG     charge-resolution histograms
-"""
+"""Datasheet curves from run folders."""
 
 import json
 import os
@@ -17,6 +12,12 @@ import numpy  # noqa: E402
 
 from . import benches, noise  # noqa: E402
 from .pulses import MeasureError, deck_hits, pair, pulses, read_wave, width  # noqa: E402
+
+USAGE = """\
+python3 -m measure.plots transfer INL_RUN PNG           width against charge and its INL
+python3 -m measure.plots noise PNG NOISE_RUN...         input-referred noise density at IN
+python3 -m measure.plots resolution RECORDS_DIR PNG     charge-resolution histograms
+"""
 
 SIZE = (6.0, 4.0)
 DPI = 100
@@ -93,7 +94,7 @@ def main(argv):
         elif len(argv) == 4 and argv[1] == "resolution":
             resolution(argv[2], argv[3])
         else:
-            print(__doc__.strip(), file=sys.stderr)
+            print(USAGE.strip(), file=sys.stderr)
             return 2
     except (MeasureError, OSError, KeyError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)

@@ -1,14 +1,7 @@
-"""Long records on the channel model, with settings from model bench runs.
-
-python3 -m measure.records rate MODEL_RUN OUT           Poisson hits at a 1 MHz mean
-python3 -m measure.records temperature MODEL_RUNS OUT   pedestal and gain against temperature
-python3 -m measure.records supply MODEL_RUNS OUT        pedestal and gain against the DC supply
-python3 -m measure.records resolution MODEL_RUN NOISE_RUN OUT
-"""
+"""Long records on the channel model, with settings from model bench runs."""
 
 import glob
 import json
-import math
 import os
 import re
 import sys
@@ -18,6 +11,13 @@ import numpy
 from . import model, noise
 from .pulses import MeasureError, fit_line
 from .readout import log_figures
+
+USAGE = """\
+python3 -m measure.records rate MODEL_RUN OUT           Poisson hits at a 1 MHz mean
+python3 -m measure.records temperature MODEL_RUNS OUT   pedestal and gain against temperature
+python3 -m measure.records supply MODEL_RUNS OUT        pedestal and gain against the DC supply
+python3 -m measure.records resolution MODEL_RUN NOISE_RUN OUT
+"""
 
 SEED = 20261221
 
@@ -214,7 +214,7 @@ def main(argv):
             figures, readings = resolution(argv[2], argv[3], argv[4])
             write(argv[4], "resolution", figures, {f"{q:g}": r for q, r in readings.items()})
         else:
-            print(__doc__.strip(), file=sys.stderr)
+            print(USAGE.strip(), file=sys.stderr)
             return 2
     except MeasureError as error:
         print(f"records: {error}", file=sys.stderr)

@@ -5,7 +5,7 @@
 // discriminator and the Sallen-Key filter, whose output the V/I turns into current on Cint
 // against the discharge. Both comparators are level tests with their offsets and delays. While
 // the front end moves we solve it on a 0.1 ns step (2 ns in the filter's tail), and at rest Cint
-// follows an exponential, released or in reset, which is solved exactly between events.
+// follows a line or an exponential, which is solved exactly between events.
 module qtc_channel_model (
     input  logic clk,
     input  logic rst_n,

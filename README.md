@@ -27,14 +27,17 @@ lets a production tester read the pedestal and the gain.
 
 Every channel figure below is from the schematic with the integrator extracted from its drawn
 layout (transistors, kit resistors and capacitors, estimated wire loads between blocks, the
-sequencer in Icarus). All of them come from one sign-off run of 2026-12-21 in a fresh clone with
-an empty HOME (`.ci/run`, which runs `make test`, on the commit that set the README's stability
-and offset figures, c4383a3; 15.6 minutes and 5,990 CPU seconds on 8 cores). The
-integrator's own row is from the same run's `signoff run signoff/qtc_integrator.toml`, on the
-extracted layout driven by the kit-built LNA and filter. Typical is tt, 1.2 V, 27 C; slow is ss,
-1.08 V, -20 C with worst-case resistors and capacitors; fast is ff, 1.32 V, 85 C with best-case
-ones. Rows that are not met stand in signoff/pending with their reasons. The bench that prints
-each figure is named before its dot.
+sequencer in Icarus). All of them come from one sign-off run of 2026-12-22 in a fresh clone with
+an empty HOME (`.ci/run`, which runs `make test`, on a2f6ccd; 21.9 minutes and 7,140 CPU
+seconds on 8 cores). The integrator's own row is from the same run's `signoff run
+signoff/qtc_integrator.toml`, on the extracted layout driven by the kit-built LNA and filter. The
+model rows compare the real-number model, with its parameters from block benches at the same
+corner, with a transistor channel run; the logic rows are Icarus runs of the sequencer on the
+model, and the flow rows the routed sequencer. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V,
+-20 C with worst-case resistors and capacitors; fast is ff, 1.32 V, 85 C with best-case ones.
+Rows that are not met stand in signoff/pending with their reasons. The bench that prints each
+figure is named before its dot. doc/datasheet.rst gives the same figures as min, typical and max
+with the view of each.
 
 | Row | Limit | Typical | Slow | Fast | Met |
 |---|---|---|---|---|---|
@@ -56,21 +59,28 @@ each figure is named before its dot.
 | power, hits at 1 MHz (power.total_mw) | 4 mW | 3.56 |  |  | yes |
 | least phase margin of every loop (stability.pm_min_deg) | 45 deg | -11.4 | 0.2 | -16.9 | no |
 | first 2 pC hit after the power-up time (startup.first_hit_err_pc) | 0.1 pC | 0.022 | 0.019 | 0.153 | no |
-| CAL ladder non-linearity (ladder.nonlin_pct, stretch) | 0.5 % | 0.034 |  |  | yes |
+| CAL ladder non-linearity (ladder.nonlin_pct, stretch) | 0.5 % | 0.049 |  |  | yes |
 | the integrator alone, INL (integrator.inl_pct, extracted) | 1.5 % | 0.83 | 0.71 | 0.76 | yes |
+| model against transistors, widths at 2 and 50 pC (model.width_err_pct) | 2 % | 0.33 | 1.75 | 0.87 | yes |
+| 50 pC width of the model bench's transistor channel (own row, model.tran_w50_ns) | 840 ns | 724.8 | 818.3 | 697.1 | yes |
+| failed checks of the logic bench on the model (logic.failures) | 0 | 0 |  |  | yes |
+| outputs unknown after reset in Icarus (logic.reset_unknown) | 0 | 0 |  |  | yes |
+| routing markers of the sequencer (flow.route_violations) | 0 | 0 |  |  | yes |
+| worst setup slack at slow and fast, 5 % derate (flow.setup_slack_ns) | 0 ns | 1.003 |  |  | yes |
+| worst hold slack at slow and fast, 5 % derate (flow.hold_slack_ns) | 0 ns | 0.119 |  |  | yes |
 
 The integrator bench also prints XMF1's drain-source voltage less its saturation voltage at the
 50 pC peak: 129 mV at typical, -38 mV at slow and 324 mV at fast, so at slow the V/I's IN-side
 follower leaves saturation at full scale (signoff/pending). Every loop keeps 52 deg or more
 except the reset amplifier while its slew boost conducts, with 100 to 250 uA drawn from Cint,
-where a transient oscillates at 26 MHz (design notes, loop stability). The model's agreement is
-not built yet. The sequencer's logic bench came later than that run: on its own (`signoff sim
-signoff/ibaqt.toml logic`) its testbench on the channel model passes all 997 checks and no output
-is unknown after reset (design notes, sequencer). The sequencer's OpenROAD flow came later too:
-on its own (`signoff sim signoff/ibaqt.toml flow`) it routes with no marker and leaves 1.003 ns
-of setup slack and 0.119 ns of hold slack at the slow and fast Liberty corners with 5% derates
-(design notes, sequencer). The crossings of the ranges and the mismatch samples are recorded in
-the design notes, and the blocks' misses at the crossings stand in signoff/pending.
+where a transient oscillates at 26 MHz (design notes, loop stability). The model runs the 2 and
+50 pC record 1,357 to 1,878 times faster than the transistor channel on the same record (model.speedup,
+the model's CPU time the least of three runs against the transistor run's, 74 to 99 CPU seconds
+for 2.45 us), and its longest record, 4,000 Poisson hits, takes 66 CPU seconds. The logic bench
+makes 997 checks on the model (design notes, sequencer). The flow's slack is at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. The crossings of the ranges and the
+mismatch samples are recorded in the design notes, and the blocks' misses at the crossings stand
+in signoff/pending.
 
 `make overload-recovery` (outside CI) reads 2 pC hits 1, 4 and 8 us after a hit of ten times
 full scale at the three corners. The first, 1.0 us after it, already reads within 0.1 pC
@@ -147,6 +157,18 @@ shortens the recovery further.
 
 A hit that arrives while the channel is busy is lost, and without a clock a hit leaves OUT high.
 
+### Channel model
+
+model/qtc_channel_model.sv is the channel written as its equations in SystemVerilog, with real
+numbers and the sequencer as built inside it: the termination and the LNA's gain and pole, the
+Sallen-Key filter in fc and Q, the V/I's Gm with its rise and clamps, Cint with the discharge
+and the pedestal, and both comparators with their offsets and delays. It runs in Icarus. The
+model bench (benches/model.py) runs the block benches at a corner, gives their figures to the
+model, runs a transistor channel with 2 and 50 pC hits, and compares the widths. The long
+records (Poisson hits at a 1 MHz mean, pedestal and gain against temperature and the DC supply,
+charge-resolution histograms) are make targets on the model, and their results are in the
+datasheet and the design notes.
+
 ## Production test
 
 The tester reads each channel's pedestal and gain in test mode. With TEST high it gives one
@@ -182,12 +204,13 @@ the steps alone. `make tester-fit` writes the record of a ladder run and passes 
 tester. It takes the folder of `signoff sim signoff/ibaqt.toml ladder --corner typ --out DIR` as
 `LADDER_RUN=DIR` (build/ladder_typ by default).
 
-On that run at typical (schematic with the extracted integrator, 2026-12-21, on e4c4c82, 6.1
-minutes and 364 CPU seconds on one core for the 11.4 us record) the tester reads a gain of
+In the fresh-clone run on a2f6ccd (schematic with the extracted integrator, 2026-12-22) the
+ladder bench at typical took 313 s for its 11.4 us record, and the tester reads a gain of
 4.598 ns/pC, an intercept of 501.31 ns and a STROBE pedestal of 501.21 ns, so the CAL switch adds
 0.022 pC. The largest residual is 0.049 % of 8 pC (ladder.nonlin_pct, the same figure) and the
 50 pC width 731 ns, and the channel passes. doc/cal_ladder_fit.png is drawn from that record by
-`make ladder-png`, and the record itself is tests/cases/ladder_typ.txt.
+`make ladder-png`. tests/cases/ladder_typ.txt is the record of an earlier run of the same deck
+(e4c4c82), with the same figures.
 
 ## Changes from the plan
 
@@ -201,6 +224,7 @@ minutes and 364 CPU seconds on one core for the 11.4 us record) the tester reads
 | VSTART - VREF from VMID through a ratio | 0.952 VMID from VMID filtered over 20 us, ladder on a 1:8 mirror, VREF 0.27 V, VSTART 0.6 V | W0 centred between ARM and the window bound, VSTART stiff against the reset pair's kicks, and the ladder deaf to the VMID pin's recovery after an overload |
 | about 1 nF behind at least 0.4 ohm | 1.2 nF behind 1.0 ohm | with 0.4 ohm the pin swung 21.7 mVpp, wider than the source |
 | power-up time at most 5 us | 4 us | the bias-filter bypass ends 2.1 to 3.3 us after the ramp |
+| the model solves the LPF, the integrator and both comparators on a 0.1 ns step | 0.1 ns while the input moves and for 20 ns after, 2 ns through the filter's tail, and the exact exponential of Cint between events | a fixed 0.1 ns step in Icarus ran the 2 and 50 pC record only about 190 times faster than the transistors; the widths moved by 0.04 ns at most (design notes: channel model) |
 | clock through 50 ohm with 0.5 ns edges, about 20 s per simulated us | the same edges from XSPICE's square source with no pin load and a 5 ns largest step: 8 timepoints a quiet clock period, about 40 s per us | a PULSE source with the pin load took 55 timepoints a period, 55 to 120 s per us (design notes: simulation time) |
 
 ## Ports
