@@ -345,6 +345,13 @@ Model widths 5.7 % long at 50 pC
    so the V/I was not the cause. With the discharge's slope (10.4 uS) and Gm's rise with the input
    in the model, the 50 pC width came within 0.4 %.
 
+Model 190 times faster only
+   The first cut stepped the front end on 0.1 ns everywhere, with automatic functions, and took
+   0.43 s of CPU for the 2.45 us record at typical, about 190 times less than the transistor
+   channel. Icarus spends about 30 us on each such step. Static functions, coefficients worked
+   out once, and a 2 ns step through the filter's tail brought the record to 41 to 69 ms, with
+   the widths 0.04 ns or less from those of the fine step.
+
 Model W0 6 ns short
    The block decks first fed their blocks 10 uA from ideal sources. In the channel the bias comes
    through qtc_bias from the IREF pin, whose 1 MOhm takes 0.47 uA of the bench's 10 uA, and the
