@@ -293,4 +293,4 @@ Other targets:
 | tester/ | the production tester's fit of the CAL ladder and STROBE record, its record writer and the fit's picture |
 | signoff/ | the two sign-off configurations, the copied limits, and the pending list |
 | doc/ | the datasheet with its curves, design notes, the design review and the integrator's layout picture |
-| tests/ | unit tests of the readout, the tester, the flow's report reader and the logic bench's reader, their input files in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | unit tests of the readout, the channel model and its records, the datasheet's table, the tester, the flow's report reader and the logic bench's reader, their input files in tests/cases/, and the planted faults in tests/faults/ |
