@@ -23,9 +23,12 @@ VVI vin2 0 0.35
 XI2 vin2 vmid vstart vdd 0 cint2 ibi2 vdd 0 qtc_integrator
 VC2 cint2 0 0.6
 
-* Cint alone with the reset off, for its capacitance
+* Cint alone with the reset off, for its capacitance at mid-range. The 10 H holds it there at
+* DC, which the operating point otherwise finds only by gmin stepping, and is 63 Mohm at 1 MHz.
 XI3 vmid vmid vstart vdd 0 cint3 ibi3 vdd 0 qtc_integrator
 ICK 0 cint3 dc 0 ac 1
+LCK cint3 cint3_hold 10
+VCK cint3_hold 0 0.45
 
 * released and armed at mid-range, for the net discharge
 XI4 vmid vmid vstart vdd vdd cint4 ibi4 vdd 0 qtc_integrator
