@@ -18,7 +18,7 @@ extracted from its drawn layout (so every channel figure has the integrator extr
 *Extracted* means the integrator alone, on its extracted layout, driven by the kit-built LNA and
 filter. *Model* means the real-number channel model, whose parameters come from block benches at
 the same corner. Unless a table says otherwise the figures are from the fresh-clone sign-off run
-on a2f6ccd (``.ci/run``, 2026-12-22), the sign-off run below. The corners are:
+on b7fd424 (``.ci/run``, 2026-12-22), the sign-off run below. The corners are:
 
 =======  =======  ======  ======  ================================
 Corner   Process  VDD     Temp.   Resistors and capacitors
@@ -128,10 +128,10 @@ power, hits at 1 MHz, mW                                   at most 4            
 CAL ladder non-linearity, % of 8 pC                        at most 0.5 (stretch)                 0.04873            schematic
 STROBE pedestal in test mode, ns                                                                 501.2              schematic
 integrator alone, INL, %                                   at most 1.5                 0.7053    0.8296    0.8296   extracted
-model gain, ns/pC                                                                      4.535     4.535     5.153    model
+model gain, ns/pC                                                                      4.532     4.532     5.149    model
 model pedestal W0, ns                                                                  471.3     500.8     573.1    model
-model against transistors, widths at 2 and 50 pC, %        at most 2                   0.3331    0.3331    1.751    model
-model's speed against transistors, same record                                         1357      1815      1878     model
+model against transistors, widths at 2 and 50 pC, %        at most 2                   0.3156    0.3156    1.726    model
+model's speed against transistors, same record                                         1542      1542      1877     model
 logic bench, failed checks                                 0                                     0                  logic
 outputs unknown after reset                                0                                     0                  logic
 sequencer's routing markers                                0                                     0                  routed
@@ -141,7 +141,7 @@ trigger offset at IN, sigma of 50 samples, mV              at most 0.5          
 =========================================================  ==========================  ========  ========  =======  =========
 
 The model's speed is its CPU time on the 2 and 50 pC record (least of three runs) against the
-transistor channel's on the same record, 74 to 99 CPU seconds for 2.45 us. The logic rows come
+transistor channel's on the same record, 63 to 80 CPU seconds for 2.45 us. The logic rows come
 from Icarus runs of the sequencer inside the model, and the flow rows from the routed sequencer
 at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % derates.
 

@@ -323,17 +323,17 @@ differences. It exits non-zero if a deck or the model fails, and writes nothing 
 folder. Its row full_scale_window holds the transistor channel's 50 pC width under the window
 bound, 840 ns after DISC at the earliest.
 
-In the fresh-clone run on a2f6ccd the model agrees within 1.75 %, at the 50 pC width at slow,
-and its own INL from 0.5 to 50 pC is 0.13, 0.80 and 0.09 % (the transistors' 0.87, 0.83 and 0.75).
-It took 41 to 69 ms of CPU for the 2.45 us record, 1,357 to 1,878 times less than the transistor
+In the fresh-clone run on b7fd424 the model agrees within 1.73 %, at the 50 pC width at slow,
+and its own INL from 0.5 to 50 pC is 0.13, 0.80 and 0.08 % (the transistors' 0.87, 0.83 and 0.75).
+It took 40 to 43 ms of CPU for the 2.45 us record, 1,542 to 1,877 times less than the transistor
 channel.
 
 =======  ============  ============  ============  ============  ==========
 Corner   2 pC, tran.   2 pC, model   50 pC, tran.  50 pC, model  Difference
 =======  ============  ============  ============  ============  ==========
-typ      510.51 ns     509.75 ns     724.85 ns     727.26 ns     0.33 %
-slow     586.06 ns     584.09 ns     818.34 ns     832.67 ns     1.75 %
-fast     479.85 ns     480.59 ns     697.11 ns     703.17 ns     0.87 %
+typ      510.51 ns     509.74 ns     724.85 ns     727.14 ns     0.32 %
+slow     586.06 ns     584.08 ns     818.34 ns     832.47 ns     1.73 %
+fast     479.85 ns     480.59 ns     697.11 ns     703.07 ns     0.86 %
 =======  ============  ============  ============  ============  ==========
 
 Model widths 5.7 % long at 50 pC
@@ -362,6 +362,11 @@ V/I deck of 126 s
    With four copies of the extracted integrator in one deck, the release transient took 124 s at
    typical against 19 s for one copy. The transient now runs on one copy
    (benches/model/integrator.sp) and the DC and AC points on the others (benches/model/vi.sp).
+   That deck still took 92 s at slow, because Cint's copy for the AC point floated at DC and
+   every analysis found its operating point only by gmin stepping. A 10 H inductor to 0.45 V now
+   holds it at mid-range (63 Mohm at 1 MHz against Cint's 3.6 kOhm), and the deck takes 36 s.
+   Cint then reads 0.3 to 0.4 % lower than at the floating point, and the model's 50 pC width at
+   slow moved by 0.2 ns.
 
 Logic bench failing after the discharge's slope went in
    The logic bench works its expected widths out from the model's defaults with a flat
@@ -379,15 +384,16 @@ What the model leaves out
    131.5 ohm at slow (one-off decks of the LNA with the filter, not kept). The LNA's DC transfer
    is flat to 3.4 mA at slow, so the loss is dynamic, while the LNA slews and the input is no
    longer a virtual ground. The model has no such term, and reads the 50 pC width up to 1.8 %
-   long at slow. Gm's fall with Cint's level is in the model, but the V/I's output current does
+   long at slow (1.73 % in the fresh-clone run on b7fd424). Gm's fall with Cint's level is in the model, but the V/I's output current does
    not otherwise follow XMF1 out of saturation at slow.
 
 Planted circuit fault
    tests/faults/bias_integrator_mirror.patch draws the integrator's bias mirror in qtc_bias 6 um
    wide for 8. The model bench's V/I deck reads a discharge a quarter low (21.5 uA for 29.2 at
    typical), the pedestal and gain grow by a third, and the 50 pC width of the transistor
-   channel reaches the window bound (849.6 to 849.7 ns at the three corners), so
-   full_scale_window fails. The integrator deck's release lasts 1.1 us, so that it measures a W0
+   channel reaches the window bound (849.6 to 849.7 ns at the three corners, ``signoff sim`` on
+   a patched copy, 2026-12-22), so full_scale_window fails, as the fresh-clone runs' fault check
+   shows. The integrator deck's release lasts 1.1 us, so that it measures a W0
    up to the bound, and the bench does not crash on such a fault.
 
 Records on the model
@@ -1238,17 +1244,20 @@ CPU budget
    integrator configuration (DRC, LVS, extraction, three   300
    runs, the layout fault)
    set-up, unit tests, directed test of the sequencer      150
-   channel model bench and its planted fault               1,110
+   channel model bench and its planted fault               820
    logic bench, reset test and their fault                 5
-   sequencer flow at slow and fast                         155
-   all                                                     7,575
+   sequencer flow at slow and fast                         120
+   all                                                     7,250
    ======================================================  ========
 
-   The model, logic and flow rows are the walls of their runs in the fresh-clone run on a2f6ccd
-   (one thread each). The model bench took 150, 232 and 175 s at typical, slow and fast, about
-   85 s of it in the transistor channel and the rest in its block decks, and its planted fault
-   reruns it at every corner. That run's whole ``.ci/run`` took 21.9 minutes on 8 cores and
-   7,140 CPU seconds (user and system, ``time -v``), against the table's 7,575 and the 8,000
-   budget. The wall is set by the chain of the longest benches now, not by the cores: psrr's
+   The model, logic and flow rows are the walls of their runs in the fresh-clone runs on a2f6ccd
+   and b7fd424 (one thread each). The model bench took 150, 232 and 175 s at typical, slow and
+   fast on a2f6ccd, and 129, 153 and 126 s on b7fd424, once its V/I deck no longer needed gmin
+   stepping; about 70 s of it is the transistor channel, and its planted fault reruns it at every
+   corner. The whole ``.ci/run`` took 21.9 minutes and 7,140 CPU seconds on a2f6ccd (user and
+   system, ``time -v``), and 19.3 minutes and 6,311 CPU seconds on b7fd424, against the table's
+   7,250 and the 8,000 budget. The same commit's runs differ by up to 15 % in CPU time with the
+   machine's speed: a third run, on dd8662e (docs after a2f6ccd), took 23.7 minutes and 8,230 CPU
+   seconds with every bench 20 % slower, so the budget keeps little margin. The wall is set by the chain of the longest benches now, not by the cores: psrr's
    three runs take about 8.5 minutes each, and the model bench's fault reruns come after the
    clean pass.

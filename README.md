@@ -28,7 +28,7 @@ lets a production tester read the pedestal and the gain.
 Every channel figure below is from the schematic with the integrator extracted from its drawn
 layout (transistors, kit resistors and capacitors, estimated wire loads between blocks, the
 sequencer in Icarus). All of them come from one sign-off run of 2026-12-22 in a fresh clone with
-an empty HOME (`.ci/run`, which runs `make test`, on a2f6ccd; 21.9 minutes and 7,140 CPU
+an empty HOME (`.ci/run`, which runs `make test`, on b7fd424; 19.3 minutes and 6,311 CPU
 seconds on 8 cores). The integrator's own row is from the same run's `signoff run
 signoff/qtc_integrator.toml`, on the extracted layout driven by the kit-built LNA and filter. The
 model rows compare the real-number model, with its parameters from block benches at the same
@@ -61,7 +61,7 @@ with the view of each.
 | first 2 pC hit after the power-up time (startup.first_hit_err_pc) | 0.1 pC | 0.022 | 0.019 | 0.153 | no |
 | CAL ladder non-linearity (ladder.nonlin_pct, stretch) | 0.5 % | 0.049 |  |  | yes |
 | the integrator alone, INL (integrator.inl_pct, extracted) | 1.5 % | 0.83 | 0.71 | 0.76 | yes |
-| model against transistors, widths at 2 and 50 pC (model.width_err_pct) | 2 % | 0.33 | 1.75 | 0.87 | yes |
+| model against transistors, widths at 2 and 50 pC (model.width_err_pct) | 2 % | 0.32 | 1.73 | 0.86 | yes |
 | 50 pC width of the model bench's transistor channel (own row, model.tran_w50_ns) | 840 ns | 724.8 | 818.3 | 697.1 | yes |
 | failed checks of the logic bench on the model (logic.failures) | 0 | 0 |  |  | yes |
 | outputs unknown after reset in Icarus (logic.reset_unknown) | 0 | 0 |  |  | yes |
@@ -74,8 +74,8 @@ The integrator bench also prints XMF1's drain-source voltage less its saturation
 follower leaves saturation at full scale (signoff/pending). Every loop keeps 52 deg or more
 except the reset amplifier while its slew boost conducts, with 100 to 250 uA drawn from Cint,
 where a transient oscillates at 26 MHz (design notes, loop stability). The model runs the 2 and
-50 pC record 1,357 to 1,878 times faster than the transistor channel on the same record (model.speedup,
-the model's CPU time the least of three runs against the transistor run's, 74 to 99 CPU seconds
+50 pC record 1,542 to 1,877 times faster than the transistor channel on the same record (model.speedup,
+the model's CPU time the least of three runs against the transistor run's, 63 to 80 CPU seconds
 for 2.45 us), and its longest record, 4,000 Poisson hits, takes 66 CPU seconds. The logic bench
 makes 997 checks on the model (design notes, sequencer). The flow's slack is at the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. The crossings of the ranges and the
@@ -204,8 +204,8 @@ the steps alone. `make tester-fit` writes the record of a ladder run and passes 
 tester. It takes the folder of `signoff sim signoff/ibaqt.toml ladder --corner typ --out DIR` as
 `LADDER_RUN=DIR` (build/ladder_typ by default).
 
-In the fresh-clone run on a2f6ccd (schematic with the extracted integrator, 2026-12-22) the
-ladder bench at typical took 313 s for its 11.4 us record, and the tester reads a gain of
+In the fresh-clone run on b7fd424 (schematic with the extracted integrator, 2026-12-22) the
+ladder bench at typical took 283 s for its 11.4 us record, and the tester reads a gain of
 4.598 ns/pC, an intercept of 501.31 ns and a STROBE pedestal of 501.21 ns, so the CAL switch adds
 0.022 pC. The largest residual is 0.049 % of 8 pC (ladder.nonlin_pct, the same figure) and the
 50 pC width 731 ns, and the channel passes. doc/cal_ladder_fit.png is drawn from that record by
