@@ -1,7 +1,6 @@
 """Logic bench: the channel testbench and the reset test, compiled and run in Icarus."""
 
 import os
-import resource
 import subprocess
 import sys
 
@@ -9,6 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from measure.logic import LogicError, channel_figures, reset_figures  # noqa: E402
+from measure.spice import children_cpu  # noqa: E402
 
 SOURCES = ("logic/qtc_seq.sv", "model/qtc_channel_model.sv")
 RUNS = (
@@ -18,11 +18,6 @@ RUNS = (
 
 # The channel testbench takes about 10 s; its own watchdog stops a hung run long before this.
 TIMEOUT_S = 600
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def tool(argv, log):

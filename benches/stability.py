@@ -1,7 +1,6 @@
 """Stability bench: the loop gain of every loop of the channel, on the cells that signoff supplies."""
 
 import os
-import resource
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -222,8 +221,7 @@ def main():
     for s, (decibels, peak) in local.items():
         print(f"{s}_gm_db = {decibels:.2f}")
     print("\n".join(lines))
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {spice.children_cpu():.1f}")
     return 0
 
 

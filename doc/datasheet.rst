@@ -51,9 +51,10 @@ Block diagram
 The anode is terminated in 50 ohm to VMID and DC-coupled. The LNA (gain 2.5 from IN) drives the
 discriminator and a Sallen-Key low-pass, which delays the charge until the discriminator has
 released Cint. From the release, the V/I (about 1.1 mS) charges Cint (about 41 pF) with the
-filtered pulse while a constant discharge (about 29 uA) takes it down towards VREF. ARM, 400 to
-410 ns after the hit, ties the V/I's input to VMID and arms the width comparator, and OUT falls
-when Cint crosses VREF. The clock therefore sets neither edge of OUT.
+filtered pulse while a constant discharge (about 29 uA) takes it down towards VREF (the model
+bench's block figures at typical, schematic with the extracted integrator, sign-off run). ARM,
+400 to 410 ns after the hit, ties the V/I's input to VMID and arms the width comparator, and OUT
+falls when Cint crosses VREF. The clock therefore sets neither edge of OUT.
 
 Ports
 -----

@@ -317,11 +317,12 @@ width comparator's delay             the crossing and the reset, on the integrat
 
 The integrator decks take their bias from qtc_bias and the IREF pin's 10 uA with 1 MOhm, as the
 channel does. The model bench then runs the transistor channel with hits of 2 and 50 pC
-(benches/model/channel.sp, 2.45 us), runs the model on the same hits in Icarus, and prints each
-width, the model's own transfer curve from 0.5 to 50 pC, and width_err_pct, the larger of the two
-differences. It exits non-zero if a deck or the model fails, and writes nothing outside its run
-folder. Its row full_scale_window holds the transistor channel's 50 pC width under the window
-bound, 840 ns after DISC at the earliest.
+(benches/model/channel.sp, 2.45 us), runs the model on the same hits in Icarus, built from its
+sources in the run folder so that a change to the model or to qtc_seq is always what runs, and
+prints each width, the model's own transfer curve from 0.5 to 50 pC, and width_err_pct, the
+larger of the two differences. It exits non-zero if a deck or the model fails, and writes
+nothing outside its run folder. Its row full_scale_window holds the transistor channel's 50 pC
+width under the window bound, 840 ns after DISC at the earliest.
 
 In the fresh-clone run on b7fd424 the model agrees within 1.73 %, at the 50 pC width at slow,
 and its own INL from 0.5 to 50 pC is 0.13, 0.80 and 0.08 % (the transistors' 0.87, 0.83 and 0.75).
@@ -337,13 +338,15 @@ fast     479.85 ns     480.59 ns     697.11 ns     703.07 ns     0.86 %
 =======  ============  ============  ============  ============  ==========
 
 Model widths 5.7 % long at 50 pC
-   The first cut took Idis as a constant. The transistors read 4.47 ns/pC at typical and the
-   model 4.74. The net discharge on Cint grows with Cint's level, from 26.6 uA at 0.25 V to
-   33.1 uA at 0.85 V at typical, because the sinks and the V/I's output mirror have finite output
+   The first cut took Idis as a constant. In its model bench run at typical (``signoff sim``
+   while building the model, schematic with the extracted integrator) the transistors read
+   4.47 ns/pC and the model 4.74. A DC sweep of the held Cint (one-off deck, same run folder)
+   showed the net discharge growing with Cint's level, from 26.6 uA at 0.25 V to 33.1 uA at
+   0.85 V, because the sinks and the V/I's output mirror have finite output
    resistance, so the charge of a large hit goes out faster than the pedestal's. A transient on
    the V/I alone with Cint held (a one-off deck) showed its pulse Gm within 3 % of the DC slope,
    so the V/I was not the cause. With the discharge's slope (10.4 uS) and Gm's rise with the input
-   in the model, the 50 pC width came within 0.4 %.
+   in the model, the 50 pC width came within 0.4 % in the next run of the bench.
 
 Model 190 times faster only
    The first cut stepped the front end on 0.1 ns everywhere, with automatic functions, and took
@@ -395,6 +398,10 @@ Planted circuit fault
    a patched copy, 2026-12-22), so full_scale_window fails, as the fresh-clone runs' fault check
    shows. The integrator deck's release lasts 1.1 us, so that it measures a W0
    up to the bound, and the bench does not crash on such a fault.
+   The first candidate drew qtc_vref's 1:8 copy into the VSTART ladder with 40 fingers for 32.
+   VSTART - VREF grew by a fifth, but the gain fell with Cint's higher level, and the model's
+   50 pC width stayed 30 ns inside the bound at typical (``signoff sim`` on a patched copy), so
+   it caught nothing and was dropped.
 
 Records on the model
    The long records are make targets outside CI (``make model-runs model-rate model-resolution

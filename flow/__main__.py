@@ -38,10 +38,10 @@ def figures(flow_home, work):
     # Timing at each corner
     timing = work / "timing"
     timing.mkdir()
-    session = {"PLATFORM_DIR": flow_home / "platforms" / PLATFORM, "RESULTS_DIR": work / "results" / DESIGN,
+    paths = {"PLATFORM_DIR": flow_home / "platforms" / PLATFORM, "RESULTS_DIR": work / "results" / DESIGN,
                "SDC_FILE": HERE / "qtc_seq.sdc", "TIMING_DIR": timing}
     run(["openroad", "-exit", "-no_init", "-threads", str(THREADS), str(HERE / "timing.tcl")], timing / "openroad.log",
-        environment | {name: str(path) for name, path in session.items()})
+        environment | {name: str(path) for name, path in paths.items()})
     derated(timing / "constraints.sdc")
     constrained(timing / "check_setup.rpt")
 

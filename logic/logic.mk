@@ -7,16 +7,12 @@ build/qtc_seq.vvp: logic/qtc_seq.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -Wall -s qtc_seq_cosim -o $@ $^
 
-build/qtc_model.vvp: model/qtc_model_tb.sv model/qtc_channel_model.sv logic/qtc_seq.sv
-	mkdir -p build
-	$(IVERILOG) -g2012 -Wall -s qtc_model_tb -o $@ $^
-
 build/qtc_seq_test.vvp: logic/qtc_seq.sv logic/tests/qtc_seq_test.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -Wall -s qtc_seq_test -o $@ $^
 
 .PHONY: logic logic-test logic-bench
-logic: build/qtc_seq.vvp build/qtc_model.vvp
+logic: build/qtc_seq.vvp
 
 logic-test: build/qtc_seq_test.vvp
 	$(VVP) -n $<

@@ -2,6 +2,9 @@
 
 import math
 
+from tester.ladder import RecordError
+from tester.ladder import figures as tester_figures
+
 from .pulses import MeasureError, fit_line, width
 
 
@@ -81,19 +84,24 @@ def ladder_conversions(hits, paired):
 
 
 def ladder(hits, paired, spare):
-    """The CAL ladder's line and the STROBE pedestal against its intercept.
+    """The CAL ladder's line and the STROBE pedestal, as the production tester fits them.
 
-    nonlin_pct comes from the CAL steps alone. cal_offset_pc is the intercept less the
-    pedestal, read as charge through the ladder's gain: what the CAL switch adds to a step.
+    nonlin_pct is the tester's residual_pct, from the CAL steps alone. cal_offset_pc is the
+    intercept less the pedestal, read as charge through the ladder's gain.
     """
     charges, widths, pedestal = ladder_conversions(hits, paired)
-    slope, intercept, residual = linearity(charges, widths)
+    try:
+        found = tester_figures(charges, [w * 1e9 for w in widths], pedestal * 1e9)
+    except RecordError as error:
+        raise MeasureError(str(error))
+    if "residual_pct" not in found:
+        raise MeasureError("the width does not grow with charge")
     return {
-        "nonlin_pct": 100.0 * (residual / slope) / max(charges),
-        "ns_per_pc": slope * 1e9,
-        "w0_ns": intercept * 1e9,
-        "pedestal_ns": pedestal * 1e9,
-        "cal_offset_pc": (intercept - pedestal) / slope,
+        "nonlin_pct": found["residual_pct"],
+        "ns_per_pc": found["gain_ns_per_pc"],
+        "w0_ns": found["intercept_ns"],
+        "pedestal_ns": found["pedestal_ns"],
+        "cal_offset_pc": found["cal_offset_pc"],
         "false_hits": len(spare),
     }
 

@@ -1,6 +1,8 @@
 """The datasheet's table of electrical characteristics, from a sign-off run's folders."""
 
+import csv
 import os
+import re
 import sys
 
 from .pulses import MeasureError
@@ -90,14 +92,19 @@ def value(build, configuration, bench, figure, corner):
 
 
 def offset_sigma(build):
-    """Sigma of the trigger point over the offset bench's samples."""
-    folder = os.path.join(build, "ibaqt", "spec", "offset")
-    samples = [value(build, "ibaqt", "offset", "trip_mv", name) for name in sorted(os.listdir(folder))
-               if name.startswith("typ_sample_")]
-    if len(samples) < 2:
-        raise MeasureError("the offset bench has fewer than two samples")
-    mean = sum(samples) / len(samples)
-    return (sum((sample - mean) ** 2 for sample in samples) / (len(samples) - 1)) ** 0.5, len(samples)
+    """The offset row's sigma as signoff worked it out over the samples, and its sample count."""
+    path = os.path.join(build, "ibaqt", "spec", "values.csv")
+    try:
+        rows = [row for row in csv.DictReader(open(path)) if row["row"] == "offset"]
+    except (OSError, KeyError) as error:
+        raise MeasureError(f"no offset row in {path}: {error}")
+    match = re.match(r"typ, sigma of (\d+) samples$", rows[0]["where"]) if len(rows) == 1 else None
+    if not match:
+        raise MeasureError(f"{path} has no single offset row at typical over samples")
+    try:
+        return float(rows[0]["value"]), int(match.group(1))
+    except ValueError:
+        raise MeasureError(f"{path}: the offset row's value is not a number")
 
 
 def number(value):

@@ -8,7 +8,7 @@ import subprocess
 from .pulses import MeasureError, finite, pair, width
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-MODEL = os.path.join(ROOT, "build", "qtc_model.vvp")
+SOURCES = ("model/qtc_model_tb.sv", "model/qtc_channel_model.sv", "logic/qtc_seq.sv")
 TRAN = re.compile(r"^\s*tran\s+\S+\s+(\S+)", re.I | re.M)
 EDGE = re.compile(r"^(rise|fall|end) (-?\d+\.\d+)$")
 FINISH = re.compile(r"\$finish called at")
@@ -126,16 +126,25 @@ def edges(text):
     return pulses
 
 
-def run_text(folder, name, values, events, end_ns, extra=()):
+def compiled(folder, name):
+    """The record bench built from the sources in folder, so that what runs is what is checked in."""
+    image = os.path.abspath(os.path.join(folder, name + ".vvp"))
+    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "qtc_model_tb", "-o", image,
+                           *[os.path.join(ROOT, source) for source in SOURCES]], capture_output=True, text=True)
+    if done.returncode != 0 or done.stderr.strip():
+        raise MeasureError(f"iverilog failed on the model (exit {done.returncode}): {done.stderr.strip()[:200]}")
+    return image
+
+
+def run_text(folder, name, values, events, end_ns, image=None):
     """What the record bench prints for (start_ns, q_pc) hits run on the model."""
     path = os.path.abspath(os.path.join(folder, name + ".events"))
     with open(path, "w") as out:
         for start, charge in events:
             out.write(f"hit {start:.4f} {charge:.6g}\n")
-        for line in extra:
-            out.write(line + "\n")
         out.write(f"end {end_ns:.4f} 0\n")
-    command = ["vvp", "-n", MODEL, f"+events={path}", *[f"+{key}={value!r}" for key, value in values.items()]]
+    image = image or compiled(folder, name)
+    command = ["vvp", "-n", image, f"+events={path}", *[f"+{key}={value!r}" for key, value in values.items()]]
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     open(os.path.join(folder, name + ".log"), "w").write(done.stdout + done.stderr)
     if done.returncode != 0 or done.stderr.strip():
@@ -143,9 +152,9 @@ def run_text(folder, name, values, events, end_ns, extra=()):
     return done.stdout
 
 
-def run(folder, name, values, events, end_ns, extra=()):
+def run(folder, name, values, events, end_ns, image=None):
     """Widths in ns of each (start_ns, q_pc) hit of a record run on the model."""
-    found = edges(run_text(folder, name, values, events, end_ns, extra))
+    found = edges(run_text(folder, name, values, events, end_ns, image))
     paired, spare = pair(sorted(events), found, window=60.0)
     if spare:
         raise MeasureError(f"the model's {name} record has {len(spare)} OUT pulses of no hit")

@@ -11,7 +11,8 @@ import matplotlib.pyplot as plot  # noqa: E402
 import numpy  # noqa: E402
 
 from . import benches, noise  # noqa: E402
-from .pulses import MeasureError, deck_hits, pair, pulses, read_wave, width  # noqa: E402
+from .pulses import MeasureError, width  # noqa: E402
+from .readout import conversions  # noqa: E402
 
 USAGE = """\
 python3 -m measure.plots transfer INL_RUN PNG           width against charge and its INL
@@ -31,9 +32,7 @@ def saved(figure, png, source):
 
 
 def transfer(inl_run, png, vdd):
-    deck = open(os.path.join(inl_run, "run.sp")).read()
-    hits = deck_hits(deck)
-    paired, spare = pair(hits, pulses(*read_wave(os.path.join(inl_run, "out.txt")), vdd / 2))
+    hits, paired, spare = conversions(inl_run, vdd)
     if spare:
         raise MeasureError(f"{inl_run} has OUT pulses of no hit")
     charges = [charge for _, charge in hits]

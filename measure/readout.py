@@ -35,10 +35,10 @@ def extra(bench, figures, logged, hits, paired):
         figures["ready_dq_pc"] = abs(logged["ready_w"] - (reference[1] - reference[0])) / slope
 
 
-def conversions(folder, vdd):
+def conversions(folder, vdd, deck_name="run.sp"):
     """The deck's hits, each hit's OUT pulse or None, and the pulses no hit explains."""
     try:
-        deck = open(os.path.join(folder, "run.sp")).read()
+        deck = open(os.path.join(folder, deck_name)).read()
     except OSError as error:
         raise MeasureError(str(error))
     hits = deck_hits(deck)

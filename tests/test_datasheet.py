@@ -16,10 +16,9 @@ def fake_build(root, skip=None):
             os.makedirs(folder, exist_ok=True)
             with open(os.path.join(folder, "post.log"), "a") as out:
                 out.write(f"{figure} = {index + 1}\n")
-    for sample, trip in enumerate([0.2, -0.2, 0.6, -0.6]):
-        folder = os.path.join(root, "ibaqt", "spec", "offset", f"typ_sample_{sample + 1}")
-        os.makedirs(folder, exist_ok=True)
-        open(os.path.join(folder, "run.log"), "w").write(f"trip_mv = {trip}\n")
+    with open(os.path.join(root, "ibaqt", "spec", "values.csv"), "w") as out:
+        out.write('row,where,value,unit,netlist\nnoise,typ,0.11,pC,schematic\n'
+                  'offset,"typ, sigma of 50 samples",0.4342,mV,schematic\n')
     return str(root)
 
 
@@ -30,8 +29,7 @@ def test_table_known_answer(tmp_path):
     power = next(line for line in text.split("\n") if line.startswith("power"))
     assert "at most 4" in power and power.split()[-2] == "1"
     offset = next(line for line in text.split("\n") if line.startswith("trigger offset"))
-    # sample sigma of 0.2, -0.2, 0.6, -0.6
-    assert offset.split()[-2] == f"{(0.8 / 3) ** 0.5:.4g}"
+    assert "50 samples" in offset and offset.split()[-2] == "0.4342"
 
 
 def test_missing_figure_fails(tmp_path):
@@ -39,3 +37,13 @@ def test_missing_figure_fails(tmp_path):
         datasheet.table(fake_build(tmp_path, skip=("inl", "inl_pct")))
     with pytest.raises(MeasureError):
         datasheet.figures_of(str(tmp_path))
+
+
+def test_offset_row_missing_or_garbled(tmp_path):
+    root = fake_build(tmp_path)
+    path = os.path.join(root, "ibaqt", "spec", "values.csv")
+    for text in ["row,where,value,unit,netlist\n", 'row,where,value\noffset,"typ, sigma of 50 samples",x\n',
+                 'row,where,value\noffset,typ,0.4\n']:
+        open(path, "w").write(text)
+        with pytest.raises(MeasureError):
+            datasheet.offset_sigma(root)

@@ -7,8 +7,6 @@ import pytest
 from measure import model, spice
 from measure.pulses import MeasureError
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
 
 def block_figures():
     return {
@@ -103,10 +101,8 @@ def closed_form_ns(values, charge_pc):
 
 
 @pytest.fixture(scope="module")
-def built():
-    if not os.path.exists(model.MODEL):
-        subprocess.run(["make", "-s", "build/qtc_model.vvp"], cwd=ROOT, check=True)
-    return model.MODEL
+def built(tmp_path_factory):
+    return model.compiled(str(tmp_path_factory.mktemp("model")), "model")
 
 
 def test_model_widths_known_answer(built, tmp_path):
@@ -129,7 +125,7 @@ def test_model_bound_and_busy(built, tmp_path):
     values = linear_channel()
     events = [(500.0, 2.0), (900.0, 2.0), (1500.0, 400.0)]
     found = model.edges(subprocess.run(
-        ["vvp", "-n", model.MODEL, f"+events={write_events(tmp_path, events, 2600.0)}",
+        ["vvp", "-n", built, f"+events={write_events(tmp_path, events, 2600.0)}",
          *[f"+{key}={value!r}" for key, value in values.items()]], capture_output=True, text=True).stdout)
 
     # the hit while busy gives no pulse, and far beyond full scale the width ends at the bound
@@ -146,11 +142,17 @@ def write_events(folder, events, end_ns):
     return path
 
 
+def test_model_build_fails_loudly(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "SOURCES", ("model/no_such_file.sv",))
+    with pytest.raises(MeasureError):
+        model.compiled(str(tmp_path), "broken")
+
+
 def test_model_refuses_bad_records(built, tmp_path):
     for text in ["hit 500 2\n", "hit 500\nend 900 0\n", "hit 900 2\nhit 500 2\nend 1900 0\n", "jump 5 5\nend 9 0\n"]:
         path = tmp_path / "bad.txt"
         path.write_text(text)
-        done = subprocess.run(["vvp", "-n", model.MODEL, f"+events={path}"], capture_output=True, text=True)
+        done = subprocess.run(["vvp", "-n", built, f"+events={path}"], capture_output=True, text=True)
         assert done.returncode != 0 or "FATAL" in done.stdout + done.stderr
     with pytest.raises(MeasureError):
         model.run(str(tmp_path), "none", linear_channel(), [(500.0, 2.0)], 400.0)

@@ -1,21 +1,12 @@
 import json
 import os
-import subprocess
 
 import pytest
 
-from measure import model, records
+from measure import records
 from measure.pulses import MeasureError
 
 from test_model import closed_form_ns, linear_channel
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-
-@pytest.fixture(scope="module", autouse=True)
-def built():
-    if not os.path.exists(model.MODEL):
-        subprocess.run(["make", "-s", "build/qtc_model.vvp"], cwd=ROOT, check=True)
 
 
 def model_run(folder, celsius=27.0, **changes):
