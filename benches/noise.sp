@@ -43,7 +43,7 @@ ESAMPLE sample 0 xdut.vref cint_late 1
 * counts here, and a 1 GH servo from its first stage back to its CINT input
 IREFC 0 iref_c 10u
 RIREFC iref_c 0 1meg
-XBIASC iref_c 0 0 0 0 ib_c 0 vdd_pin 0 qtc_bias
+XBIASC iref_c 0 0 0 0 ib_c 0 0 vdd_pin 0 qtc_bias
 VREFC vref_c 0 0.3
 XWCC trip vref_c below_c ib_c vdd_pin 0 qtc_wcomp
 LSERVO xwcc.o1 trip 1g
@@ -76,6 +76,22 @@ alter rhold = 1e12
 noise v(sample) ipmt dec 20 1k 1g 1
 setplot previous
 let sample_volts_per_pc = 0*frequency + $conversion
+write noise.raw
+
+* offset correction while tracking: the voltage on its integrator's capacitor, held from the
+* release, per pC at IN. A DC current at IN moves it by the correction that cancels that
+* current over the gate.
+op
+let held = v(xdut.xtrim.hold) - v(xdut.xtrim.hz)
+set hold0 = "$&held"
+alter ipmt dc = 1u
+op
+let held = v(xdut.xtrim.hold) - v(xdut.xtrim.hz)
+set hold1 = "$&held"
+alter ipmt dc = 0
+noise v(xdut.xtrim.hold, xdut.xtrim.hz) ipmt dec 20 1k 1g 1
+setplot previous
+let held_volts_per_pc = 0*frequency + abs($hold1 - $hold0)*1e-12/(1u*405n)
 write noise.raw
 
 * width comparator, input-referred

@@ -1,0 +1,62 @@
+* qtc_trim: held current into the filter that cancels the front end's offset at the V/I's input
+.subckt qtc_trim SENSE VMID RELEASE TRIM IBN VDD VSS
+
+* bias, 10 uA
+XMB0 IBN IBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB1 pb IBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB2 pb pb VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XCB VDD pb cap_cmim w=10u l=10u
+
+* power-up detector, as in the integrator
+XMPR por VSS VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p ps=1u pd=1u
+XCPR por VSS cap_cmim w=18u l=18u
+* the fast mode ends late on por, once the bias and the loop have settled
+XMKP porl por VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMKN porl por VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=1u pd=1u
+XMJP porn porl VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMJN porn porl VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* sense path, opened while the channel is released
+* The amplifier keeps running on the level held in CS, so nothing in the loop switches
+* at the release but this gate, and the hit never reaches the integrator.
+XRIP relb RELEASE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRIN relb RELEASE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSN SENSE relb sf VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSP SENSE RELEASE sf VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCS sf VSS cap_cmim w=81.5u l=81.5u
+* integrator: PMOS pair into a long NMOS mirror, then a common source with CH as its
+* Miller capacitor, 20 uA and 7.5 uA at the mirror's density, so that o1 rests at md
+* The pair and loads are large for offset, which is what the step at ARM is left with, and
+* for flicker, which the held level keeps from the band below the loop's crossover.
+* A single stage onto CH had a gain of 160 and left HOLD's swing as offset at SENSE.
+XMT tail pb VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.1p ad=2.7p ps=33u pd=17u
+XM1 md sf tail tail sg13_lv_pmos w=240u l=8u ng=24 as=45p ad=42p ps=300u pd=276u
+XM2 o1 VMID tail tail sg13_lv_pmos w=240u l=8u ng=24 as=45p ad=42p ps=300u pd=276u
+XM3 md md VSS VSS sg13_lv_nmos w=34u l=34u ng=4 as=6.5p ad=5.8p ps=43u pd=37u
+XM4 o1 md VSS VSS sg13_lv_nmos w=34u l=34u ng=4 as=6.5p ad=5.8p ps=43u pd=37u
+XM5 hold o1 VSS VSS sg13_lv_nmos w=25.5u l=34u ng=3 as=5.1p ad=4.3p ps=33u pd=27u
+XM6 hold pb VDD VDD sg13_lv_pmos w=6u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* 40 pF in all, with about 1/gm of the common source in series against its right-half-plane
+* zero. Until the supply is up, 36 pF of it hangs from a copy of o1's level instead of o1,
+* so the loop settles ten times faster on the same pair and currents and keeps its offset.
+XCHA hold hz cap_cmim w=51.5u l=51.5u
+XCHB hold hb cap_cmim w=154.6u l=154.6u
+XRZ hz o1 VSS rppd w=0.5u l=9u b=0
+XSHN hb porn hz VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSHF hb porl o1r VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM5R o1r o1r VSS VSS sg13_lv_nmos w=25.5u l=34u ng=3 as=5.1p ad=4.3p ps=33u pd=27u
+XM6R o1r pb VDD VDD sg13_lv_pmos w=6u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* correction: degenerated NMOS, mirrored into the filter, against a resistor sink
+* About 28 uS from HOLD to TRIM and +-4 uA around the sink's 4 uA; the filter's 1 kOhm
+* turns that into +-4 mV at the V/I's input.
+XMC cd hold cs VSS sg13_lv_nmos w=8u l=4u ng=2 as=2.04p ad=1.36p ps=12.68u pd=8.68u
+XRD cs VSS VSS rppd w=0.5u l=38.3u b=0
+* the mirror degenerated against its flicker, which the filter passes at 1 kOhm
+XMCD cd cd ed VDD sg13_lv_pmos w=8u l=8u ng=2 as=2.04p ad=1.36p ps=12.68u pd=8.68u
+XRED VDD ed VSS rppd w=0.5u l=76.7u b=0
+XMCO TRIM cd eo VDD sg13_lv_pmos w=8u l=8u ng=2 as=2.04p ad=1.36p ps=12.68u pd=8.68u
+XREO VDD eo VSS rppd w=0.5u l=76.7u b=0
+XRK TRIM VSS VSS rppd w=0.5u l=168u b=0
+.ends qtc_trim
