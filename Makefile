@@ -8,7 +8,8 @@ CORNER ?= typ
 
 include logic/logic.mk
 
-.PHONY: all deps func test unit signoff pending blocks lna-drive mismatch crossings
+.PHONY: all deps func test unit signoff pending blocks lna-drive mismatch mismatch-step mismatch-benches crossings
+.PHONY: supplies
 .PHONY: overload-recovery tester-fit ladder-png timetable flow clean
 .PHONY: model-runs model-rate model-temperature model-supply model-resolution plots
 
@@ -52,14 +53,27 @@ BLOCK_BENCHES += cal_block seq_cosim stability
 blocks: logic
 	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
-# func and inl on 20 fixed-seed mismatch samples at typical, outside CI: four draws of five,
-# each with its own report in build/mismatch/CORNER/seedN. MISMATCH_BENCHES and
-# MISMATCH_CORNER take other benches or a corner, e.g. the func bench at slow.
+# Mismatch, outside CI, on four fixed-seed draws of five samples each: the current step at ARM
+# at typical, slow and fast, the func bench (clock phase) on the sample with the largest step,
+# then func and inl at MISMATCH_CORNER. Reports in build/mismatch.
 SEEDS ?= 1 2 3 4
 JOBS ?= 8
 MISMATCH_BENCHES ?= func inl
 MISMATCH_CORNER ?= typ
-mismatch: logic layout
+STEP_CORNERS ?= typ slow fast
+mismatch: mismatch-step mismatch-benches
+
+mismatch-step: logic layout
+	@status=0; for corner in $(STEP_CORNERS); do for seed in $(SEEDS); do \
+	  $(SIGNOFF) sim benches/mismatch/mismatch.toml armstep --corner $$corner --samples 5 --seed $$seed \
+	    -j $(JOBS) --out build/mismatch/armstep/$$corner/seed$$seed > /dev/null || status=1; \
+	done; done; \
+	$(PYTHON) -m measure.armstep build/mismatch/armstep | tee build/mismatch/armstep.txt || exit 1; \
+	set -- $$(sed -n 's/^worst = \([a-z]*\) \([0-9]*\) \([0-9]*\).*/\1 \2 \3/p' build/mismatch/armstep.txt); \
+	$(SIGNOFF) sim benches/mismatch/mismatch.toml func --corner $$1 --seed $$2 --samples $$3 -j $(JOBS) \
+	  --out build/mismatch/phase || status=1; exit $$status
+
+mismatch-benches: logic layout
 	@status=0; for seed in $(SEEDS); do \
 	  $(SIGNOFF) sim benches/mismatch/mismatch.toml $(MISMATCH_BENCHES) --corner $(MISMATCH_CORNER) \
 	    --samples 5 --seed $$seed -j $(JOBS) --out build/mismatch/$(MISMATCH_CORNER)/seed$$seed || status=1; \
@@ -75,6 +89,10 @@ crossings: logic layout
 
 # records that no row needs, outside CI, recorded in the design notes
 RECORDS := benches/records/records.toml
+
+# supply current of each block at rest, at typical, slow and fast
+supplies: logic layout
+	$(SIGNOFF) sim $(RECORDS) supplies --corner typ,slow,fast -j 3 --out build/records/supplies
 
 # 2 pC hits 1, 4 and 8 us after a hit of ten times full scale, at the three corners
 overload-recovery: logic layout

@@ -5,7 +5,7 @@
 XMB0 IBN IBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMB1 pb IBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMB2 pb pb VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XCB VDD pb cap_cmim w=10u l=10u
+XCB VDD pb cap_cmim w=40u l=40u
 
 * power-up detector, as in the integrator
 XMPR por VSS VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p ps=1u pd=1u
@@ -15,15 +15,25 @@ XMKP porl por VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u 
 XMKN porl por VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=1u pd=1u
 XMJP porn porl VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMJN porn porl VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* the integrator held at its resting level until the front end has come up, early on por,
+* because the front end's swing at power-up would wind it up against a rail
+XMEP pore por VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=1u pd=1u
+XMEN pore por VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * sense path, opened while the channel is released
-* The amplifier keeps running on the level held in CS, so nothing in the loop switches
-* at the release but this gate, and the hit never reaches the integrator.
-XRIP relb RELEASE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The amplifier keeps running on the levels held in CS and CR, so nothing in the loop switches
+* at the release but these gates, and the hit never reaches the integrator. VMID is held through
+* a copy of the sense gate, so that the two gates' charge lands on both inputs alike.
+* The sense gates close some 50 ns after RELEASE falls, through a weak pull-up, so that the
+* kick of the V/I's input gate at the same clock edge has passed; they open at once.
+XRIP relb RELEASE VDD VDD sg13_lv_pmos w=0.15u l=6u ng=1 as=0.05p ad=0.05p ps=1u pd=1u
+XCRB relb VSS cap_cmim w=8u l=8u
 XRIN relb RELEASE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSN SENSE relb sf VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSP SENSE RELEASE sf VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSN SENSE relb sf VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCS sf VSS cap_cmim w=81.5u l=81.5u
+XSR VMID relb sr VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCR sr VSS cap_cmim w=81.5u l=81.5u
+
 * integrator: PMOS pair into a long NMOS mirror, then a common source with CH as its
 * Miller capacitor, 20 uA and 7.5 uA at the mirror's density, so that o1 rests at md
 * The pair and loads are large for offset, which is what the step at ARM is left with, and
@@ -31,20 +41,22 @@ XCS sf VSS cap_cmim w=81.5u l=81.5u
 * A single stage onto CH had a gain of 160 and left HOLD's swing as offset at SENSE.
 XMT tail pb VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.1p ad=2.7p ps=33u pd=17u
 XM1 md sf tail tail sg13_lv_pmos w=240u l=8u ng=24 as=45p ad=42p ps=300u pd=276u
-XM2 o1 VMID tail tail sg13_lv_pmos w=240u l=8u ng=24 as=45p ad=42p ps=300u pd=276u
+XM2 o1 sr tail tail sg13_lv_pmos w=240u l=8u ng=24 as=45p ad=42p ps=300u pd=276u
 XM3 md md VSS VSS sg13_lv_nmos w=34u l=34u ng=4 as=6.5p ad=5.8p ps=43u pd=37u
 XM4 o1 md VSS VSS sg13_lv_nmos w=34u l=34u ng=4 as=6.5p ad=5.8p ps=43u pd=37u
 XM5 hold o1 VSS VSS sg13_lv_nmos w=25.5u l=34u ng=3 as=5.1p ad=4.3p ps=33u pd=27u
 XM6 hold pb VDD VDD sg13_lv_pmos w=6u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * 40 pF in all, with about 1/gm of the common source in series against its right-half-plane
-* zero. Until the supply is up, 36 pF of it hangs from a copy of o1's level instead of o1,
-* so the loop settles ten times faster on the same pair and currents and keeps its offset.
-XCHA hold hz cap_cmim w=51.5u l=51.5u
-XCHB hold hb cap_cmim w=154.6u l=154.6u
+* zero. Until the supply is up, 38.5 pF of it hangs from a copy of o1's level instead of o1,
+* so the loop settles 25 times faster on the same pair and currents and keeps its offset.
+XCHA hold hz cap_cmim w=31.6u l=31.6u
+XCHB hold hb cap_cmim w=159.9u l=159.9u
 XRZ hz o1 VSS rppd w=0.5u l=9u b=0
 XSHN hb porn hz VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSHF hb porl o1r VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSE1 hold pore o1r VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSE2 o1 pore o1r VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM5R o1r o1r VSS VSS sg13_lv_nmos w=25.5u l=34u ng=3 as=5.1p ad=4.3p ps=33u pd=27u
 XM6R o1r pb VDD VDD sg13_lv_pmos w=6u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

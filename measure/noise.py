@@ -279,3 +279,34 @@ def figures(path):
     for block in sorted(blocks):
         result[f"share_{block}_pc"] = math.sqrt(blocks[block])
     return result
+
+
+# the noise bench senses the current into Cint with a 1 kOhm transresistance
+SENSE_OHMS = 1e3
+
+
+def current_lines(path, blocks, frequencies=(1e4, 1e6)):
+    """Each device of the given blocks in the currents part, with its current into Cint in
+    pA/rtHz at the given frequencies, largest at the first frequency first."""
+    plots = read_plots(path)
+    try:
+        netlist = open(os.path.join(os.path.dirname(path), "cells.spice")).read()
+    except OSError as error:
+        raise MeasureError(f"no netlist beside the noise record: {error}")
+    split = integrator_blocks(netlist)
+    currents = [(names, columns) for names, columns in plots if "gate_s" in columns]
+    if len(currents) != 1:
+        raise MeasureError(f"{path}: {len(currents)} plots of currents into Cint, not one")
+    names, columns = currents[0]
+    grid = columns["frequency"]
+    if min(frequencies) < grid[0] or max(frequencies) > grid[-1]:
+        raise MeasureError(f"{path}: the frequencies lie outside the analysis")
+    lines = []
+    for name in device_totals(names):
+        block = block_of(name, *split)
+        if block in blocks:
+            values = [float(numpy.interp(f, grid, columns[name])) / SENSE_OHMS * 1e12 for f in frequencies]
+            lines.append((name[len("onoise_"):], block, values))
+    if not lines:
+        raise MeasureError(f"{path}: no device of {', '.join(blocks)}")
+    return sorted(lines, key=lambda line: -line[2][0])

@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from measure.noise import (block_of, correction_devices, device_totals, figures, integrate,
-                           integrator_blocks, read_plots)
+from measure.noise import (block_of, correction_devices, current_lines, device_totals, figures,
+                           integrate, integrator_blocks, read_plots)
 from measure.pulses import MeasureError
 
 RESISTOR = "onoise_n.xdut.xlpf.xr1.nr1"
@@ -227,3 +227,18 @@ def test_short_raw_fails(tmp_path):
 def test_missing_raw_fails(tmp_path):
     with pytest.raises(MeasureError):
         figures(str(tmp_path / "none.raw"))
+
+
+def test_current_lines_in_pa(tmp_path):
+    # 1 uV/rtHz at the 1 kOhm sense is 1 nA/rtHz into Cint; the larger device comes first
+    path = bench_record(tmp_path / "noise.raw", {FOLLOWER: 1e-6, DISCHARGE: 3e-6, PAIR: 9e-6},
+                        {LADDER: 1e-9}, {COMPARATOR: 20e-9})
+    lines = current_lines(path, ("vi", "discharge"))
+    assert [(device, block) for device, block, values in lines] == [
+        ("n.xdut.xint.xmd1.nsg13_lv_nmos", "discharge"), ("n.xdut.xint.xmi1.nsg13_lv_pmos", "vi")]
+    assert lines[0][2] == pytest.approx([3000.0, 3000.0], rel=1e-6)
+    assert lines[1][2] == pytest.approx([1000.0, 1000.0], rel=1e-6)
+    with pytest.raises(MeasureError):
+        current_lines(path, ("wcomp",))
+    with pytest.raises(MeasureError):
+        current_lines(path, ("vi",), (10.0, 1e6))
