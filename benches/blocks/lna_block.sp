@@ -14,6 +14,7 @@ Ibias_lpf vdd ib_lpf 10u
 Ipmt pmt 0 dc 0 ac 1 pwl(0 0 100n 0 110n 133.3u 130n 0)
 Cpmt pmt 0 5p
 Lbond pmt in 1n
+Itest 0 in dc 0 ac 0
 
 * LNA, supply current through Vsense_lna
 Vsense_lna vdd vdd_lna 0
@@ -55,8 +56,19 @@ let lna_psrr_db = 20*log10(ac1.sig_50m/ripple_50m)
 let lna_psrr_out_db = -20*log10(ripple_50m)
 print lna_psrr_db lna_psrr_out_db
 
-* noise at IN
+* input impedance at IN with the PMT port in place, from 1 to 100 MHz
 alter @vsupply[acmag]=0
+alter @ipmt[acmag]=0
+alter @itest[acmag]=1
+ac dec 20 1meg 100meg
+let zin_mag = mag(v(in))
+meas ac lna_zin_min_ohm min zin_mag
+meas ac lna_zin_max_ohm max zin_mag
+let lna_zin_100m_ohm = zin_mag[length(zin_mag)-1]
+print lna_zin_min_ohm lna_zin_max_ohm lna_zin_100m_ohm
+
+* noise at IN
+alter @itest[acmag]=0
 alter @ipmt[acmag]=1
 delete all
 noise v(lout) ipmt dec 1 100k 10meg
