@@ -13,11 +13,11 @@ XMbias_cp bias_casc bias_p VDD VDD sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p
 XMbias_cn bias_casc bias_casc VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * The 10 uA diode is a high impedance, and supply ripple coupled in through
 * XMbias_cp moves the folding nodes. The cap holds the cascode gates to VSS.
-XCcasc bias_casc VSS cap_cmim w=30u l=30u
+XCcasc bias_casc VSS cap_cmim w=65u l=65u
 
 * input pair, 840 uA tail
 * tail gate held to VDD so supply ripple does not modulate the tail
-XCtail_vdd VDD bias_p cap_cmim w=40u l=40u
+XCtail_vdd VDD bias_p cap_cmim w=71u l=71u
 XMtail tail bias_p VDD VDD sg13_lv_pmos w=320u l=1u ng=80 as=54p ad=54p ps=660u pd=660u
 * bulk tied to the common source, because with body effect the pair runs out of headroom at ss, 1.08 V
 * large gate area for flicker, weak inversion for gm (7.6 mS each)
@@ -62,10 +62,19 @@ XCcomp OUT fold_p cap_cmim w=90u l=90u
 
 .subckt qtc_lna IN VMID OUT IBN VDD VSS
 
-* 66.7 || 200 = 50 ohm at IN
-XRterm IN VMID VSS rppd w=10u l=2.296u b=0
-XRin IN INM VSS rppd w=4u l=2.808u b=0
-XRf INM OUT VSS rppd w=4u l=7.423u b=0
+* 100 || 100 = 50 ohm at IN
+XRterm IN VMID VSS rppd w=10u l=3.577u b=0
+XRin IN INM VSS rppd w=8u l=2.808u b=0
+XRf INM OUT VSS rppd w=8u l=7.423u b=0
+
+* high-frequency termination
+* As the loop gain falls, IN would rise toward Rterm's 100 ohm. Above about
+* 13 MHz this branch takes over part of the termination, which keeps IN within
+* 40 to 65 ohm up to 100 MHz. It also lowers the feedback factor near crossover
+* and slows the edge that reaches the amplifier, which the output needs at
+* 50 pC. Its noise lies above the filter's 6 MHz.
+XRhf IN hf VSS rppd w=10u l=5.5u b=0
+XChf hf VMID cap_cmim w=232u l=232u
 
 XAmp VMID INM OUT IBN VDD VSS qtc_lna_amp
 

@@ -19,9 +19,11 @@ Ibias_50 vdd ib_50 10u
 Ibias_lpf_50 vdd ib_lpf_50 10u
 Cpmt_50 pmt_50 0 5p
 Lbond_50 pmt_50 in_50 1n
-XRterm_50 in_50 vmid_50 0 rppd w=10u l=2.296u b=0
-XRin_50 in_50 inm_50 0 rppd w=4u l=2.808u b=0
-XRf_50 inm_50 lout_50 0 rppd w=4u l=7.423u b=0
+XRterm_50 in_50 vmid_50 0 rppd w=10u l=3.577u b=0
+XRin_50 in_50 inm_50 0 rppd w=8u l=2.808u b=0
+XRf_50 inm_50 lout_50 0 rppd w=8u l=7.423u b=0
+XRhf_50 in_50 hf_50 0 rppd w=10u l=5.5u b=0
+XChf_50 hf_50 vmid_50 cap_cmim w=232u l=232u
 XAmp_50 vmid_50 inm_50 amp_50 ib_50 vdd 0 qtc_lna_amp
 Vout_50 amp_50 lout_50 0
 Xlpf_50 lout_50 fout_50 ib_lpf_50 vdd 0 qtc_lpf
