@@ -8,20 +8,22 @@ XMN1a pbias nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XMN1b pbias nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP0 pbias pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2 as=4.1p ad=2.7p ps=33u pd=17u
 
-* mirror gate filter, 2 Mohm and 10 pF, pole near 8 kHz
-* The bias noise would otherwise count in full over the window. A triode MOS in place of
+* mirror gate filter, 2 Mohm and 40 pF, pole near 2 kHz
+* The bias noise would otherwise count in full over the window. Over the width the filter
+* resistor's own noise on nbf is about kT/C times the share above 1 kHz, which is why the
+* capacitor and not the resistor was raised. A triode MOS in place of
 * XRF is smaller but its gate current, some nA at ff 85 C, shifts nbf by millivolts.
 * The mirrors' own gate leakage, near 1 nA at fast, still sets nbf some tenths of a mV below
-* IBN through XRF, and nbf drifts there with 20 us once the bypass opens. A quarter of the
+* IBN through XRF, and nbf drifts there with 80 us once the bypass opens. A quarter of the
 * resistance with four times the capacitance took IBN longer to charge from its 10 uA than
 * the 5 us power-up time allows.
 XRF IBN nbf VSS rppd w=0.5u l=3850u b=0
-XCNF nbf VSS cap_cmim w=80u l=80u
+XCNF nbf VSS cap_cmim w=160u l=160u
 
 * power-up bypass of the filter
 * The 20 us filter would leave the mirrors unbiased for the first hits, so XMSW shorts
 * it until por has charged, 2 to 4 us after the supply starts up. The switch is small
-* because the charge it leaves on XCNF at turn-off decays with the filter's 20 us.
+* because the charge it leaves on XCNF at turn-off decays with the filter's 80 us.
 XMPR por VSS VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p ps=1u pd=1u
 XCPR por VSS cap_cmim w=18u l=18u
 XMIP porb por VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -44,40 +46,56 @@ XMBD vbn vbn vbm VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u p
 XRBD vbm VSS VSS rppd w=0.5u l=38.2u b=0
 
 * input follower, IN side: folded flipped voltage follower, sources the signal current
-* Gate area of XMI1 and XMI2 is set by flicker noise. Larger devices pull their fT
-* down toward the 40 MHz loop crossing, so 80u/1u is the limit here.
-XMI1 c1 vin s1 s1 sg13_lv_pmos w=80u l=1u ng=8 as=15p ad=14p ps=100u pd=92u
+* XMI1 and XMI2 run near weak inversion at 35 uA for a gm near Gm, so the sinks' and
+* loads' noise reaches Cint about halved rather than multiplied. Their area is set by
+* flicker.
+XMI1 c1 vin s1 s1 sg13_lv_pmos w=320u l=1u ng=32 as=56p ad=54p ps=390u pd=370u
 XMS1a c1 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS1b c1 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS1c c1 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS1d c1 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS1e c1 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS1f c1 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS1g c1 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS1h c1 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS1i c1 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS1j c1 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMG1 d1 vbn c1 VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMU1 d1 pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2 as=4.1p ad=2.7p ps=33u pd=17u
 XMF1a s1 d1 VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=41u pd=41u
 XMF1b s1 d1 VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=41u pd=41u
+XMF1c s1 d1 VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=41u pd=41u
+XMF1d s1 d1 VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=41u pd=41u
 * sized for 45+ deg at full scale on the drawn block, whose shielded fold node c1
 * carries some 80 fF more than the schematic
 XCF1 d1 VDD cap_cmim w=14u l=14u
 
 * input follower, VMID side: sinks the signal current through an NMOS
-XMI2 c2 VMID s2 s2 sg13_lv_pmos w=80u l=1u ng=8 as=15p ad=14p ps=100u pd=92u
+XMI2 c2 VMID s2 s2 sg13_lv_pmos w=320u l=1u ng=32 as=56p ad=54p ps=390u pd=370u
 XMS2a c2 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS2b c2 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS2c c2 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS2d c2 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS2e c2 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS2f c2 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS2g c2 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS2h c2 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS2i c2 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS2j c2 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMG2 d2 vbn c2 VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMU2 d2 pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2 as=4.1p ad=2.7p ps=33u pd=17u
-XMT2 s2 pbias VDD VDD sg13_lv_pmos w=48u l=4u ng=6 as=9.5p ad=8.2p ps=66u pd=55u
-XMF2 s2 d2 VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* sized for 45+ deg with the full-scale current in XMF2
+* XMI2's 35 uA and some 20 uA in XMF2, whose gate must stay above XMG2's source
+XMT2 s2 pbias VDD VDD sg13_lv_pmos w=80u l=4u ng=10 as=15.8p ad=13.6p ps=110u pd=92u
+XMF2 s2 d2 VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=1.36p ps=12.68u pd=8.68u
+* sinks twice the signal at full scale
 XCF2 d2 VSS cap_cmim w=21u l=21u
 
-* Gm: 850 ohm between the followers, output mirror 1:1
-XRG s1 s2 VSS rppd w=2u l=6.4u b=0
+* Gm: 425 ohm between the followers, output mirror 1:2
+* The mirror puts half of the follower's current and of its bias noise on Cint, and XMF1
+* carries twice the signal in class AB. The units stay those of the headroom probe in
+* the integrator testbench. At 1:5 with 170 ohm the two followers, tied that closely,
+* broke into a common-mode relaxation of about 75 ns after a 20 pC hit.
+XRG s1 s2 VSS rppd w=4u l=6.4u b=0
 XMOa CINT d1 VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=41u pd=41u
 XMOb CINT d1 VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=41u pd=41u
 * take the quiescent current back out

@@ -299,8 +299,10 @@ def pmos_row(*names):
 
 # The nbf mirror (sinks, discharge, quiescent take-back, bias) in one row, mirrored
 # about its middle, with a dummy at each end.
-HALF = ["XMS1a", "XMD1", "XMS2a", "XMQa", "XMS1b", "XMD2", "XMN0a", "XMS2b", "XMN1a", "XMS1c", "XMD3", "XMS2c", "XMQb"]
-OTHER = ["XMS1d", "XMD4", "XMS2d", "XMQc", "XMS1e", "XMD5", "XMN0b", "XMS2e", "XMN1b", "XMS1f", "XMD6", "XMS2f", "XMQd"]
+HALF = ["XMS1a", "XMD1", "XMS2a", "XMQa", "XMS1b", "XMD2", "XMS2b", "XMN0a", "XMS1c", "XMQb", "XMS2c", "XMN1a",
+        "XMS1d", "XMD3", "XMS2d", "XMS1e", "XMS2e"]
+OTHER = ["XMS1f", "XMD4", "XMS2f", "XMQc", "XMS1g", "XMD5", "XMS2g", "XMN0b", "XMS1h", "XMQd", "XMS2h", "XMN1b",
+         "XMS1i", "XMD6", "XMS2i", "XMS1j", "XMS2j"]
 mirror = [Mos(name) for name in HALF + OTHER[::-1]]
 for unit in mirror:
     unit.x_gap = 0.6
@@ -310,7 +312,7 @@ for unit in ends:
 
 NMOS = ["XMBD", "XMG1", "XMG2", "XMF2", "XMSW", "XMIN", "XINVN", "XSIN", "XSSH"]
 PMOS = ["XMP0", "XMBC", "XMU1", "XMU2", "XMT2", "XMPR", "XMIP", "XINVP"]
-OUTPUT_MIRROR = ["XMF1a", "XMOa", "XMOb", "XMF1b"]
+OUTPUT_MIRROR = ["XMF1a", "XMF1b", "XMOa", "XMOb", "XMF1c", "XMF1d"]
 INPUTS = ["XMI1", "XMI2"]
 PASSIVES = ["XRG", "XRBD", "XRF", "XCNF", "XCPR", "XCF2", "XCF1"]
 
