@@ -60,15 +60,25 @@ XMS1g c1 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XMS1h c1 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS1i c1 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS1j c1 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMG1 d1 vbn c1 VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMU1 d1 pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2 as=4.1p ad=2.7p ps=33u pd=17u
+XMS1k c1 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS1l c1 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS1m c1 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS1n c1 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The fold carries 30 uA, so that XMU1 lifts d1 against the larger XCF1 at the end of a
+* large hit. XMG1 is twice as wide as the folding-bias copy to keep c1 near 0.2 V at that
+* current, or the sinks under it leave saturation and the loop's DC gain, and Gm, fall.
+XMG1 d1 vbn c1 VSS sg13_lv_nmos w=16u l=0.5u ng=2 as=4.08p ad=2.72p ps=25u pd=16.7u
+XMU1a d1 pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2 as=4.1p ad=2.7p ps=33u pd=17u
+XMU1b d1 pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2 as=4.1p ad=2.7p ps=33u pd=17u
+XMU1c d1 pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2 as=4.1p ad=2.7p ps=33u pd=17u
 XMF1a s1 d1 VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=41u pd=41u
 XMF1b s1 d1 VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=41u pd=41u
 XMF1c s1 d1 VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=41u pd=41u
 XMF1d s1 d1 VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=41u pd=41u
-* sized for 45+ deg at full scale on the drawn block, whose shielded fold node c1
-* carries some 80 fF more than the schematic
-XCF1 d1 VDD cap_cmim w=14u l=14u
+* sized for 45+ deg at full scale on the drawn block
+* Near 70 MHz the VMID-side follower no longer holds s2, so XRG stops loading s1 and the
+* loop gain rises by some 10 dB. At full scale XMF1's gm put that peak above 0 dB.
+XCF1 d1 VDD cap_cmim w=32u l=32u
 
 * input follower, VMID side: sinks the signal current through an NMOS
 XMI2 c2 VMID s2 s2 sg13_lv_pmos w=320u l=1u ng=32 as=56p ad=54p ps=390u pd=370u
@@ -82,20 +92,28 @@ XMS2g c2 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XMS2h c2 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS2i c2 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS2j c2 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMG2 d2 vbn c2 VSS sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMU2 d2 pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2 as=4.1p ad=2.7p ps=33u pd=17u
+XMS2k c2 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS2l c2 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS2m c2 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS2n c2 nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 30 uA fold, as on the IN side
+XMG2 d2 vbn c2 VSS sg13_lv_nmos w=16u l=0.5u ng=2 as=4.08p ad=2.72p ps=25u pd=16.7u
+XMU2a d2 pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2 as=4.1p ad=2.7p ps=33u pd=17u
+XMU2b d2 pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2 as=4.1p ad=2.7p ps=33u pd=17u
+XMU2c d2 pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2 as=4.1p ad=2.7p ps=33u pd=17u
 * XMI2's 35 uA and some 20 uA in XMF2, whose gate must stay above XMG2's source
 XMT2 s2 pbias VDD VDD sg13_lv_pmos w=80u l=4u ng=10 as=15.8p ad=13.6p ps=110u pd=92u
 XMF2 s2 d2 VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=1.36p ps=12.68u pd=8.68u
 * sinks twice the signal at full scale
-XCF2 d2 VSS cap_cmim w=21u l=21u
+XCF2 d2 VSS cap_cmim w=34u l=34u
 
-* Gm: 425 ohm between the followers, output mirror 1:2
+* Gm: 405 ohm between the followers, output mirror 1:2
 * The mirror puts half of the follower's current and of its bias noise on Cint, and XMF1
 * carries twice the signal in class AB. The units stay those of the headroom probe in
 * the integrator testbench. At 1:5 with 170 ohm the two followers, tied that closely,
-* broke into a common-mode relaxation of about 75 ns after a 20 pC hit.
-XRG s1 s2 VSS rppd w=4u l=6.4u b=0
+* broke into a common-mode relaxation of about 75 ns after a 20 pC hit. XRG is 20 ohm
+* under 1/(2 Gm) because the followers' output resistance adds to it.
+XRG s1 s2 VSS rppd w=4u l=6.1u b=0
 XMOa CINT d1 VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=41u pd=41u
 XMOb CINT d1 VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=41u pd=41u
 * take the quiescent current back out

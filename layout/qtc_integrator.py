@@ -300,9 +300,9 @@ def pmos_row(*names):
 # The nbf mirror (sinks, discharge, quiescent take-back, bias) in one row, mirrored
 # about its middle, with a dummy at each end.
 HALF = ["XMS1a", "XMD1", "XMS2a", "XMQa", "XMS1b", "XMD2", "XMS2b", "XMN0a", "XMS1c", "XMQb", "XMS2c", "XMN1a",
-        "XMS1d", "XMD3", "XMS2d", "XMS1e", "XMS2e"]
+        "XMS1d", "XMD3", "XMS2d", "XMS1e", "XMS2e", "XMS1k", "XMS2k", "XMS1l", "XMS2l"]
 OTHER = ["XMS1f", "XMD4", "XMS2f", "XMQc", "XMS1g", "XMD5", "XMS2g", "XMN0b", "XMS1h", "XMQd", "XMS2h", "XMN1b",
-         "XMS1i", "XMD6", "XMS2i", "XMS1j", "XMS2j"]
+         "XMS1i", "XMD6", "XMS2i", "XMS1j", "XMS2j", "XMS1m", "XMS2m", "XMS1n", "XMS2n"]
 mirror = [Mos(name) for name in HALF + OTHER[::-1]]
 for unit in mirror:
     unit.x_gap = 0.6
@@ -311,7 +311,7 @@ for unit in ends:
     unit.x_gap = 0.6
 
 NMOS = ["XMBD", "XMG1", "XMG2", "XMF2", "XMSW", "XMIN", "XINVN", "XSIN", "XSSH"]
-PMOS = ["XMP0", "XMBC", "XMU1", "XMU2", "XMT2", "XMPR", "XMIP", "XINVP"]
+PMOS = ["XMP0", "XMBC", "XMU1a", "XMU1b", "XMU1c", "XMU2a", "XMU2b", "XMU2c", "XMT2", "XMPR", "XMIP", "XINVP"]
 OUTPUT_MIRROR = ["XMF1a", "XMF1b", "XMOa", "XMOb", "XMF1c", "XMF1d"]
 INPUTS = ["XMI1", "XMI2"]
 PASSIVES = ["XRG", "XRBD", "XRF", "XCNF", "XCPR", "XCF2", "XCF1"]
