@@ -26,10 +26,11 @@ XMEN pore por VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * a copy of the sense gate, so that the two gates' charge lands on both inputs alike.
 * The sense gates close some 50 ns after RELEASE falls, through a weak pull-up, so that the
 * kick of the V/I's input gate at the same clock edge has passed; they open at once.
-XRIP relb RELEASE VDD VDD sg13_lv_pmos w=0.15u l=6u ng=1 as=0.05p ad=0.05p ps=1u pd=1u
-XCRB relb VSS cap_cmim w=8u l=8u
+XRIP relb RELEASE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRIN relb RELEASE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSN SENSE relb sf VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSN SENSE relb swf VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRSF swf sf VSS rppd w=0.5u l=95.9u b=0
+XSBF swf porl sf VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCS sf VSS cap_cmim w=81.5u l=81.5u
 XSR VMID relb sr VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCR sr VSS cap_cmim w=81.5u l=81.5u
@@ -42,22 +43,22 @@ XCR sr VSS cap_cmim w=81.5u l=81.5u
 XMT tail pb VDD VDD sg13_lv_pmos w=16u l=2u ng=2 as=4.1p ad=2.7p ps=33u pd=17u
 XM1 md sf tail tail sg13_lv_pmos w=240u l=8u ng=24 as=45p ad=42p ps=300u pd=276u
 XM2 o1 sr tail tail sg13_lv_pmos w=240u l=8u ng=24 as=45p ad=42p ps=300u pd=276u
-XM3 md md VSS VSS sg13_lv_nmos w=34u l=34u ng=4 as=6.5p ad=5.8p ps=43u pd=37u
-XM4 o1 md VSS VSS sg13_lv_nmos w=34u l=34u ng=4 as=6.5p ad=5.8p ps=43u pd=37u
-XM5 hold o1 VSS VSS sg13_lv_nmos w=25.5u l=34u ng=3 as=5.1p ad=4.3p ps=33u pd=27u
+XM3 md md VSS VSS sg13_lv_nmos w=12u l=12u ng=2 as=2.72p ad=2.04p ps=16.68u pd=12.68u
+XM4 o1 md VSS VSS sg13_lv_nmos w=12u l=12u ng=2 as=2.72p ad=2.04p ps=16.68u pd=12.68u
+XM5 hold o1 VSS VSS sg13_lv_nmos w=9u l=12u ng=2 as=2.04p ad=1.53p ps=13.2u pd=9.7u
 XM6 hold pb VDD VDD sg13_lv_pmos w=6u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * 40 pF in all, with about 1/gm of the common source in series against its right-half-plane
 * zero. Until the supply is up, 38.5 pF of it hangs from a copy of o1's level instead of o1,
 * so the loop settles 25 times faster on the same pair and currents and keeps its offset.
-XCHA hold hz cap_cmim w=31.6u l=31.6u
-XCHB hold hb cap_cmim w=159.9u l=159.9u
+XCHA hold hz cap_cmim w=9u l=9u
+XCHB hold hb cap_cmim w=162.6u l=162.6u
 XRZ hz o1 VSS rppd w=0.5u l=9u b=0
 XSHN hb porn hz VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSHF hb porl o1r VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSE1 hold pore o1r VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSE2 o1 pore o1r VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM5R o1r o1r VSS VSS sg13_lv_nmos w=25.5u l=34u ng=3 as=5.1p ad=4.3p ps=33u pd=27u
+XM5R o1r o1r VSS VSS sg13_lv_nmos w=9u l=12u ng=2 as=2.04p ad=1.53p ps=13.2u pd=9.7u
 XM6R o1r pb VDD VDD sg13_lv_pmos w=6u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * correction: degenerated NMOS, mirrored into the filter, against a resistor sink
