@@ -16,11 +16,12 @@ XMB0 IBN IBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 XMB1 pbias IBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMB2 pbias pbias VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* VMID through 20 us
+* VMID through 40 us
 * A hit far past full scale takes most of its charge from the VMID pin, which returns it with
 * its own 10 us. W0 follows the level that R1 carries, so the ladder takes VMID filtered.
+* XCV is twice the first 10 pF, because XRV's own noise reached W0 below 8 kHz.
 XRV VMID vmf VSS rppd w=0.5u l=3850u b=0
-XCV vmf VSS cap_cmim w=80u l=80u
+XCV vmf VSS cap_cmim w=113u l=113u
 
 * power-up bypass of the VMID filter, as in the integrator
 XMPR por VSS VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p ps=1u pd=1u
@@ -51,17 +52,39 @@ XR1g r1g VSS VSS rppd w=1u l=18.5u b=0
 * when it steers; at 60 kOhm that kick outlived the reset and Cint followed it.
 * Both sides are cascoded from a bias referred to VDD, so both drains sit the same fixed
 * step below VDD. Bare, the copy moved VSTART by 0.3 mV per mV of supply.
-XMM1 mdio mirror VDD VDD sg13_lv_pmos w=16u l=2u ng=4 as=3.4p ad=2.72p ps=22.1u pd=16.64u
+* The copy must not multiply the diode's noise by eight: both sides drop 0.15 V on
+* degeneration of like units, and the copy's gate takes the diode's level through 16 us.
+* The filter then carries the diode's, the op-amp's and R1's noise only below 10 kHz.
+
+* diode side, 3 units of 5 kOhm
+XRS1a VDD rs1b VSS rppd w=1u l=18.5u b=0
+XRS1b rs1b rs1c VSS rppd w=1u l=18.5u b=0
+XRS1c rs1c sd1 VSS rppd w=1u l=18.5u b=0
+* weak inversion, so that XMF keeps its 0.1 V under the diode at slow
+XMM1 mdio mirror sd1 VDD sg13_lv_pmos w=64u l=1u ng=16 as=13.6p ad=10.9p ps=88.4u pd=66.6u
 XMMD mirror mbc mdio VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.04p ad=1.36p ps=12.68u pd=8.68u
-XMM2 mcas mirror VDD VDD sg13_lv_pmos w=128u l=2u ng=32 as=27.2p ad=21.8p ps=177u pd=133u
+
+* copy, 3 units of 8 in parallel
+XRS2a VDD rs2b VSS rppd w=1u l=18.5u b=0 m=8
+XRS2b rs2b rs2c VSS rppd w=1u l=18.5u b=0 m=8
+XRS2c rs2c sd2 VSS rppd w=1u l=18.5u b=0 m=8
+XMM2 mcas mgate sd2 VDD sg13_lv_pmos w=512u l=1u ng=128 as=108.8p ad=87.0p ps=707u pd=532u
 XMMC VSTART mbc mcas VDD sg13_lv_pmos w=64u l=1u ng=16 as=16.3p ad=10.9p ps=101u pd=69u
-* gate follows VDD at the ripple frequency
-XCM VDD mirror cap_cmim w=6u l=6u
+
+* copy's gate filter, 0.4 MOhm and 38 pF to VDD
+* XCG sets the kT/C that reaches the ladder, 1.7 times over through XMM2's degenerated gm.
+* XRG is no larger because XMM2's gate leaks 1.4 nA at fast, which moves W0 through it.
+XRG mirror mgate VSS rppd w=0.5u l=800u b=0
+XCG VDD mgate cap_cmim w=160u l=160u
+* power-up bypass of the gate filter
+XMSG mirror porb mgate VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * cascode bias
 XMB3 mbc IBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMB4 mbc mbc VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCMB VDD mbc cap_cmim w=10u l=10u
+* Narrow, so that the degeneration leaves XMM2 in saturation at slow. XMMC keeps 0.2 V there,
+* because nearer its edge its drain capacitance carries the VDD ripple into VSTART.
+XMB4 mbc mbc VDD VDD sg13_lv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XCMB VDD mbc cap_cmim w=30u l=30u
 
 * R2: 6 2/3 units of 8 in parallel, VSTART - VREF = 8 x VMID x (R2/8)/R1 = 0.952 VMID
 * Every part of the ladder is the same unit, so the ratio holds over corners; the last third
