@@ -76,6 +76,10 @@ XMMC VSTART mbc mcas VDD sg13_lv_pmos w=64u l=1u ng=16 as=16.3p ad=10.9p ps=101u
 * XRG is no larger because XMM2's gate leaks 1.4 nA at fast, which moves W0 through it.
 XRG mirror mgate VSS rppd w=0.5u l=800u b=0
 XCG VDD mgate cap_cmim w=160u l=160u
+* XCGS lets the copy's gate lag VDD by 6 % at 50 MHz. The copy's ripple current then
+* cancels most of what XMMC's drain capacitance carries into VSTART from VDD, which left
+* CINT's idle ripple 8 % above the first ladder's without it.
+XCGS mgate VSS cap_cmim w=40u l=40u
 * power-up bypass of the gate filter
 XMSG mirror porb mgate VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
