@@ -115,14 +115,14 @@ write noise.raw
 * release, per pC at IN. A DC current at IN moves it by the correction that cancels that
 * current over the gate.
 op
-let held = v(xdut.xtrim.hold) - v(xdut.xtrim.hz)
+let held = v(xdut.xtrim.hold) - v(xdut.xtrim.hb)
 set hold0 = "$&held"
 alter ipmt dc = 1u
 op
-let held = v(xdut.xtrim.hold) - v(xdut.xtrim.hz)
+let held = v(xdut.xtrim.hold) - v(xdut.xtrim.hb)
 set hold1 = "$&held"
 alter ipmt dc = 0
-noise v(xdut.xtrim.hold, xdut.xtrim.hz) ipmt dec 20 1k 1g 1
+noise v(xdut.xtrim.hold, xdut.xtrim.hb) ipmt dec 20 1k 1g 1
 setplot previous
 let held_volts_per_pc = 0*frequency + abs($hold1 - $hold0)*1e-12/(1u*405n)
 write noise.raw

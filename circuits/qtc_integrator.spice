@@ -18,12 +18,12 @@ XMP0 pbias pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2 as=4.1p ad=2.7p ps=33u pd=
 * resistance with four times the capacitance took IBN longer to charge from its 10 uA than
 * the 5 us power-up time allows.
 XRF IBN nbf VSS rppd w=0.5u l=3850u b=0
-XCNF nbf VSS cap_cmim w=160u l=160u
+XCNF nbf VSS cap_cmim w=80u l=80u
 
 * power-up bypass of the filter
 * The 20 us filter would leave the mirrors unbiased for the first hits, so XMSW shorts
 * it until por has charged, 2 to 4 us after the supply starts up. The switch is small
-* because the charge it leaves on XCNF at turn-off decays with the filter's 80 us.
+* because the charge it leaves on XCNF at turn-off decays with the filter's 20 us.
 XMPR por VSS VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p ps=1u pd=1u
 XCPR por VSS cap_cmim w=18u l=18u
 XMIP porb por VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -12,7 +12,7 @@ XMPR por VSS VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p ps=1u pd=
 XCPR por VSS cap_cmim w=18u l=18u
 * the fast mode ends late on por, once the bias and the loop have settled
 XMKP porl por VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMKN porl por VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=1u pd=1u
+XMKN porl por VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 as=0.05p ad=0.05p ps=1u pd=1u
 XMJP porn porl VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMJN porn porl VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * the integrator held at its resting level until the front end has come up, early on por,
@@ -24,14 +24,15 @@ XMEN pore por VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * The amplifier keeps running on the levels held in CS and CR, so nothing in the loop switches
 * at the release but these gates, and the hit never reaches the integrator. VMID is held through
 * a copy of the sense gate, so that the two gates' charge lands on both inputs alike.
-* The sense gates close some 50 ns after RELEASE falls, through a weak pull-up, so that the
-* kick of the V/I's input gate at the same clock edge has passed; they open at once.
 XRIP relb RELEASE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRIN relb RELEASE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSN SENSE relb swf VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRSF swf sf VSS rppd w=0.5u l=95.9u b=0
 XSBF swf porl sf VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCS sf VSS cap_cmim w=81.5u l=81.5u
+* 50 kOhm and 10 pF, 0.5 us, ahead of the sensed level: the filter's output has begun to rise
+* by the time RELEASE opens the gates, and RSF keeps that edge out of the held level. Its noise
+* is in the loop, which sets its value. It is bypassed while the loop runs fast at power-up.
 XSR VMID relb sr VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCR sr VSS cap_cmim w=81.5u l=81.5u
 
@@ -49,9 +50,10 @@ XM5 hold o1 VSS VSS sg13_lv_nmos w=9u l=12u ng=2 as=2.04p ad=1.53p ps=13.2u pd=9
 XM6 hold pb VDD VDD sg13_lv_pmos w=6u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * 40 pF in all, with about 1/gm of the common source in series against its right-half-plane
-* zero. Until the supply is up, 38.5 pF of it hangs from a copy of o1's level instead of o1,
-* so the loop settles 25 times faster on the same pair and currents and keeps its offset.
-XCHA hold hz cap_cmim w=9u l=9u
+* zero. Until the supply is up, all but 0.07 pF of it hangs from a copy of o1's level instead
+* of o1, so the loop settles some 30 times faster on the same pair and keeps its offset. The
+* common source is small, because its gate is most of what the fast loop has to move.
+XCHA hold hz cap_cmim w=7u l=7u
 XCHB hold hb cap_cmim w=162.6u l=162.6u
 XRZ hz o1 VSS rppd w=0.5u l=9u b=0
 XSHN hb porn hz VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -62,8 +64,8 @@ XM5R o1r o1r VSS VSS sg13_lv_nmos w=9u l=12u ng=2 as=2.04p ad=1.53p ps=13.2u pd=
 XM6R o1r pb VDD VDD sg13_lv_pmos w=6u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * correction: degenerated NMOS, mirrored into the filter, against a resistor sink
-* About 28 uS from HOLD to TRIM and +-4 uA around the sink's 4 uA; the filter's 1 kOhm
-* turns that into +-4 mV at the V/I's input.
+* About 30 uS from HOLD to TRIM and +-4 uA around the sink's 4 uA; the filter's 1 kOhm
+* turns that into +-4 mV at the V/I's input, six sigma of the front end's offset.
 XMC cd hold cs VSS sg13_lv_nmos w=8u l=4u ng=2 as=2.04p ad=1.36p ps=12.68u pd=8.68u
 XRD cs VSS VSS rppd w=0.5u l=38.3u b=0
 * the mirror degenerated against its flicker, which the filter passes at 1 kOhm
