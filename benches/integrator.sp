@@ -20,7 +20,7 @@ IBV vdd ibv 10u
 IBW vdd ibw 10u
 IREF 0 iref 10u
 RIREF iref 0 1meg
-XB iref ibl ibf ib_disc ib_int ib_wc ib_vref ib_trim vdd 0 qtc_bias
+XB iref ibl ibf ib_disc ib_int ib_wc ib_vref vdd 0 qtc_bias
 
 * PMT: 5 pF, 1 nH bond wire, hits of 10 ns rise and 20 ns fall drawn out of IN
 * In the channel RELEASE follows DISC a few ns into the pulse, so each hit starts 5 ns
@@ -40,7 +40,7 @@ IH8 pmt 0 pwl(0 0 8495n 0 8505n 3.33333m 8525n 0)
 * The discriminator and the CAL switch are left off. As loads on LNA_OUT and IN they moved
 * the 50 pC filter peak by 0.02 mV at fast.
 XLNA in vmid lna_out ibl vdd 0 qtc_lna
-XLPF lna_out lpf_out lpf_trim ibf vdd 0 qtc_lpf
+XLPF lna_out lpf_out ibf vdd 0 qtc_lpf
 XW1 in 0 cparasitic c=100f
 XW2 lna_out 0 cparasitic c=50f
 XW3 lpf_out 0 cparasitic c=30f

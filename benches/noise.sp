@@ -43,44 +43,14 @@ ESAMPLE sample 0 xdut.vref cint_late 1
 * counts here, and a 1 GH servo from its first stage back to its CINT input
 IREFC 0 iref_c 10u
 RIREFC iref_c 0 1meg
-XBIASC iref_c 0 0 0 0 ib_c 0 0 vdd_pin 0 qtc_bias
+XBIASC iref_c 0 0 0 0 ib_c 0 vdd_pin 0 qtc_bias
 VREFC vref_c 0 0.3
 XWCC trip vref_c below_c ib_c vdd_pin 0 qtc_wcomp
 LSERVO xwcc.o1 trip 1g
 CSERVO trip drive_c 1g
 VDRIVE drive_c 0 dc 0 ac 1
 
-* The offset correction's sampled levels and its integrator hold what they tracked before the
-* release. In the released runs these sources stand for that charge: the operating point has
-* no other value for a node that only a capacitor and an open gate touch, and .noise would
-* take the integrator's drift from the release as a stationary spectrum without a floor.
-VHSF held_sf 0 0
-RHSF held_sf xdut.xtrim.sf 1e15 noisy=0
-VHSR held_sr 0 0
-RHSR held_sr xdut.xtrim.sr 1e15 noisy=0
-VHHO held_hold 0 0
-RHHO held_hold xdut.xtrim.hold 1e15 noisy=0
-
 .control
-* the correction's levels while tracking
-alter @vrel[dc] = 0
-op
-let tracked = v(xdut.xtrim.sf)
-set tracked_sf = "$&tracked"
-let tracked = v(xdut.xtrim.sr)
-set tracked_sr = "$&tracked"
-let tracked = v(xdut.xtrim.hold)
-set tracked_hold = "$&tracked"
-let supply = v(vdd_pin)
-set supply = "$&supply"
-alter @vhsf[dc] = $tracked_sf
-alter @vhsr[dc] = $tracked_sr
-alter @vhho[dc] = $tracked_hold
-alter rhsf = 1m
-alter rhsr = 1m
-alter rhho = 1m
-alter @vrel[dc] = $supply
-
 * currents into Cint, counted over the gate for the front end (ARM at 400 to 410 ns) and over
 * the 2 pC width for the integrator's own devices and bias
 * The width is fixed at 500 ns, inside the 440 to 600 ns that the timing allows for a 2 pC
@@ -100,31 +70,12 @@ let volts_per_pc = 2*pi*frequency*mag(v(xdut.cint))*1e-12
 print volts_per_pc
 set conversion = "$&volts_per_pc"
 
-* sampled levels, reset loop closed, correction tracking
+* sampled levels, reset loop closed
 alter @vrel[dc] = 0
-alter rhsf = 1e15
-alter rhsr = 1e15
-alter rhho = 1e15
 alter rhold = 1e12
 noise v(sample) ipmt dec 20 1k 1g 1
 setplot previous
 let sample_volts_per_pc = 0*frequency + $conversion
-write noise.raw
-
-* offset correction while tracking: the voltage on its integrator's capacitor, held from the
-* release, per pC at IN. A DC current at IN moves it by the correction that cancels that
-* current over the gate.
-op
-let held = v(xdut.xtrim.hold) - v(xdut.xtrim.hb)
-set hold0 = "$&held"
-alter ipmt dc = 1u
-op
-let held = v(xdut.xtrim.hold) - v(xdut.xtrim.hb)
-set hold1 = "$&held"
-alter ipmt dc = 0
-noise v(xdut.xtrim.hold, xdut.xtrim.hb) ipmt dec 20 1k 1g 1
-setplot previous
-let held_volts_per_pc = 0*frequency + abs($hold1 - $hold0)*1e-12/(1u*405n)
 write noise.raw
 
 * width comparator, input-referred

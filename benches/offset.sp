@@ -5,10 +5,10 @@ VSUP vdd_pin 0 {vdd}
 .include benches/include/pins.inc
 
 * front end as in the channel, with the filter as the LNA's load
-XBIAS iref_pin ib_lna ib_lpf ib_disc ib_int ib_wc ib_vref ib_trim vdd_pin 0 qtc_bias
+XBIAS iref_pin ib_lna ib_lpf ib_disc ib_int ib_wc ib_vref vdd_pin 0 qtc_bias
 XLNA in_pin vmid_pin lna_out ib_lna vdd_pin 0 qtc_lna
 XDISC lna_out vth_pin disc ib_disc vdd_pin 0 qtc_disc
-XLPF lna_out lpf_out lpf_trim ib_lpf vdd_pin 0 qtc_lpf
+XLPF lna_out lpf_out ib_lpf vdd_pin 0 qtc_lpf
 XBD disc_d disc vdd_pin 0 sg13g2_buf_1
 XW1 in_pin 0 cparasitic c=100f
 XW2 lna_out 0 cparasitic c=50f
@@ -16,7 +16,6 @@ XW2 lna_out 0 cparasitic c=50f
 XD1 ib_int ib_int 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XD2 ib_wc ib_wc 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XD3 ib_vref ib_vref 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XD4 ib_trim ib_trim 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * anode current ramp: IN from 2 mV above VMID to 3 mV below in 30 us, 5 pF and 1 nH as the PMT
 IPMT pmt 0 pwl(0 -40u 1u -40u 31u 60u)

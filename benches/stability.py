@@ -24,7 +24,6 @@ FOLLOWER_IN = probes.Break("qtc_integrator", "d1", "sg13_lv_pmos", "g", "load", 
 FOLLOWER_VMID = probes.Break("qtc_integrator", "d2", "sg13_lv_nmos", "g", "load", beside="s2")
 RESET = probes.Break("qtc_integrator", "CINT", "sg13_lv_nmos", "g", "load", beside="rq")
 VMID = probes.Break("qtc_vref", "rsense", "qtc_vref_ota", "INM", "load")
-TRIM = probes.Break("qtc_trim", "hold", "sg13_lv_nmos", "g", "load")
 
 # loop: break, channel state, current drawn from Cint
 LOOPS = {
@@ -36,7 +35,6 @@ LOOPS = {
     "vi2_fs": (FOLLOWER_VMID, "full", 0),
     "reset": (RESET, "idle", 0),
     "vmid": (VMID, "idle", 0),
-    "trim": (TRIM, "idle", 0),
 }
 
 # The slew boost carries the excess of the reset amplifier's output over its idle current,
@@ -85,27 +83,17 @@ IFS_{s} pmt_{s} 0 dc {amps!r}
 VHOLD_{s} cint_{s} 0 {cint!r}
 """
 
-# Released, the offset correction keeps the levels that it tracked at rest. Sources stand
-# for that charge, since nothing else gives these nodes an operating point.
-HELD = ("sf", "sr", "hold")
-
 PROBE = """
 VPROBE_{s} drive_{s} load_{s} dc 0 ac 0
 IPROBE_{s} 0 drive_{s} dc 0 ac 0
 """
 
 
-def copy_lines(s, model, state, probe, cint=0.0, sink=0.0, rest=None):
+def copy_lines(s, model, state, probe, cint=0.0, sink=0.0):
     """A copy's pins, state and probe. Its channel has Cint as a port, after the probe's."""
     extra = (f" drive_{s} load_{s}" if probe else "") + f" cint_{s}"
     text = PORTS.format(s=s, extra=extra, model=model)
     text += (FULL if state == "full" else IDLE).format(s=s, amps=FULL_SCALE_AMPS, cint=cint, sink=sink)
-    if state == "full":
-        for node in HELD:
-            volts = (rest or {}).get(f"xdut_rest.xtrim.{node}")
-            if volts is None:
-                raise MeasureError(f"the resting channel has no level for the correction's {node}")
-            text += f"VHELD_{node}_{s} xdut_{s}.xtrim.{node} 0 {volts!r}\n"
     return text + (PROBE.format(s=s) if probe else "")
 
 
@@ -162,7 +150,7 @@ def loop_deck(known, pins, rest):
         opened = start["cint_rest" if net == "cint" else "xdut_rest." + net]
         parts += [probes.probed(known, broken, cell),
                   probes.wrapped(known, "qtc_channel", broken.cell, cell, f"qtc_channel_{s}", ["CINT"]),
-                  copy_lines(s, f"qtc_channel_{s}", state, True, rest[0]["cint_rest"], sink, rest[0]),
+                  copy_lines(s, f"qtc_channel_{s}", state, True, rest[0]["cint_rest"], sink),
                   *nodesets(start, s), f".nodeset v(drive_{s})={opened!r} v(load_{s})={opened!r}"]
     control = [
         ".control",

@@ -8,14 +8,13 @@
 XDECAP VDD VSS qtc_decap
 
 * bias
-XBIAS IREF IB_LNA IB_LPF IB_DISC IB_INT IB_WC IB_VREF IB_TRIM VDD VSS qtc_bias
+XBIAS IREF IB_LNA IB_LPF IB_DISC IB_INT IB_WC IB_VREF VDD VSS qtc_bias
 
 * front end
 XCAL CAL IN CALEN VMID VDD VSS qtc_cal
 XLNA IN VMID LNA_OUT IB_LNA VDD VSS qtc_lna
 XDISC LNA_OUT VTH DISC IB_DISC VDD VSS qtc_disc
-XLPF LNA_OUT LPF_OUT TRIM IB_LPF VDD VSS qtc_lpf
-XTRIM LPF_OUT VMID RELEASE TRIM IB_TRIM VDD VSS qtc_trim
+XLPF LNA_OUT LPF_OUT IB_LPF VDD VSS qtc_lpf
 
 * integrator, levels and width comparator
 XVREF VMID VREF VSTART IB_VREF VDD VSS qtc_vref

@@ -38,16 +38,16 @@ XCcomp comp drive cap_cmim w=40u l=40u
 
 .ends qtc_lpf_amp
 
-.subckt qtc_lpf IN OUT TRIM IBN VDD VSS
+.subckt qtc_lpf IN OUT IBN VDD VSS
 
 * R 500 ohm each for low noise, C4 51.1 pF (to OUT), C3 43.9 pF (to VSS);
 * the buffer's own delay raises Q and lowers fc, so the caps sit below the
 * ideal 61.6 and 45.6 pF
 XR1 IN node1 VSS rppd w=4u l=7.423u b=0
-XR2 node1 TRIM VSS rppd w=4u l=7.423u b=0
+XR2 node1 node2 VSS rppd w=4u l=7.423u b=0
 XC4 node1 OUT cap_cmim w=184.6u l=184.6u
-XC3 TRIM VSS cap_cmim w=171u l=171u
+XC3 node2 VSS cap_cmim w=171u l=171u
 
-XAmp TRIM OUT OUT IBN VDD VSS qtc_lpf_amp
+XAmp node2 OUT OUT IBN VDD VSS qtc_lpf_amp
 
 .ends qtc_lpf

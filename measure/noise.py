@@ -24,13 +24,7 @@ OVER_WIDTH = ("vi", "discharge", "reset", "bias")
 
 # channel instance to block
 BLOCKS = {"xlna": "lna", "xlpf": "lpf", "xvref": "vref", "xwc": "wcomp", "xbias": "bias",
-          "xdisc": "disc", "xcal": "cal", "xdecap": "decap", "xtrim": "trim"}
-
-# The offset correction is held from the release, so the noise that its amplifier leaves on
-# the held node while tracking counts as a sample. The devices that turn the held node into
-# current (reached from TRIM without crossing these nets) and the front end's noise that it
-# tracks are counted with the currents already.
-HELD_NETS = {"hold", "vdd", "vss"}
+          "xdisc": "disc", "xcal": "cal", "xdecap": "decap"}
 
 # substeps of each analysis step, and the window products above which the window's
 # kernel is replaced by its mean
@@ -99,21 +93,21 @@ def device_totals(names):
     return list(dict.fromkeys(totals))
 
 
-def cell_devices(netlist, cell):
-    """Instance name, nets and model of each device of a cell in a netlist's text."""
+def integrator_devices(netlist):
+    """Instance name, nets and model of each device of qtc_integrator in a netlist's text."""
     devices, inside = [], False
     for line in netlist.lower().split("\n"):
         fields = line.split()
         if not fields:
             continue
         if fields[0] == ".subckt":
-            inside = len(fields) > 1 and fields[1] == cell
+            inside = len(fields) > 1 and fields[1] == "qtc_integrator"
             continue
         if fields[0] == ".ends" or not inside or not fields[0].startswith("x"):
             continue
         words = [field for field in fields[1:] if "=" not in field]
         if any(fields[0] == name for name, nets, model in devices):
-            raise MeasureError(f"two devices named {fields[0]} in {cell}")
+            raise MeasureError(f"two devices named {fields[0]} in qtc_integrator")
         if words:
             devices.append((fields[0], words[:-1], words[-1]))
     return devices
@@ -121,7 +115,7 @@ def cell_devices(netlist, cell):
 
 def integrator_blocks(netlist):
     """The discharge and reset devices of qtc_integrator, by their nets."""
-    devices = cell_devices(netlist, "qtc_integrator")
+    devices = integrator_devices(netlist)
     discharge = {name for name, nets, model in devices
                  if (model.startswith("sg13_lv_") and nets[:2] == ["cint", "nbf"])
                  or (nets and set(nets) <= BIAS_NETS)}
@@ -136,28 +130,6 @@ def integrator_blocks(netlist):
             if name in found:
                 reached |= set(nets) - SHARED_NETS
     return discharge - reset, reset
-
-
-def correction_devices(netlist):
-    """Devices of qtc_trim that turn its held node into the current at TRIM."""
-    devices = cell_devices(netlist, "qtc_trim")
-    reached, found = {"trim"}, set()
-    while True:
-        new = {name for name, nets, model in devices if name not in found and reached & set(nets)}
-        if not new:
-            return found
-        found |= new
-        for name, nets, model in devices:
-            if name in new:
-                reached |= set(nets) - HELD_NETS
-
-
-def device_of(name):
-    """Instance of a device vector inside its block, as xm1 of onoise_n.xdut.xtrim.xm1.nsg13_lv_pmos."""
-    parts = name[len("onoise_"):].split(".")
-    if len(parts[0]) == 1:
-        parts = parts[1:]
-    return parts[2] if len(parts) > 2 and parts[0] == "xdut" else ""
 
 
 def block_of(name, discharge=frozenset(), reset=frozenset()):
@@ -196,7 +168,7 @@ def low_frequency_gain(columns):
     return columns["onoise_spectrum"][0] / columns["inoise_spectrum"][0]
 
 
-def part_terms(names, columns, split=(frozenset(), frozenset()), correction=frozenset()):
+def part_terms(names, columns, split=(frozenset(), frozenset())):
     """Kind of one plot and, per block, its variance in pC^2 at IN."""
     frequencies = columns.get("frequency")
     if frequencies is None:
@@ -216,10 +188,6 @@ def part_terms(names, columns, split=(frozenset(), frozenset()), correction=froz
         kind = "sampled"
         scale = 1 / constant(columns, "sample_volts_per_pc")
         windows = dict.fromkeys(devices, 0)
-    elif "held_volts_per_pc" in columns:
-        kind = "held"
-        scale = 1 / constant(columns, "held_volts_per_pc")
-        windows = dict.fromkeys(devices, 0)
     elif "input_volts_per_pc" in columns:
         kind = "comparator"
         scale = 1 / (low_frequency_gain(columns) * constant(columns, "input_volts_per_pc"))
@@ -232,8 +200,7 @@ def part_terms(names, columns, split=(frozenset(), frozenset()), correction=froz
     for name in devices:
         variance = integrate(frequencies, columns[name], windows[name]) * scale ** 2
         block = block_of(name, *split)
-        if kind != "held" or (block == "trim" and device_of(name) not in correction):
-            terms[block] = terms.get(block, 0.0) + variance
+        terms[block] = terms.get(block, 0.0) + variance
         check += integrate(frequencies, columns[name], gate if kind == "currents" else 0)
     reference = integrate(frequencies, columns["onoise_spectrum"], gate if kind == "currents" else 0)
     if not abs(check - reference) <= TOTAL_TOLERANCE * reference:
@@ -245,24 +212,20 @@ def figures(path):
     """Figures of a run folder's noise record; its netlist (cells.spice) splits the integrator."""
     plots = read_plots(path)
     try:
-        netlist = open(os.path.join(os.path.dirname(path), "cells.spice")).read()
+        split = integrator_blocks(open(os.path.join(os.path.dirname(path), "cells.spice")).read())
     except OSError as error:
         raise MeasureError(f"no netlist beside the noise record: {error}")
-    split = integrator_blocks(netlist)
     if not all(split):
         raise MeasureError("no discharge or no reset devices in qtc_integrator")
-    correction = correction_devices(netlist)
-    if not correction:
-        raise MeasureError("no correction devices in qtc_trim")
     parts, blocks = {}, {}
     for names, columns in plots:
-        kind, terms = part_terms(names, columns, split, correction)
+        kind, terms = part_terms(names, columns, split)
         if kind in parts:
             raise MeasureError(f"two plots of the {kind} part")
         parts[kind] = terms
         for block, variance in terms.items():
             blocks[block] = blocks.get(block, 0.0) + variance
-    missing = {"currents", "sampled", "comparator", "held"} - set(parts)
+    missing = {"currents", "sampled", "comparator"} - set(parts)
     if missing:
         raise MeasureError(f"no {', '.join(sorted(missing))} part")
     if not any(name.endswith(".nr1") and numpy.any(columns[name] > 0)
@@ -275,7 +238,6 @@ def figures(path):
     result["q_width_pc"] = math.sqrt(sum(v for b, v in currents.items() if b in OVER_WIDTH))
     result["q_sampled_pc"] = math.sqrt(sum(parts["sampled"].values()))
     result["q_comparator_pc"] = math.sqrt(sum(parts["comparator"].values()))
-    result["q_held_pc"] = math.sqrt(sum(parts["held"].values()))
     for block in sorted(blocks):
         result[f"share_{block}_pc"] = math.sqrt(blocks[block])
     return result

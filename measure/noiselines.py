@@ -1,5 +1,5 @@
 """python3 -m measure.noiselines RUN prints the current that each device of the integrator and
-the offset correction puts onto Cint, in pA/rtHz at 10 kHz and 1 MHz, from a noise bench run."""
+its bias puts onto Cint, in pA/rtHz at 10 kHz and 1 MHz, from a noise bench run."""
 
 import os
 import sys
@@ -7,7 +7,7 @@ import sys
 from .noise import current_lines
 from .pulses import MeasureError
 
-BLOCKS = ("vi", "discharge", "reset", "bias", "trim")
+BLOCKS = ("vi", "discharge", "reset", "bias")
 
 
 def main(argv):

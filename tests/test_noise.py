@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from measure.noise import (block_of, correction_devices, current_lines, device_totals, figures,
-                           integrate, integrator_blocks, read_plots)
+from measure.noise import (block_of, current_lines, device_totals, figures, integrate, integrator_blocks,
+                           read_plots)
 from measure.pulses import MeasureError
 
 RESISTOR = "onoise_n.xdut.xlpf.xr1.nr1"
@@ -13,8 +13,6 @@ DISCHARGE = "onoise_n.xdut.xint.xmd1.nsg13_lv_nmos"
 LADDER = "onoise_n.xdut.xvref.xr2a.nr1"
 COMPARATOR = "onoise_n.xwcc.xm1.nsg13_lv_pmos"
 SWITCH = "onoise_n.xdut.xint.xmr.nsg13_lv_pmos"
-TRIM = "onoise_n.xdut.xtrim.xm1.nsg13_lv_pmos"
-CORRECTION = "onoise_n.xdut.xtrim.xmco.nsg13_lv_pmos"
 
 NETLIST = """.subckt qtc_integrator IN VMID VSTART RELEASE ARM CINT IBN VDD VSS
 XMN0a IBN IBN VSS VSS sg13_lv_nmos w=2u l=4u
@@ -26,13 +24,6 @@ XMR CINT RELEASE VSTART VDD sg13_lv_pmos w=160u l=0.13u
 .ends
 .subckt qtc_vref VMID VREF VSTART IBN VDD VSS
 XMB0 IBN IBN VSS VSS sg13_lv_nmos w=4u l=2u
-.ends
-.subckt qtc_trim SENSE VMID RELEASE TRIM IBN VDD VSS
-XM1 md sf tail tail sg13_lv_pmos w=80u l=4u
-XM5 hold o1 VSS VSS sg13_lv_nmos w=48u l=16u
-XMC cd hold cs VSS sg13_lv_nmos w=8u l=4u
-XRD cs VSS VSS rppd w=0.5u l=38.3u b=0
-XMCO TRIM cd VDD VDD sg13_lv_pmos w=8u l=8u
 .ends
 """
 
@@ -63,14 +54,12 @@ def noise_plot(terms, gain, markers):
     return plot_text(names, rows)
 
 
-def bench_record(path, currents, sampled, comparator, held=None):
+def bench_record(path, currents, sampled, comparator):
     # currents: output 1 V per mA into Cint, 0.125 mA per mA at IN
     # sampled and comparator: 3 mV on Cint per pC at IN, comparator gain 20
-    # held: 5 mV at the V/I's input per pC at IN
     text = noise_plot(currents, 125.0, {"gate_s": 405e-9, "width_s": 500e-9})
     text += noise_plot(sampled, 1.0, {"sample_volts_per_pc": 3e-3})
     text += noise_plot(comparator, 20.0, {"input_volts_per_pc": 3e-3})
-    text += noise_plot(held or {TRIM: 1e-12}, 1.0, {"held_volts_per_pc": 5e-3})
     path.write_text(text)
     (path.parent / "cells.spice").write_text(NETLIST)
     return str(path)
@@ -99,8 +88,7 @@ def test_parts_are_referred_to_the_input(tmp_path):
     path = bench_record(tmp_path / "noise.raw",
                         {RESISTOR: white, FOLLOWER: white, DISCHARGE: white},
                         {LADDER: 1e-9, SWITCH: 1e-9},
-                        {COMPARATOR: 20e-9},
-                        {TRIM: 2e-9, RESISTOR: 5e-9, CORRECTION: 7e-9})
+                        {COMPARATOR: 20e-9})
     result = figures(path)
 
     # 1 uV/rtHz is 1 nA/rtHz into Cint, 8 nA/rtHz at IN: sqrt(S T / 2)
@@ -119,17 +107,9 @@ def test_parts_are_referred_to_the_input(tmp_path):
     # comparator: 20 nV/rtHz at its output over a gain of 20
     assert result["q_comparator_pc"] == pytest.approx(sample, rel=0.02)
 
-    # held correction: only its own devices, 2 nV/rtHz from 1 kHz is 63 uV, at 5 mV per pC;
-    # the filter's term in that plot is tracked noise, already counted over the gate, and the
-    # correction device's is counted with the currents
-    held = math.sqrt(4e-18 * 1e9) / 5e-3
-    assert result["q_held_pc"] == pytest.approx(held, rel=0.02)
-    assert result["share_trim_pc"] == pytest.approx(held, rel=0.02)
-    assert result["share_lpf_pc"] == pytest.approx(gate, rel=0.02)
-
     # a block's share adds its parts, and the total adds every share
     assert result["share_vi_pc"] == pytest.approx(math.hypot(width, sample), rel=0.02)
-    total = math.sqrt(gate ** 2 + 2 * width ** 2 + 3 * sample ** 2 + held ** 2)
+    total = math.sqrt(gate ** 2 + 2 * width ** 2 + 3 * sample ** 2)
     assert result["q_rms_pc"] == pytest.approx(total, rel=0.02)
 
 
@@ -147,14 +127,7 @@ def test_devices_and_blocks():
     assert block_of("onoise_r.xdut.xint.xci.r1", discharge, reset) == "vi"
     assert block_of(PAIR) == "lna"
     assert block_of(COMPARATOR) == "wcomp"
-    assert block_of(TRIM) == "trim"
     assert block_of("onoise_rmid") == "bench"
-
-
-def test_correction_devices_are_found_from_trim():
-    assert correction_devices(NETLIST) == {"xmco", "xmc", "xrd"}
-    with pytest.raises(MeasureError):
-        correction_devices(NETLIST.replace("XMC ", "xmco "))
 
 
 def test_extracted_devices_split_by_their_nets():

@@ -21,7 +21,7 @@ Vsense_lna vdd vdd_lna 0
 Xlna in vmid lout ib_lna vdd_lna 0 qtc_lna
 
 * load: filter, discriminator gate, wire
-Xlpf lout fout trim ib_lpf vdd 0 qtc_lpf
+Xlpf lout fout ib_lpf vdd 0 qtc_lpf
 XMdisc_gate vdd lout vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2p ad=2p ps=22u pd=22u
 XWlout lout 0 cparasitic c=50f
 XMint_gate vdd fout vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2p ad=2p ps=22u pd=22u

@@ -26,7 +26,7 @@ XRhf_50 in_50 hf_50 0 rppd w=10u l=5.5u b=0
 XChf_50 hf_50 vmid_50 cap_cmim w=232u l=232u
 XAmp_50 vmid_50 inm_50 amp_50 ib_50 vdd 0 qtc_lna_amp
 Vout_50 amp_50 lout_50 0
-Xlpf_50 lout_50 fout_50 trim_50 ib_lpf_50 vdd 0 qtc_lpf
+Xlpf_50 lout_50 fout_50 ib_lpf_50 vdd 0 qtc_lpf
 XMdisc_gate_50 vdd lout_50 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2p ad=2p ps=22u pd=22u
 XWlout_50 lout_50 0 cparasitic c=50f
 XMint_gate_50 vdd fout_50 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2p ad=2p ps=22u pd=22u
@@ -38,7 +38,7 @@ Ibias_lpf_2 vdd ib_lpf_2 10u
 Cpmt_2 pmt_2 0 5p
 Lbond_2 pmt_2 in_2 1n
 Xlna_2 in_2 vmid_2 lout_2 ib_2 vdd 0 qtc_lna
-Xlpf_2 lout_2 fout_2 trim_2 ib_lpf_2 vdd 0 qtc_lpf
+Xlpf_2 lout_2 fout_2 ib_lpf_2 vdd 0 qtc_lpf
 XMdisc_gate_2 vdd lout_2 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2p ad=2p ps=22u pd=22u
 XWlout_2 lout_2 0 cparasitic c=50f
 XMint_gate_2 vdd fout_2 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2p ad=2p ps=22u pd=22u

@@ -12,7 +12,7 @@ Rsig sig_src fin 10
 
 * filter, supply current through Vsense_lpf
 Vsense_lpf vdd vdd_lpf 0
-Xlpf fin fout trim ib_lpf vdd_lpf 0 qtc_lpf
+Xlpf fin fout ib_lpf vdd_lpf 0 qtc_lpf
 
 * load: integrator input gate and wire
 XMint_gate vdd fout vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=2p ad=2p ps=22u pd=22u

@@ -9,7 +9,7 @@ VSTROBE strobe_pin 0 0
 VCAL cal_pin 0 0
 IPMT pmt 0 0
 
-* channel idle: the offset correction tracks and the reset holds Cint
+* channel idle: the reset holds Cint
 VREL release_d 0 0
 VARM arm_d 0 0
 VCALEN calen_d 0 0

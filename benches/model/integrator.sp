@@ -8,7 +8,7 @@ VDDI vddi 0 {vdd}
 * bias as the channel takes it, from qtc_bias and the IREF pin's 10 uA with 1 Mohm
 IREF 0 iref 10u
 RIREF iref 0 1meg
-XB iref nb_lna nb_lpf nb_disc ibi ibw ibv nb_trim vdd 0 qtc_bias
+XB iref nb_lna nb_lpf nb_disc ibi ibw ibv vdd 0 qtc_bias
 VM vmidsrc 0 0.35
 RM vmidsrc vmid 10
 CM vmid 0 1u

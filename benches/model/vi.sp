@@ -11,7 +11,7 @@ CM vmid 0 1u
 .subckt model_bias ib_int ib_vref vdd
 IREF 0 iref 10u
 RIREF iref 0 1meg
-XB iref nb_lna nb_lpf nb_disc ib_int nb_wc ib_vref nb_trim vdd 0 qtc_bias
+XB iref nb_lna nb_lpf nb_disc ib_int nb_wc ib_vref vdd 0 qtc_bias
 .ends
 XB2 ibi2 ibv vdd model_bias
 XB3 ibi3 nb3 vdd model_bias
