@@ -16,12 +16,11 @@ XMB0 IBN IBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 XMB1 pbias IBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMB2 pbias pbias VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* VMID through 40 us
+* VMID through 20 us
 * A hit far past full scale takes most of its charge from the VMID pin, which returns it with
 * its own 10 us. W0 follows the level that R1 carries, so the ladder takes VMID filtered.
-* XCV is twice the first 10 pF, because XRV's own noise reached W0 below 8 kHz.
 XRV VMID vmf VSS rppd w=0.5u l=3850u b=0
-XCV vmf VSS cap_cmim w=113u l=113u
+XCV vmf VSS cap_cmim w=80u l=80u
 
 * power-up bypass of the VMID filter, as in the integrator
 XMPR por VSS VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p ps=1u pd=1u
@@ -34,73 +33,37 @@ XMSV VMID porb vmf VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 XOTA vmf rsense aout pbias VDD VSS qtc_vref_ota
 * dominant pole of the VMID loop
 XCA aout VSS cap_cmim w=20u l=20u
-* Wide follower so its gate stays below the pair's tail at the slow corner. At 20 uA its
-* gate rests where it did at 10 uA, which keeps the op-amp's error and so VSTART - VREF.
-XMF mirror aout rsense VSS sg13_lv_nmos w=80u l=0.5u ng=16 as=15p ad=13.6p ps=100u pd=86.8u
+* wide follower so its gate stays below the pair's tail at the slow corner
+XMF mirror aout rsense VSS sg13_lv_nmos w=40u l=0.5u ng=8 as=7.5p ad=6.8p ps=50u pd=43.4u
 
-* R1: 7 units of 2 in parallel, 20 uA
-XR1a rsense r1b VSS rppd w=1u l=18.5u b=0 m=2
-XR1b r1b r1c VSS rppd w=1u l=18.5u b=0 m=2
-XR1c r1c r1d VSS rppd w=1u l=18.5u b=0 m=2
-XR1d r1d r1e VSS rppd w=1u l=18.5u b=0 m=2
-XR1e r1e r1f VSS rppd w=1u l=18.5u b=0 m=2
-XR1f r1f r1g VSS rppd w=1u l=18.5u b=0 m=2
-XR1g r1g VSS VSS rppd w=1u l=18.5u b=0 m=2
+* R1: 7 units of 5 kOhm
+XR1a rsense r1b VSS rppd w=1u l=18.5u b=0
+XR1b r1b r1c VSS rppd w=1u l=18.5u b=0
+XR1c r1c r1d VSS rppd w=1u l=18.5u b=0
+XR1d r1d r1e VSS rppd w=1u l=18.5u b=0
+XR1e r1e r1f VSS rppd w=1u l=18.5u b=0
+XR1f r1f r1g VSS rppd w=1u l=18.5u b=0
+XR1g r1g VSS VSS rppd w=1u l=18.5u b=0
 
-* current mirror, VMID/R1 into R2 over R3, 1:4
-* The ladder runs on 4 times the VMID/R1 current through units of 8 in parallel, so VSTART
+* current mirror, VMID/R1 into R2 over R3, 1:8
+* The ladder runs on 8 times the VMID/R1 current through units of 8 in parallel, so VSTART
 * sees 7.5 kOhm instead of 60 kOhm. The reset amplifier's pair kicks VSTART by a millivolt
 * when it steers; at 60 kOhm that kick outlived the reset and Cint followed it.
 * Both sides are cascoded from a bias referred to VDD, so both drains sit the same fixed
 * step below VDD. Bare, the copy moved VSTART by 0.3 mV per mV of supply.
-* A 1:8 copy multiplied the diode's noise by eight into W0. Now both sides drop 0.15 V on
-* degeneration of like units, and the copy's gate takes the diode's level through 12 us,
-* so the diode's, the op-amp's and R1's noise reach the ladder only below 13 kHz. The
-* ratio is 1:4 because the diode must settle on the filter capacitor within the power-up.
-
-* diode side, 3 units of 2 in parallel
-XRS1a VDD rs1b VSS rppd w=1u l=18.5u b=0 m=2
-XRS1b rs1b rs1c VSS rppd w=1u l=18.5u b=0 m=2
-XRS1c rs1c sd1 VSS rppd w=1u l=18.5u b=0 m=2
-* weak inversion, so that XMF keeps its 0.1 V under the diode at slow
-XMM1 mdio mirror sd1 VDD sg13_lv_pmos w=128u l=1u ng=32 as=27.2p ad=21.8p ps=177u pd=133u
-XMMD mirror mbc mdio VDD sg13_lv_pmos w=16u l=1u ng=4 as=4.1p ad=2.72p ps=25.4u pd=17.4u
-
-* copy, 3 units of 8 in parallel
-XRS2a VDD rs2b VSS rppd w=1u l=18.5u b=0 m=8
-XRS2b rs2b rs2c VSS rppd w=1u l=18.5u b=0 m=8
-XRS2c rs2c sd2 VSS rppd w=1u l=18.5u b=0 m=8
-XMM2 mcas mgate sd2 VDD sg13_lv_pmos w=512u l=1u ng=128 as=108.8p ad=87.0p ps=707u pd=532u
+XMM1 mdio mirror VDD VDD sg13_lv_pmos w=16u l=2u ng=4 as=3.4p ad=2.72p ps=22.1u pd=16.64u
+XMMD mirror mbc mdio VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.04p ad=1.36p ps=12.68u pd=8.68u
+XMM2 mcas mirror VDD VDD sg13_lv_pmos w=128u l=2u ng=32 as=27.2p ad=21.8p ps=177u pd=133u
 XMMC VSTART mbc mcas VDD sg13_lv_pmos w=64u l=1u ng=16 as=16.3p ad=10.9p ps=101u pd=69u
-
-* copy's gate filter, 0.4 MOhm and 29 pF to VDD
-* XCG sets the kT/C that reaches the ladder, 1.7 times over through XMM2's degenerated gm.
-* XRG is no larger because XMM2's gate leaks 1.4 nA at fast, which moves W0 through it.
-XRG mirror mgate VSS rppd w=0.5u l=800u b=0
-XCG VDD mgate cap_cmim w=140u l=140u
-* XCGS lets the copy's gate lag VDD by 6 % at 50 MHz. The copy's ripple current then
-* cancels most of what XMMC's drain capacitance carries into VSTART from VDD, which left
-* CINT's idle ripple 8 % above the first ladder's without it.
-XCGS mgate VSS cap_cmim w=35u l=35u
-* power-up bypass of the gate filter
-* XCG drags the gate up with the supply ramp, and the diode settles on it only 1.5 to 3 us
-* later, when porb already falls. The bypass therefore ends later, as por crosses the high
-* threshold of a skewed inverter, and both switches are wide because the gate sits mid-rail.
-XMHP gfb por VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMHN gfb por VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.26u pd=1.26u
-XMGP gf gfb VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMGN gf gfb VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSGN mirror gfb mgate VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=3.4p ad=2.72p ps=22.1u pd=16.64u
-XMSGP mirror gf mgate VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=3.4p ad=2.72p ps=22.1u pd=16.64u
+* gate follows VDD at the ripple frequency
+XCM VDD mirror cap_cmim w=6u l=6u
 
 * cascode bias
 XMB3 mbc IBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* Narrow, so that the degeneration leaves XMM2 in saturation at slow. XMMC keeps 0.2 V there,
-* because nearer its edge its drain capacitance carries the VDD ripple into VSTART.
-XMB4 mbc mbc VDD VDD sg13_lv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XCMB VDD mbc cap_cmim w=30u l=30u
+XMB4 mbc mbc VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCMB VDD mbc cap_cmim w=10u l=10u
 
-* R2: 6 2/3 units of 8 in parallel, VSTART - VREF = 4 x VMID x (R2/8)/(R1/2) = 0.952 VMID
+* R2: 6 2/3 units of 8 in parallel, VSTART - VREF = 8 x VMID x (R2/8)/R1 = 0.952 VMID
 * Every part of the ladder is the same unit, so the ratio holds over corners; the last third
 * of a unit is a unit of 12 or 24 in parallel.
 * With the V/I's zero-input current no longer on Cint before ARM, 6 units left W0 at 444 ns

@@ -297,11 +297,15 @@ its figure, the row stands in signoff/pending.
        follows the clock. That is 0.07 pC at IN peak to peak for each sigma, and 0.039 pC at
        slow with no mismatch against the clock_phase row's 0.05 pC.
      - serious
-     - None yet. A correction held as a current: a slow servo, tracking only while idle and
-       held by RELEASE, sets a long device of at most 10 uS that cancels Gm times the front
-       end's offset and is switched off at ARM with the V/I's input. Open in signoff/pending.
-     - the current step at ARM from two operating points on each mismatch sample at typical,
-       slow and fast; the clock-phase hits of func on the worst sample
+     - Not mended. A correction held as a current in the filter, servoed while idle, held by
+       RELEASE and run fast at power-up, cut the step to 0.11 uA sigma and the clock-phase
+       spread to 0.013 pC, but it tracked the filter's output after a late 50 pC hit and after
+       a 500 pC hit, which broke the late-hit and overload-recovery rows, and its power-up did
+       not settle at slow (design notes: offset correction). It is left out. The channel's step
+       is 0.70 to 0.77 uA sigma at the three corners, up to 2.25 uA on 20 samples. Open in
+       signoff/pending.
+     - ``make mismatch``: the step at ARM from two operating points on 20 samples at typical,
+       slow and fast (armstep), and func on the sample with the largest step
    * - 35
      - The stability bench broke the V/I's follower loops in a hand-kept copy that still had
        the old folding bias, and took the margin as 180 deg less the phase lost from 1 kHz,
@@ -368,11 +372,14 @@ its figure, the row stands in signoff/pending.
        with a gm below 1/RG, so the noise of their sinks and loads reaches Cint amplified, and
        the ladder's 1:8 mirror multiplies its diode's noise by eight.
      - serious
-     - None yet. The followers' bias kept off Cint (an output mirror scaled down with RG cut),
-       degenerated sources on Cint, a ladder mirror that does not multiply its diode's noise,
-       Rterm = Rin = 100 ohm with Rf 250 ohm, and the filter buffer's pull-up current moved
-       where it buys noise. The noise row stays open in signoff/pending.
-     - noise at typical and slow with each block's share; power in the same run
+     - Partly mended in three recorded attempts (design notes: noise and power). The V/I's
+       output mirror is 1:2 with RG at 405 ohm and larger follower inputs (0.084 to 0.058 pC).
+       The LNA has Rterm = Rin = 100 ohm and Rf 250 ohm with a 150 ohm, 80 pF branch that holds
+       the match to 100 MHz (0.046 to 0.035). A 1:4 ladder mirror with a filtered copy gate
+       (0.041 to 0.012) broke the start-up row at slow, and the filter buffer's class-AB output
+       cost supply rejection; neither is used. 0.090 pC at typical and 0.076 at slow. The noise
+       row stays open in signoff/pending.
+     - noise at typical and slow with each block's share, and power, in the sign-off runs
    * - 41
      - A 10 pC hit read back through the 2 and 50 pC line at typical process, 1.2 V and -20 C
        is 0.337 pC off against the func rows' 0.3 pC. The curve bows: an off-grid 27 pC hit

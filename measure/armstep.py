@@ -18,7 +18,9 @@ SEED = re.compile(r"seed(\d+)$")
 
 
 def samples(path, seed):
-    """(corner, seed, sample, step in uA) of each arm_step value in one values.csv."""
+    """(corner, seed, sample, step in uA) of each arm_step value in one values.csv. signoff
+    numbers a draw's samples from seed times 10,000, and sample is the place in the draw (from
+    1), which is what --samples takes."""
     found = []
     try:
         rows = list(csv.DictReader(open(path)))
@@ -37,7 +39,8 @@ def samples(path, seed):
         found.append((match.group(1), seed, int(match.group(2)), value))
     if not found:
         raise MeasureError(f"{path}: no arm_step values")
-    return found
+    numbers = sorted({number for _, _, number, _ in found})
+    return [(corner, seed, numbers.index(number) + 1, value) for corner, seed, number, value in found]
 
 
 def gather(folder):

@@ -26,12 +26,13 @@ def test_worst_either_sign_in_both_orders():
 
 
 def test_gather_and_summary(tmp_path):
-    write(tmp_path, "typ", 1, [line("typ", 1, 0.1), line("typ", 2, -0.3), line("mismatch_q10", 1, 9, "x", "pC")])
-    write(tmp_path, "typ", 2, [line("typ", 1, 0.2)])
-    write(tmp_path, "fast", 3, [line("fast", 4, -0.05)])
+    # signoff numbers a draw's samples from seed times 10,000
+    write(tmp_path, "typ", 1, [line("typ", 10002, -0.3), line("typ", 10001, 0.1), line("mismatch_q10", 1, 9, "x", "pC")])
+    write(tmp_path, "typ", 2, [line("typ", 20001, 0.2)])
+    write(tmp_path, "fast", 3, [line("fast", 30001, 0.0), line("fast", 30004, -0.05)])
     found = gather(tmp_path)
     assert sorted(found) == sorted([("typ", 1, 1, 0.1), ("typ", 1, 2, -0.3), ("typ", 2, 1, 0.2),
-                                    ("fast", 3, 4, -0.05)])
+                                    ("fast", 3, 1, 0.0), ("fast", 3, 2, -0.05)])
     lines = summary(found)
     assert lines[-1].startswith("worst = typ 1 2")
     typ = [text for text in lines if text.startswith("typ:")][0]

@@ -217,11 +217,13 @@ ladder bench at typical took 283 s for its 11.4 us record, and the tester reads 
 | Plan | Now | Reason |
 |---|---|---|
 | LNA 0.75 mA | 1.50 mA, input pair 2 x 1600u/1u | noise and flicker at IN (design notes: LNA noise) |
+| Rterm 66.7 ohm, Rin 200 ohm, Rf 500 ohm | Rterm = Rin = 100 ohm, Rf 250 ohm, and 150 ohm with 80 pF from IN to VMID | the amplifier's noise reaches IN through 0.018 S instead of 0.023 S; the branch holds the match to 100 MHz and the loop's margin (design notes: LNA with 100 ohm in the termination) |
 | filter R 1 kOhm, C3 22.8 pF, C4 30.8 pF | R 500 ohm, about 95 pF in all | resistor noise; the buffer's delay raises Q |
 | filter buffer with a class-AB PMOS output | PMOS pair into a long NMOS mirror, NMOS output under a 375 uA pull-up | noise, and supply rejection at 50 MHz (design notes: noise attempts 1 and 2) |
+| V/I output mirror 1:1 with 850 ohm | 1:2 with 405 ohm, follower inputs 320u/1u, folds on 30 uA | the followers' bias reaches Cint at half weight (design notes: V/I output mirror 1:2) |
 | ARM steers the V/I's signal off Cint | ARM gates the V/I's input to VMID | the zero-input current stays on Cint with no steering at all (design notes: pedestal current followed the clock phase) |
 | reset amplifier's pair in qtc_vref, its outputs in qtc_integrator | the whole amplifier in qtc_integrator | its inputs, CINT and VSTART, are integrator ports already, and the gate lines stay short |
-| VSTART - VREF from VMID through a ratio | 0.952 VMID from VMID filtered over 20 us, ladder on a 1:8 mirror, VREF 0.27 V, VSTART 0.6 V | W0 centred between ARM and the window bound, VSTART stiff against the reset pair's kicks, and the ladder deaf to the VMID pin's recovery after an overload |
+| VSTART - VREF from VMID through a ratio | 0.952 VMID from VMID filtered over 40 us, ladder on a degenerated 1:4 mirror whose copy gate is filtered over 12 us, VREF 0.27 V, VSTART 0.6 V | W0 centred between ARM and the window bound, VSTART stiff against the reset pair's kicks, the ladder deaf to the VMID pin's recovery after an overload, and the mirror's diode kept out of the sampled levels (design notes: ladder mirror of 1:8) |
 | about 1 nF behind at least 0.4 ohm | 1.2 nF behind 1.0 ohm | with 0.4 ohm the pin swung 21.7 mVpp, wider than the source |
 | power-up time at most 5 us | 4 us | the bias-filter bypass ends 2.1 to 3.3 us after the ramp |
 | the model solves the LPF, the integrator and both comparators on a 0.1 ns step | 0.1 ns while the input moves and for 20 ns after, 2 ns through the filter's tail, and the exact exponential of Cint between events | a fixed 0.1 ns step in Icarus ran the 2 and 50 pC record only about 190 times faster than the transistors; the widths moved by 0.04 ns at most (design notes: channel model) |
