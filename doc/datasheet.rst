@@ -18,7 +18,7 @@ extracted from its drawn layout (so every channel figure has the integrator extr
 *Extracted* means the integrator alone, on its extracted layout, driven by the kit-built LNA and
 filter. *Model* means the real-number channel model, whose parameters come from block benches at
 the same corner. Unless a table says otherwise the figures are from the fresh-clone sign-off run
-on b7fd424 (``.ci/run``, 2026-12-22), the sign-off run below. The corners are:
+on c83dbc8 (``.ci/run``, 2026-12-22), the sign-off run below. The corners are:
 
 =======  =======  ======  ======  ================================
 Corner   Process  VDD     Temp.   Resistors and capacitors
@@ -102,44 +102,44 @@ than one. The table is printed from the run's folders by ``python3 -m measure.da
 build/signoff``. Own rows are the project's, beside the specification's. Rows with no limit are
 characteristics, not requirements.
 
-=========================================================  ==========================  ========  ========  =======  =========
-Parameter                                                  Limit                       Min       Typ       Max      View
-=========================================================  ==========================  ========  ========  =======  =========
-gain, ns/pC                                                                            4.494     4.494     4.868    schematic
-pedestal W0 (line at 0 pC), ns                                                         471.1     502       576.7    schematic
-width at 50 pC, ns                                                                     697       724.8     818.3    schematic
-width at 50 pC, transistor channel of the model bench, ns  at most 840 (own row)       697.1     724.8     818.3    schematic
-INL, 0.5 to 50 pC, % of full scale                         at most 1.5 (0.75 stretch)  0.7476    0.8713    0.8713   schematic
-10 pC read back through the 2 and 50 pC line, pC           at most 0.3                 0.1159    0.249     0.249    schematic
-OUT rise after the 2 pC pulse starts, ns                   at most 15                  9.489     9.489     9.711    schematic
-spread of 2 pC readings over four clock phases, pC         at most 0.05 (own row)      0.01467   0.01467   0.0382   schematic
-2 pC hit 1.0 us after 50 pC, shift, pC                     at most 0.1                 0.007057  0.007057  0.04071  schematic
-2 pC hit 10 ns after ready, shift, pC                      at most 0.1 (own row)       0.005061  0.005061  0.06066  schematic
-50 pC hit 430 ns into a 2 pC conversion, shift, pC         at most 0.1 (own row)       0.01083   0.01083   0.02242  schematic
-2 pC hit 1.0 us after 500 pC, shift, pC                    at most 0.1 (own row)       0.0101    0.04794   0.08398  schematic
-input-referred charge noise (.noise estimate), pC rms      at most 0.05                0.09628   0.1125    0.1125   schematic
-2 pC shift under 20 mVpp 50 MHz ripple on VDD, pC          at most 0.1                 0.04034   0.04146   0.0706   schematic
-false triggers under that ripple                           0                           0         0         0        schematic
-2 pC shift from a 1 V CAL step, test mode off, pC          at most 0.05                0.005053  0.008263  0.01477  schematic
-2 pC shift from TEST rising inside the conversion, pC      at most 0.05 (own row)      0.01047   0.01047   0.01518  schematic
-CAL switch off-state coupling, fF                          at most 10 (own row)        0.07111   0.07945   0.08742  schematic
-first 2 pC hit after power-up, error, pC                   at most 0.1                 0.01884   0.02206   0.1525   schematic
-least phase margin of every loop, deg                      at least 45                 -16.89    -11.44    0.21     schematic
-power, hits at 1 MHz, mW                                   at most 4                             3.556              schematic
-CAL ladder non-linearity, % of 8 pC                        at most 0.5 (stretch)                 0.04873            schematic
-STROBE pedestal in test mode, ns                                                                 501.2              schematic
-integrator alone, INL, %                                   at most 1.5                 0.7053    0.8296    0.8296   extracted
-model gain, ns/pC                                                                      4.532     4.532     5.149    model
-model pedestal W0, ns                                                                  471.3     500.8     573.1    model
-model against transistors, widths at 2 and 50 pC, %        at most 2                   0.3156    0.3156    1.726    model
-model's speed against transistors, same record                                         1542      1542      1877     model
-logic bench, failed checks                                 0                                     0                  logic
-outputs unknown after reset                                0                                     0                  logic
-sequencer's routing markers                                0                                     0                  routed
-sequencer's setup slack, slow and fast, ns                 at least 0                            1.003              routed
-sequencer's hold slack, slow and fast, ns                  at least 0                            0.119              routed
-trigger offset at IN, sigma of 50 samples, mV              at most 0.5                           0.4342             schematic
-=========================================================  ==========================  ========  ========  =======  =========
+=========================================================  ==========================  ========  ========  ========  =========
+Parameter                                                  Limit                       Min       Typ       Max       View
+=========================================================  ==========================  ========  ========  ========  =========
+gain, ns/pC                                                                            4.626     4.626     4.897     schematic
+pedestal W0 (line at 0 pC), ns                                                         499.4     504.7     569.1     schematic
+width at 50 pC, ns                                                                     734.6     734.6     811.8     schematic
+width at 50 pC, transistor channel of the model bench, ns  at most 840 (own row)       734.7     734.7     811.8     schematic
+INL, 0.5 to 50 pC, % of full scale                         at most 1.5 (0.75 stretch)  0.5073    0.6167    0.9303    schematic
+10 pC read back through the 2 and 50 pC line, pC           at most 0.3                 0.01677   0.1457    0.2635    schematic
+OUT rise after the 2 pC pulse starts, ns                   at most 15                  9.666     9.666     9.871     schematic
+spread of 2 pC readings over four clock phases, pC         at most 0.05 (own row)      0.01406   0.01406   0.0374    schematic
+2 pC hit 1.0 us after 50 pC, shift, pC                     at most 0.1                 0.002189  0.002189  0.0164    schematic
+2 pC hit 10 ns after ready, shift, pC                      at most 0.1 (own row)       0.004902  0.01373   0.06505   schematic
+50 pC hit 430 ns into a 2 pC conversion, shift, pC         at most 0.1 (own row)       0.005518  0.00958   0.02118   schematic
+2 pC hit 1.0 us after 500 pC, shift, pC                    at most 0.1 (own row)       0.02259   0.03097   0.03097   schematic
+input-referred charge noise (.noise estimate), pC rms      at most 0.05                0.07622   0.08987   0.08987   schematic
+2 pC shift under 20 mVpp 50 MHz ripple on VDD, pC          at most 0.1                 0.03683   0.04523   0.07682   schematic
+false triggers under that ripple                           0                           0         0         0         schematic
+2 pC shift from a 1 V CAL step, test mode off, pC          at most 0.05                0.003687  0.003687  0.007689  schematic
+2 pC shift from TEST rising inside the conversion, pC      at most 0.05 (own row)      0.004142  0.004142  0.01079   schematic
+CAL switch off-state coupling, fF                          at most 10 (own row)        0.07111   0.07945   0.08742   schematic
+first 2 pC hit after power-up, error, pC                   at most 0.1                 0.0156    0.08284   0.3228    schematic
+least phase margin of every loop, deg                      at least 45                 -16.96    -11.45    0.11      schematic
+power, hits at 1 MHz, mW                                   at most 4                             3.656               schematic
+CAL ladder non-linearity, % of 8 pC                        at most 0.5 (stretch)                 0.1561              schematic
+STROBE pedestal in test mode, ns                                                                 504.2               schematic
+integrator alone, INL, %                                   at most 1.5                 0.5339    0.5952    0.842     extracted
+model gain, ns/pC                                                                      4.626     4.626     5.026     model
+model pedestal W0, ns                                                                  500.2     503.7     566.2     model
+model against transistors, widths at 2 and 50 pC, %        at most 2                   0.1392    0.1392    0.7779    model
+model's speed against transistors, same record                                         1415      1538      1719      model
+logic bench, failed checks                                 0                                     0                   logic
+outputs unknown after reset                                0                                     0                   logic
+sequencer's routing markers                                0                                     0                   routed
+sequencer's setup slack, slow and fast, ns                 at least 0                            1.003               routed
+sequencer's hold slack, slow and fast, ns                  at least 0                            0.119               routed
+trigger offset at IN, sigma of 50 samples, mV              at most 0.5                           0.3323              schematic
+=========================================================  ==========================  ========  ========  ========  =========
 
 The model's speed is its CPU time on the 2 and 50 pC record (least of three runs) against the
 transistor channel's on the same record, 63 to 80 CPU seconds for 2.45 us. The logic rows come
@@ -184,8 +184,8 @@ Power-up
 
 The power-up time is 4 us from the moment VDD has reached its level. Until then the integrator's
 bias filter and the VMID filter in qtc_vref are bypassed, and a conversion that the supply ramp
-itself starts runs to the window bound. The first hit after the power-up time reads within 0.022
-pC of a later one at typical, 0.019 pC at slow and 0.153 pC at fast (startup bench, schematic,
+itself starts runs to the window bound. The first hit after the power-up time reads within 0.083
+pC of a later one at typical, 0.016 pC at slow and 0.323 pC at fast (startup bench, schematic,
 the sign-off run), so at fast it misses the 0.1 pC of a later hit (see Known limits).
 
 Overload
@@ -253,10 +253,11 @@ Charge resolution
 -----------------
 
 The model carries no noise, so ``make model-resolution`` adds the .noise estimate of the noise
-bench at typical (0.113 pC rms, schematic) to each reading as a seeded Gaussian sample. 2,000
+bench at typical (0.090 pC rms, schematic) to each reading as a seeded Gaussian sample. 2,000
 lone hits at 0.5, 2 and 50 pC on the model at typical, read through the model's own line from
-0.5 to 50 pC (156fb15), give means of 0.457, 1.984 and 49.945 pC and a sigma of 0.114, 0.112 and
-0.112 pC (doc/charge_resolution.png). The offsets from the true charge are the model's
+0.5 to 50 pC, with the model and noise runs of the fresh-clone sign-off run on c83dbc8, give
+means of 0.496, 2.002 and 49.997 pC and a sigma of 0.091, 0.089 and 0.089 pC
+(doc/charge_resolution.png). The offsets from the true charge are the model's
 non-linearity at those points. The sigma is the specification's noise figure, which the channel
 misses (see Known limits).
 
@@ -281,13 +282,14 @@ residual        at most 0.5 % of 8 pC                       the CAL ladder row
 gain            above 0                                     width is the only reading
 ==============  ==========================================  =============================
 
-On the ladder bench at typical (schematic, the sign-off run) the tester reads a gain of 4.598
-ns/pC, an intercept of 501.31 ns and a STROBE pedestal of 501.21 ns, so the CAL switch adds
-0.022 pC. The largest residual is 0.049 % of 8 pC and the 50 pC width 731 ns, and the channel
-passes (doc/cal_ladder_fit.png, from ``make tester-fit`` and ``make ladder-png`` on that run).
-The ladder's gain is 2.3 % above the slope of the whole range (4.494 ns/pC, inl bench), because
-the front end compresses towards full scale. A 50 pC hit (724.8 ns at typical, func bench) read
-through the ladder's pedestal and gain reads 48.6 pC, so a tester that needs full scale to
+On the ladder bench at typical (schematic, the fresh-clone sign-off run on c83dbc8) the tester
+reads a gain of 4.668 ns/pC, an intercept of 504.33 ns and a STROBE pedestal of 504.24 ns, so
+the CAL switch adds 0.018 pC. The largest residual is 0.156 % of 8 pC and the 50 pC width
+738 ns, and the channel passes (doc/cal_ladder_fit.png, from ``make tester-fit`` and ``make
+ladder-png`` on that run). The ladder's gain is 0.9 % above the slope of the whole range
+(4.626 ns/pC, inl bench), because the front end compresses towards full scale. A 50 pC hit
+(734.6 ns at typical, func bench) read through the ladder's pedestal and gain reads 49.3 pC, so a
+tester that needs full scale to
 better than 3 % adds a large CAL step or uses the characterised line.
 
 Known limits
@@ -296,18 +298,17 @@ Known limits
 These figures are not met in this version, and stand on the project's pending list with their
 reasons.
 
-- Noise: 0.113 pC rms at typical and 0.096 pC at slow (.noise estimate, schematic, the sign-off
-  run) against 0.05 pC rms. The V/I's own devices lead, then the LNA with its resistors and the
-  sampled levels.
+- Noise: 0.090 pC rms at typical and 0.076 pC at slow (.noise estimate, schematic, the sign-off
+  run) against 0.05 pC rms. The V/I's own devices lead, then the ladder's sampled level, the
+  LNA with its resistors and the filter.
 - The reset amplifier's loop is unstable while its slew boost conducts (least phase margin
   -11.4, 0.2 and -16.9 degrees at typical, slow and fast), after a large hit; every other loop
   keeps 52 degrees or more.
-- The first hit after power-up reads 0.153 pC off at fast.
+- The first hit after power-up reads 0.323 pC off at fast.
 - Above 500 pC the reading falls as the charge grows (see Overload).
 - Under mismatch W0 spreads by about 19 ns sigma, and at fast a sample's W0 came within the
   width comparator's delay of ARM; VTH must be trimmed on each channel to 1.5 mV above its own
   trip point, since 2 of 20 samples at typical trip past the untrimmed level.
-- At slow the V/I's input follower leaves saturation at the peak of a 50 pC hit.
 - INL misses the 0.75 % stretch goal at typical and slow.
 - A 30 mV supply step inside a conversion moves its reading by about 0.33 pC.
 

@@ -458,13 +458,19 @@ What the model leaves out
    not otherwise follow XMF1 out of saturation at slow.
 
 Planted circuit fault
-   tests/faults/bias_integrator_mirror.patch draws the integrator's bias mirror in qtc_bias 6 um
-   wide for 8. The model bench's V/I deck reads a discharge a quarter low (21.5 uA for 29.2 at
-   typical), the pedestal and gain grow by a third, and the 50 pC width of the transistor
-   channel reaches the window bound (849.6 to 849.7 ns at the three corners, ``signoff sim`` on
-   a patched copy, 2026-12-22), so full_scale_window fails, as the fresh-clone runs' fault check
-   shows. The integrator deck's release lasts 1.1 us, so that it measures a W0
-   up to the bound, and the bench does not crash on such a fault.
+   tests/faults/bias_integrator_mirror.patch draws the integrator's bias mirror in qtc_bias 7 um
+   wide for 8. The model bench's V/I deck reads a discharge of 25.1, 25.4 and 20.7 uA at typical,
+   slow and fast (29.0, 28.7 and 25.5 uA unfaulted), and the 50 pC width of the transistor
+   channel reaches the window bound (840.05, 849.61 and 849.43 ns, ``signoff sim`` of the model
+   bench on a patched copy of c83dbc8, 2026-12-22), so full_scale_window fails at every corner.
+   The integrator deck's release lasts 1.1 us, so that it measures a W0 up to the bound.
+   Until c83dbc8 the mirror was drawn 6 um wide. After the 1:2 output mirror of the V/I went
+   in, that fault took the discharge at fast to 15.3 uA (a 40 % loss for a quarter less bias,
+   more than in proportion; the cause was not traced), every width from 0.5 to 50 pC sat within
+   17 ns of the bound, the model's own transfer curve no longer grew with charge, and the bench
+   exited with that error, so the fresh-clone run on c83dbc8 had no value at fast and the fault
+   check failed. The bench is right to refuse a curve that does not grow; the planted fault is
+   now the smaller one, which the channel still converts at every corner.
    The first candidate drew qtc_vref's 1:8 copy into the VSTART ladder with 40 fingers for 32.
    VSTART - VREF grew by a fifth, but the gain fell with Cint's higher level, and the model's
    50 pC width stayed 30 ns inside the bound at typical (``signoff sim`` on a patched copy), so

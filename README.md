@@ -28,53 +28,51 @@ lets a production tester read the pedestal and the gain.
 Every channel figure below is from the schematic with the integrator extracted from its drawn
 layout (transistors, kit resistors and capacitors, estimated wire loads between blocks, the
 sequencer in Icarus). All of them come from one sign-off run of 2026-12-22 in a fresh clone with
-an empty HOME (`.ci/run`, which runs `make test`, on b7fd424; 19.3 minutes and 6,311 CPU
-seconds on 8 cores). The integrator's own row is from the same run's `signoff run
-signoff/qtc_integrator.toml`, on the extracted layout driven by the kit-built LNA and filter. The
-model rows compare the real-number model, with its parameters from block benches at the same
-corner, with a transistor channel run; the logic rows are Icarus runs of the sequencer on the
-model, and the flow rows the routed sequencer. Typical is tt, 1.2 V, 27 C; slow is ss, 1.08 V,
--20 C with worst-case resistors and capacitors; fast is ff, 1.32 V, 85 C with best-case ones.
-Rows that are not met stand in signoff/pending with their reasons. The bench that prints each
-figure is named before its dot. doc/datasheet.rst gives the same figures as min, typical and max
-with the view of each.
+an empty HOME (`.ci/run`, which runs `make test`, on c83dbc8). The integrator's own row is from
+the same run's `signoff run signoff/qtc_integrator.toml`, on the extracted layout driven by the
+kit-built LNA and filter. The model rows compare the real-number model, with its parameters from
+block benches at the same corner, with a transistor channel run; the logic rows are Icarus runs
+of the sequencer on the model, and the flow rows the routed sequencer. Typical is tt, 1.2 V,
+27 C; slow is ss, 1.08 V, -20 C with worst-case resistors and capacitors; fast is ff, 1.32 V,
+85 C with best-case ones. Rows that are not met stand in signoff/pending with their reasons. The
+bench that prints each figure is named before its dot. doc/datasheet.rst gives the same figures
+as min, typical and max with the view of each.
 
 | Row | Limit | Typical | Slow | Fast | Met |
 |---|---|---|---|---|---|
-| 10 pC read back through the 2 and 50 pC line (func.q10_err_pc) | 0.3 pC | 0.249 | 0.225 | 0.116 | yes |
-| OUT rise after the 2 pC pulse starts (func.lead_ns) | 15 ns | 9.49 | 9.71 | 9.60 | yes |
-| INL, 0.5 to 50 pC, share of full scale (inl.inl_pct) | 1.5 % (0.75 stretch) | 0.87 | 0.83 | 0.75 | yes (stretch no) |
-| 2 pC hit 1.0 us after 50 pC (pileup.dq_pc) | 0.1 pC | 0.007 | 0.041 | 0.007 | yes |
-| 2 pC hit 10 ns after the channel is ready (own row, pileup.ready_dq_pc) | 0.1 pC | 0.005 | 0.053 | 0.061 | yes |
-| 50 pC hit 430 ns into a 2 pC conversion (own row, pileup.late_dq_pc) | 0.1 pC | 0.011 | 0.018 | 0.022 | yes |
-| 2 pC hits at four clock phases, spread (own row, func.spread_pc) | 0.05 pC | 0.015 | 0.038 | 0.025 | yes |
-| TEST rising 0.3 us into a 2 pC conversion (own row, calisol.testedge_dq_pc) | 0.05 pC | 0.010 | 0.015 | 0.011 | yes |
-| 2 pC hit 1.0 us after a 500 pC hit (own row, pileup.overload_dq_pc) | 0.1 pC | 0.048 | 0.084 | 0.010 | yes |
-| input-referred charge noise, .noise estimate (noise.q_rms_pc) | 0.05 pC | 0.113 | 0.096 |  | no |
-| trigger offset sigma at IN, 50 samples (offset.trip_mv) | 0.5 mV | 0.43 |  |  | yes |
-| 2 pC shift under 20 mVpp 50 MHz VDD ripple (psrr.dq_pc) | 0.1 pC | 0.041 | 0.071 | 0.040 | yes |
-| false triggers under the same ripple (psrr.false_hits) | 0 | 0 | 0 | 0 | yes |
-| 2 pC shift from a 1 V CAL step, test mode off (calisol.dq_pc) | 0.05 pC | 0.008 | 0.015 | 0.005 | yes |
+| 10 pC read back through the 2 and 50 pC line (func.q10_err_pc) | 0.3 pC | 0.146 | 0.264 | 0.017 | yes |
+| OUT rise after the 2 pC pulse starts (func.lead_ns) | 15 ns | 9.67 | 9.87 | 9.83 | yes |
+| INL, 0.5 to 50 pC, share of full scale (inl.inl_pct) | 1.5 % (0.75 stretch) | 0.617 | 0.930 | 0.507 | yes (stretch no) |
+| 2 pC hit 1.0 us after 50 pC (pileup.dq_pc) | 0.1 pC | 0.002 | 0.005 | 0.016 | yes |
+| 2 pC hit 10 ns after the channel is ready (own row, pileup.ready_dq_pc) | 0.1 pC | 0.014 | 0.005 | 0.065 | yes |
+| 50 pC hit 430 ns into a 2 pC conversion (own row, pileup.late_dq_pc) | 0.1 pC | 0.010 | 0.006 | 0.021 | yes |
+| 2 pC hits at four clock phases, spread (own row, func.spread_pc) | 0.05 pC | 0.014 | 0.037 | 0.034 | yes |
+| TEST rising 0.3 us into a 2 pC conversion (own row, calisol.testedge_dq_pc) | 0.05 pC | 0.004 | 0.006 | 0.011 | yes |
+| 2 pC hit 1.0 us after a 500 pC hit (own row, pileup.overload_dq_pc) | 0.1 pC | 0.031 | 0.030 | 0.023 | yes |
+| input-referred charge noise, .noise estimate (noise.q_rms_pc) | 0.05 pC | 0.090 | 0.076 |  | no |
+| trigger offset sigma at IN, 50 samples (offset.trip_mv) | 0.5 mV | 0.332 |  |  | yes |
+| 2 pC shift under 20 mVpp 50 MHz VDD ripple (psrr.dq_pc) | 0.1 pC | 0.045 | 0.077 | 0.037 | yes |
+| false triggers under the same ripple (psrr.false_hits) | 0 | 0.000 | 0.000 | 0.000 | yes |
+| 2 pC shift from a 1 V CAL step, test mode off (calisol.dq_pc) | 0.05 pC | 0.004 | 0.008 | 0.004 | yes |
 | CAL T-switch off-state coupling, net (own row, cal_block.off_ff) | 10 fF | 0.079 | 0.087 | 0.071 | yes |
-| power, hits at 1 MHz (power.total_mw) | 4 mW | 3.56 |  |  | yes |
-| least phase margin of every loop (stability.pm_min_deg) | 45 deg | -11.4 | 0.2 | -16.9 | no |
-| first 2 pC hit after the power-up time (startup.first_hit_err_pc) | 0.1 pC | 0.022 | 0.019 | 0.153 | no |
-| CAL ladder non-linearity (ladder.nonlin_pct, stretch) | 0.5 % | 0.049 |  |  | yes |
-| the integrator alone, INL (integrator.inl_pct, extracted) | 1.5 % | 0.83 | 0.71 | 0.76 | yes |
-| model against transistors, widths at 2 and 50 pC (model.width_err_pct) | 2 % | 0.32 | 1.73 | 0.86 | yes |
-| 50 pC width of the model bench's transistor channel (own row, model.tran_w50_ns) | 840 ns | 724.8 | 818.3 | 697.1 | yes |
-| failed checks of the logic bench on the model (logic.failures) | 0 | 0 |  |  | yes |
-| outputs unknown after reset in Icarus (logic.reset_unknown) | 0 | 0 |  |  | yes |
-| routing markers of the sequencer (flow.route_violations) | 0 | 0 |  |  | yes |
-| worst setup slack at slow and fast, 5 % derate (flow.setup_slack_ns) | 0 ns | 1.003 |  |  | yes |
+| power, hits at 1 MHz (power.total_mw) | 4 mW | 3.66 |  |  | yes |
+| least phase margin of every loop (stability.pm_min_deg) | 45 deg | -11.45 | 0.110 | -16.96 | no |
+| first 2 pC hit after the power-up time (startup.first_hit_err_pc) | 0.1 pC | 0.083 | 0.016 | 0.323 | no |
+| CAL ladder non-linearity (ladder.nonlin_pct, stretch) | 0.5 % | 0.156 |  |  | yes |
+| the integrator alone, INL (integrator.inl_pct, extracted) | 1.5 % | 0.595 | 0.842 | 0.534 | yes |
+| model against transistors, widths at 2 and 50 pC (model.width_err_pct) | 2 % | 0.139 | 0.778 | 0.712 | yes |
+| 50 pC width of the model bench's transistor channel (own row, model.tran_w50_ns) | 840 ns | 734.7 | 811.8 | 741.8 | yes |
+| failed checks of the logic bench on the model (logic.failures) | 0 | 0.000 |  |  | yes |
+| outputs unknown after reset in Icarus (logic.reset_unknown) | 0 | 0.000 |  |  | yes |
+| routing markers of the sequencer (flow.route_violations) | 0 | 0.000 |  |  | yes |
+| worst setup slack at slow and fast, 5 % derate (flow.setup_slack_ns) | 0 ns | 1.00 |  |  | yes |
 | worst hold slack at slow and fast, 5 % derate (flow.hold_slack_ns) | 0 ns | 0.119 |  |  | yes |
 
 The integrator bench also prints XMF1's drain-source voltage less its saturation voltage at the
-50 pC peak: 129 mV at typical, -38 mV at slow and 324 mV at fast, so at slow the V/I's IN-side
-follower leaves saturation at full scale (signoff/pending). Every loop keeps 52 deg or more
+50 pC peak: 179 mV at typical, 5.5 mV at slow and 385 mV at fast. Every loop keeps 52 deg or more
 except the reset amplifier while its slew boost conducts, with 100 to 250 uA drawn from Cint,
 where a transient oscillates at 26 MHz (design notes, loop stability). The model runs the 2 and
-50 pC record 1,542 to 1,877 times faster than the transistor channel on the same record (model.speedup,
+50 pC record 1,415 to 1,719 times faster than the transistor channel on the same record (model.speedup,
 the model's CPU time the least of three runs against the transistor run's, 63 to 80 CPU seconds
 for 2.45 us), and its longest record, 4,000 Poisson hits, takes 66 CPU seconds. The logic bench
 makes 997 checks on the model (design notes, sequencer). The flow's slack is at the slow
@@ -204,13 +202,13 @@ the steps alone. `make tester-fit` writes the record of a ladder run and passes 
 tester. It takes the folder of `signoff sim signoff/ibaqt.toml ladder --corner typ --out DIR` as
 `LADDER_RUN=DIR` (build/ladder_typ by default).
 
-In the fresh-clone run on b7fd424 (schematic with the extracted integrator, 2026-12-22) the
-ladder bench at typical took 283 s for its 11.4 us record, and the tester reads a gain of
-4.598 ns/pC, an intercept of 501.31 ns and a STROBE pedestal of 501.21 ns, so the CAL switch adds
-0.022 pC. The largest residual is 0.049 % of 8 pC (ladder.nonlin_pct, the same figure) and the
-50 pC width 731 ns, and the channel passes. doc/cal_ladder_fit.png is drawn from that record by
+In the fresh-clone run on c83dbc8 (schematic with the extracted integrator, 2026-12-22) the
+tester reads a gain of 4.668 ns/pC, an intercept of 504.33 ns and a STROBE pedestal of
+504.24 ns from the ladder bench at typical, so the CAL switch adds 0.018 pC. The largest
+residual is 0.156 % of 8 pC (ladder.nonlin_pct, the same figure) and the 50 pC width 738 ns,
+and the channel passes. doc/cal_ladder_fit.png is drawn from that record by
 `make ladder-png`. tests/cases/ladder_typ.txt is the record of an earlier run of the same deck
-(e4c4c82), with the same figures.
+(e4c4c82, circuits before the noise changes: 4.598 ns/pC, 0.049 %), which the tester's test keeps.
 
 ## Changes from the plan
 
