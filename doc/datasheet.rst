@@ -183,8 +183,9 @@ Power-up
 --------
 
 The power-up time is 4 us from the moment VDD has reached its level. Until then the integrator's
-bias filter and the VMID filter in qtc_vref are bypassed, and a conversion that the supply ramp
-itself starts runs to the window bound. The first hit after the power-up time reads within 0.083
+bias filter and the VMID filter in qtc_vref are bypassed, and the supply ramp itself starts
+one conversion, which ends before the power-up time (at fast from 0.55 to 1.10 us after VDD
+has reached its level; one-off deck on c83dbc8, not committed), so OUT gives one pulse of no hit (the startup bench counts it at every corner). The first hit after the power-up time reads within 0.083
 pC of a later one at typical, 0.016 pC at slow and 0.323 pC at fast (startup bench, schematic,
 the sign-off run), so at fast it misses the 0.1 pC of a later hit (see Known limits).
 

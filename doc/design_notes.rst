@@ -633,6 +633,15 @@ Bias filter of 500 kOhm and 40 pF (undone)
    0.175 pC at typical, slow and fast, and the start-up row stays open at fast with 0.175 pC
    as its best figure after four attempts.
 
+   After the noise changes (the LNA's 100 ohm network and the V/I's 1:2 mirror) the fresh-clone
+   runs on c83dbc8 and d8029b4 gave 0.083, 0.016 and 0.323 pC at typical, slow and fast, and the
+   supply ramp now starts one conversion of its own at every corner (false_hits = 1, against 0
+   before). A probe deck at fast (not committed) showed that conversion from 1.65 to 2.20 us,
+   well before the first hit at 5.1 us, and nbf still falling, 0.31 mV between the first and the
+   last 2 pC hit, with the last width 1.5 ns longer; VSTART - VREF moved 0.06 mV and the supply
+   pin stayed within 0.01 mV. The cause is the bias filter's drift as before, larger now; no fix
+   was tried after the change.
+
 Overload and the VMID pin
    After a hit of ten times full scale, a 2 pC hit 1.0 us later read 0.203 and 0.214 pC off at
    typical and slow with the first active reset, and 0.124 and 0.161 pC with the stiffer
@@ -1526,3 +1535,16 @@ CPU budget
    seconds with every bench 20 % slower, so the budget keeps little margin. The wall is set by the chain of the longest benches now, not by the cores: psrr's
    three runs take about 8.5 minutes each, and the model bench's fault reruns come after the
    clean pass.
+
+   After the noise changes the budget is missed. The fresh-clone ``.ci/run`` on c83dbc8 took
+   32.6 minutes and 11,141 CPU seconds, and the one on d8029b4 (the same circuits, the planted
+   fault mended) 30.8 minutes and 10,254 CPU seconds, with no other job on the machine in either
+   (user and system, ``time -v``). The benches' walls summed to 8,828 and 8,112 s
+   (``make timetable``), against 5,086 s on a9baeb7 (the circuits of ab98ba3), with the same timepoints
+   per us. Alone on
+   the machine, func at typical took 208 CPU s on ab98ba3 and 231 s on c83dbc8 (``signoff sim``,
+   2026-12-22): the integrator's 22 more devices (the V/I's 1:2 mirror, its folds and their
+   units) cost about 11 %. In the d8029b4 run the same bench took 323 s beside seven others,
+   against 176 s in the a9baeb7 run, so most of the rise is the machine running eight benches at
+   once more slowly than on the earlier day, which no commit sets. The wall and the CPU time stay
+   on signoff/pending (ci-time) until the runs are cut.

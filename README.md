@@ -28,7 +28,9 @@ lets a production tester read the pedestal and the gain.
 Every channel figure below is from the schematic with the integrator extracted from its drawn
 layout (transistors, kit resistors and capacitors, estimated wire loads between blocks, the
 sequencer in Icarus). All of them come from one sign-off run of 2026-12-22 in a fresh clone with
-an empty HOME (`.ci/run`, which runs `make test`, on c83dbc8). The integrator's own row is from
+an empty HOME (`.ci/run`, which runs `make test`, on c83dbc8). The fresh-clone run on d8029b4
+(the planted fault mended) printed every bench figure the same, all but the CPU times and the
+model's speed. The integrator's own row is from
 the same run's `signoff run signoff/qtc_integrator.toml`, on the extracted layout driven by the
 kit-built LNA and filter. The model rows compare the real-number model, with its parameters from
 block benches at the same corner, with a transistor channel run; the logic rows are Icarus runs
