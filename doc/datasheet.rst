@@ -142,7 +142,8 @@ trigger offset at IN, sigma of 50 samples, mV              at most 0.5          
 =========================================================  ==========================  ========  ========  ========  =========
 
 The model's speed is its CPU time on the 2 and 50 pC record (least of three runs) against the
-transistor channel's on the same record, 63 to 80 CPU seconds for 2.45 us. The logic rows come
+transistor channel's on the same record, 130 to 143 CPU seconds for 2.45 us with eight benches
+running at once. The logic rows come
 from Icarus runs of the sequencer inside the model, and the flow rows from the routed sequencer
 at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % derates.
 
@@ -185,8 +186,9 @@ Power-up
 The power-up time is 4 us from the moment VDD has reached its level. Until then the integrator's
 bias filter and the VMID filter in qtc_vref are bypassed, and the supply ramp itself starts
 one conversion, which ends before the power-up time (at fast from 0.55 to 1.10 us after VDD
-has reached its level; one-off deck on c83dbc8, not committed), so OUT gives one pulse of no hit (the startup bench counts it at every corner). The first hit after the power-up time reads within 0.083
-pC of a later one at typical, 0.016 pC at slow and 0.323 pC at fast (startup bench, schematic,
+has reached its level; one-off deck on c83dbc8, not committed), so OUT gives one pulse of no hit
+(the startup bench counts it at every corner). The first hit after the power-up time reads
+within 0.083 pC of a later one at typical, 0.016 pC at slow and 0.323 pC at fast (startup bench, schematic,
 the sign-off run), so at fast it misses the 0.1 pC of a later hit (see Known limits).
 
 Overload
@@ -303,14 +305,14 @@ reasons.
   run) against 0.05 pC rms. The V/I's own devices lead, then the ladder's sampled level, the
   LNA with its resistors and the filter.
 - The reset amplifier's loop is unstable while its slew boost conducts (least phase margin
-  -11.4, 0.2 and -16.9 degrees at typical, slow and fast), after a large hit; every other loop
+  -11.45, 0.11 and -16.96 degrees at typical, slow and fast), after a large hit; every other loop
   keeps 52 degrees or more.
 - The first hit after power-up reads 0.323 pC off at fast.
 - Above 500 pC the reading falls as the charge grows (see Overload).
 - Under mismatch W0 spreads by about 19 ns sigma, and at fast a sample's W0 came within the
   width comparator's delay of ARM; VTH must be trimmed on each channel to 1.5 mV above its own
   trip point, since 2 of 20 samples at typical trip past the untrimmed level.
-- INL misses the 0.75 % stretch goal at typical and slow.
+- INL misses the 0.75 % stretch goal at slow (0.93 %).
 - A 30 mV supply step inside a conversion moves its reading by about 0.33 pC.
 
 Curves

@@ -1540,9 +1540,8 @@ CPU budget
    32.6 minutes and 11,141 CPU seconds, and the one on d8029b4 (the same circuits, the planted
    fault mended) 30.8 minutes and 10,254 CPU seconds, with no other job on the machine in either
    (user and system, ``time -v``). The benches' walls summed to 8,828 and 8,112 s
-   (``make timetable``), against 5,086 s on a9baeb7 (the circuits of ab98ba3), with the same timepoints
-   per us. Alone on
-   the machine, func at typical took 208 CPU s on ab98ba3 and 231 s on c83dbc8 (``signoff sim``,
+   (``make timetable``), against 5,086 s on a9baeb7 (the circuits of ab98ba3), with the same
+   timepoints per us. Alone on the machine, func at typical took 208 CPU s on ab98ba3 and 231 s on c83dbc8 (``signoff sim``,
    2026-12-22): the integrator's 22 more devices (the V/I's 1:2 mirror, its folds and their
    units) cost about 11 %. In the d8029b4 run the same bench took 323 s beside seven others,
    against 176 s in the a9baeb7 run, so most of the rise is the machine running eight benches at

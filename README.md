@@ -54,7 +54,7 @@ as min, typical and max with the view of each.
 | input-referred charge noise, .noise estimate (noise.q_rms_pc) | 0.05 pC | 0.090 | 0.076 |  | no |
 | trigger offset sigma at IN, 50 samples (offset.trip_mv) | 0.5 mV | 0.332 |  |  | yes |
 | 2 pC shift under 20 mVpp 50 MHz VDD ripple (psrr.dq_pc) | 0.1 pC | 0.045 | 0.077 | 0.037 | yes |
-| false triggers under the same ripple (psrr.false_hits) | 0 | 0.000 | 0.000 | 0.000 | yes |
+| false triggers under the same ripple (psrr.false_hits) | 0 | 0 | 0 | 0 | yes |
 | 2 pC shift from a 1 V CAL step, test mode off (calisol.dq_pc) | 0.05 pC | 0.004 | 0.008 | 0.004 | yes |
 | CAL T-switch off-state coupling, net (own row, cal_block.off_ff) | 10 fF | 0.079 | 0.087 | 0.071 | yes |
 | power, hits at 1 MHz (power.total_mw) | 4 mW | 3.66 |  |  | yes |
@@ -64,9 +64,9 @@ as min, typical and max with the view of each.
 | the integrator alone, INL (integrator.inl_pct, extracted) | 1.5 % | 0.595 | 0.842 | 0.534 | yes |
 | model against transistors, widths at 2 and 50 pC (model.width_err_pct) | 2 % | 0.139 | 0.778 | 0.712 | yes |
 | 50 pC width of the model bench's transistor channel (own row, model.tran_w50_ns) | 840 ns | 734.7 | 811.8 | 741.8 | yes |
-| failed checks of the logic bench on the model (logic.failures) | 0 | 0.000 |  |  | yes |
-| outputs unknown after reset in Icarus (logic.reset_unknown) | 0 | 0.000 |  |  | yes |
-| routing markers of the sequencer (flow.route_violations) | 0 | 0.000 |  |  | yes |
+| failed checks of the logic bench on the model (logic.failures) | 0 | 0 |  |  | yes |
+| outputs unknown after reset in Icarus (logic.reset_unknown) | 0 | 0 |  |  | yes |
+| routing markers of the sequencer (flow.route_violations) | 0 | 0 |  |  | yes |
 | worst setup slack at slow and fast, 5 % derate (flow.setup_slack_ns) | 0 ns | 1.00 |  |  | yes |
 | worst hold slack at slow and fast, 5 % derate (flow.hold_slack_ns) | 0 ns | 0.119 |  |  | yes |
 
@@ -75,8 +75,9 @@ The integrator bench also prints XMF1's drain-source voltage less its saturation
 except the reset amplifier while its slew boost conducts, with 100 to 250 uA drawn from Cint,
 where a transient oscillates at 26 MHz (design notes, loop stability). The model runs the 2 and
 50 pC record 1,415 to 1,719 times faster than the transistor channel on the same record (model.speedup,
-the model's CPU time the least of three runs against the transistor run's, 63 to 80 CPU seconds
-for 2.45 us), and its longest record, 4,000 Poisson hits, takes 66 CPU seconds. The logic bench
+the model's CPU time the least of three runs against the transistor run's, 130 to 143 CPU seconds
+for 2.45 us, eight benches running at once), and its longest record, 4,000 Poisson hits, took
+66 CPU seconds (make model-rate on 156fb15). The logic bench
 makes 997 checks on the model (design notes, sequencer). The flow's slack is at the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. The crossings of the ranges and the
 mismatch samples are recorded in the design notes, and the blocks' misses at the crossings stand
