@@ -1,5 +1,6 @@
 ibaqt calisol: a 1 V step on CAL with test mode off inside the gate of a 2 pC hit, then TEST rising inside another
 .include benches/include/channel.inc
+.include benches/include/clock.inc
 .include benches/include/logic.inc
 
 VSUP vsup 0 {vdd}

@@ -1,5 +1,6 @@
 ibaqt func: 2, 10 and 50 pC hits, read back through the line of the 2 and 50 pC widths
 .include benches/include/channel.inc
+.include benches/include/clock.inc
 .include benches/include/logic.inc
 
 VSUP vsup 0 {vdd}

@@ -1,5 +1,6 @@
 ibaqt inl: width against charge from 0.5 to 50 pC
 .include benches/include/channel.inc
+.include benches/include/clock.inc
 .include benches/include/logic.inc
 
 VSUP vsup 0 {vdd}

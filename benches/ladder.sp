@@ -1,5 +1,6 @@
 ibaqt ladder: a STROBE pedestal, then CAL steps from 1 to 8 pC in test mode
 .include benches/include/channel.inc
+.include benches/include/clock.inc
 .include benches/include/logic.inc
 
 VSUP vsup 0 {vdd}

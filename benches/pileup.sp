@@ -1,5 +1,6 @@
 ibaqt pileup: 2 pC hits after a 50 pC hit, after a late hit and after an overload
 .include benches/include/channel.inc
+.include benches/include/clock.inc
 .include benches/include/logic.inc
 
 VSUP vsup 0 {vdd}

@@ -1,5 +1,6 @@
 ibaqt power: every supply and bias pin, clock running, hits at 1 MHz
 .include benches/include/channel.inc
+.include benches/include/clock.inc
 .include benches/include/logic.inc
 
 VSUP vsup 0 {vdd}

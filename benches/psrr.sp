@@ -1,5 +1,6 @@
 ibaqt psrr: 20 mVpp 50 MHz square ripple on VDD through 1 ohm and 1 nH
 .include benches/include/channel.inc
+.include benches/include/clock.inc
 .include benches/include/logic.inc
 
 * ripple from 2.3 us on, 1 ns edges

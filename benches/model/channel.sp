@@ -1,5 +1,6 @@
 ibaqt model: the transistor channel at 2 and 50 pC, against the model's widths
 .include benches/include/channel.inc
+.include benches/include/clock.inc
 .include benches/include/logic.inc
 
 VSUP vsup 0 {vdd}

@@ -1,5 +1,6 @@
 ibaqt overload: a hit of ten times full scale, then 2 pC hits 1, 4 and 8 us later
 .include benches/include/channel.inc
+.include benches/include/clock.inc
 .include benches/include/logic.inc
 
 VSUP vsup 0 {vdd}
