@@ -1,8 +1,8 @@
-ibaqt startup: supply ramp, then 2, 10 and 2 pC hits from the end of the power-up time
-* The supply ramps from zero in 1 us. The power-up time is 4 us from the end of the ramp,
-* so the first hit comes at 5.1 us. A conversion that the ramp itself starts has run to the
-* window bound by then.
+ibaqt startup: 1 us supply ramp from 0 V, then 2, 10 and 2 pC hits from the power-up time
+* The power-up time is 4 us from the end of the ramp, so the first hit comes at 5.1 us.
 .include benches/include/channel.inc
+.param held=4.6u
+.include benches/include/clock_held.inc
 .include benches/include/logic.inc
 
 VSUP vsup 0 pwl(0 0 0.1u 0 1.1u {vdd})
@@ -16,7 +16,7 @@ xh3 pmt 0 qtc_hit q=2 t0=7.1u
 
 .control
 save v(out_pin)
-tran 5n 7.75u
+tran 5n 8.05u 0 50n
 wrdata out.txt v(out_pin)
 .endc
 .end

@@ -35,14 +35,14 @@ def extra(bench, figures, logged, hits, paired):
         figures["ready_dq_pc"] = abs(logged["ready_w"] - (reference[1] - reference[0])) / slope
 
 
-def conversions(folder, vdd, deck_name="run.sp"):
+def conversions(folder, vdd, deck_name="run.sp", wave_name="out.txt"):
     """The deck's hits, each hit's OUT pulse or None, and the pulses no hit explains."""
     try:
         deck = open(os.path.join(folder, deck_name)).read()
     except OSError as error:
         raise MeasureError(str(error))
     hits = deck_hits(deck)
-    times, values = read_wave(os.path.join(folder, "out.txt"))
+    times, values = read_wave(os.path.join(folder, wave_name))
     paired, spare = pair(hits, pulses(times, values, vdd / 2))
     return hits, paired, spare
 

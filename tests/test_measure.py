@@ -436,3 +436,63 @@ def test_overload_without_a_big_hit_fails(tmp_path):
     write_run(tmp_path, [hit(i, q, t) for i, (t, q) in enumerate(hits)], edges, 4.9e-6)
     with pytest.raises(MeasureError):
         run("overload", str(tmp_path), VDD)
+
+
+def settled_run(w2=508e-9, w10=540e-9):
+    hits = [(0.5e-6, 2.0), (1.5e-6, 10.0)]
+    paired = [(0.505e-6, 0.505e-6 + w2), (1.505e-6, 1.505e-6 + w10)]
+    return hits, paired, []
+
+
+def power_up_run(w2, spare=()):
+    return [(26.1e-6, 2.0)], [(26.105e-6, 26.105e-6 + w2)], list(spare)
+
+
+def test_settled_error_known_answer():
+    found = benches.settled_error(settled_run(), power_up_run(508.4e-9))
+    assert found["settled_err_pc"] == pytest.approx(0.1, abs=1e-6)
+    assert found["settled_dq_pc"] == pytest.approx(0.1, abs=1e-6)
+    assert found["ns_per_pc"] == pytest.approx(4.0, abs=1e-6)
+    assert found["false_hits"] == 0
+
+
+def test_settled_error_reads_through_the_settled_gain():
+    # twice the gain halves the reading of the same width difference
+    found = benches.settled_error(settled_run(w10=572e-9), power_up_run(508.4e-9))
+    assert found["settled_err_pc"] == pytest.approx(0.05, abs=1e-6)
+
+
+def test_settled_error_short_width_reads_low():
+    found = benches.settled_error(settled_run(), power_up_run(507.2e-9))
+    assert found["settled_dq_pc"] == pytest.approx(-0.2, abs=1e-6)
+    assert found["settled_err_pc"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_settled_error_counts_false_hits_of_both_runs():
+    hits, paired, _ = settled_run()
+    found = benches.settled_error((hits, paired, [(1e-6, 1.5e-6)]), power_up_run(508e-9, [(3e-6, 3.5e-6)]))
+    assert found["false_hits"] == 2
+
+
+def test_settled_error_needs_the_settled_gain():
+    hits, paired, spare = settled_run()
+    with pytest.raises(MeasureError):
+        benches.settled_error((hits[:1], paired[:1], spare), power_up_run(508e-9))
+
+
+def test_settled_error_needs_a_power_up_pulse():
+    with pytest.raises(MeasureError):
+        benches.settled_error(settled_run(), ([(26.1e-6, 2.0)], [None], []))
+
+
+def test_startup_bench_refuses_an_unknown_case():
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "startup.py"), "brownout"],
+                          capture_output=True, text=True)
+    assert done.returncode == 2
+
+
+def test_startup_bench_fails_without_run_folder(tmp_path):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "startup.py"), "ramp"],
+                          capture_output=True, text=True, env=env, cwd=tmp_path)
+    assert done.returncode == 1
