@@ -51,8 +51,8 @@ VARM armsrc 0 pulse(0 {vdd} 910n 0.1n 0.1n 439.9n 1u)
 XBR rel relsrc vdd 0 sg13g2_buf_1
 XBA arm armsrc vdd 0 sg13g2_buf_1
 
-XV vmid vref vstart ibv vdd 0 qtc_vref
-XI lpf_out vmid vstart rel arm cint ibi vdd 0 qtc_integrator
+XV vmid vref vstart ibv pwrup vdd 0 qtc_vref
+XI lpf_out vmid vstart rel arm cint ibi pwrup vdd 0 qtc_integrator
 XW cint vref below ibw vdd 0 qtc_wcomp
 XWL below 0 cparasitic c=20f
 

@@ -1,4 +1,5 @@
-"""Start-up benches: a 2 pC hit at the power-up time against the settled channel's."""
+"""Start-up bench: the settled channel, then a 2 pC hit at the power-up time after each supply
+event, read against the settled channel's."""
 
 import os
 import sys
@@ -30,22 +31,29 @@ def run(folder, vdd, name, path):
     return conversions(folder, vdd, name + ".sp", name + "_out.txt")
 
 
-def figures(case, folder, vdd):
+def figures(folder, vdd):
     settled = run(folder, vdd, "settled", SETTLED)
-    power_up = run(folder, vdd, case, CASES[case])
-    found = benches.settled_error(settled, power_up)
-    if case == "ramp":
-        # the first hit against the last of the same run
-        found["first_hit_err_pc"] = benches.startup(*power_up)["first_hit_err_pc"]
+    found = {"false_hits": len(settled[2])}
+    for case, path in CASES.items():
+        power_up = run(folder, vdd, case, path)
+        read = benches.settled_error(settled, power_up)
+        found[f"{case}_err_pc"] = read["err_pc"]
+        found[f"{case}_dq_pc"] = read["dq_pc"]
+        found[f"{case}_w2_ns"] = read["w2_ns"]
+        found["false_hits"] += read["false_hits"]
+        found["settled_w2_ns"], found["ns_per_pc"] = read["settled_w2_ns"], read["ns_per_pc"]
+        if case == "ramp":
+            # the first hit after the ramp against the last of the same run
+            found["first_hit_err_pc"] = benches.startup(*power_up)["first_hit_err_pc"]
     return {name: finite(name, value) for name, value in found.items()}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in CASES:
-        print(f"usage: python3 benches/startup.py {'|'.join(CASES)}", file=sys.stderr)
+    if len(argv) != 1:
+        print("usage: python3 benches/startup.py", file=sys.stderr)
         return 2
     try:
-        found = figures(argv[1], os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
+        found = figures(os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
     except (KeyError, ValueError) as error:
         print(f"startup: missing or bad setting {error}", file=sys.stderr)
         return 1

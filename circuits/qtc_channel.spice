@@ -17,8 +17,8 @@ XDISC LNA_OUT VTH DISC IB_DISC VDD VSS qtc_disc
 XLPF LNA_OUT LPF_OUT IB_LPF VDD VSS qtc_lpf
 
 * integrator, levels and width comparator
-XVREF VMID VREF VSTART IB_VREF VDD VSS qtc_vref
-XINT LPF_OUT VMID VSTART RELEASE ARM CINT IB_INT VDD VSS qtc_integrator
+XVREF VMID VREF VSTART IB_VREF PWRUP VDD VSS qtc_vref
+XINT LPF_OUT VMID VSTART RELEASE ARM CINT IB_INT PWRUP VDD VSS qtc_integrator
 XWC CINT VREF BELOW IB_WC VDD VSS qtc_wcomp
 
 * comparator outputs into the logic
@@ -42,4 +42,5 @@ XW8 VTH VSS cparasitic c=30f
 XW9 RELEASE VSS cparasitic c=20f
 XW10 ARM VSS cparasitic c=20f
 XW11 OUT VSS cparasitic c=30f
+XW12 PWRUP VSS cparasitic c=30f
 .ends

@@ -1,5 +1,5 @@
 * qtc_integrator: V/I onto Cint with an always-on discharge
-.subckt qtc_integrator IN VMID VSTART RELEASE ARM CINT IBN VDD VSS
+.subckt qtc_integrator IN VMID VSTART RELEASE ARM CINT IBN PWRUP VDD VSS
 
 * bias, 5 uA NMOS units
 XMN0a IBN IBN VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -8,27 +8,38 @@ XMN1a pbias nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XMN1b pbias nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP0 pbias pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2 as=4.1p ad=2.7p ps=33u pd=17u
 
-* mirror gate filter, 2 Mohm and 40 pF, pole near 2 kHz
-* The bias noise would otherwise count in full over the window. Over the width the filter
-* resistor's own noise on nbf is about kT/C times the share above 1 kHz, which is why the
-* capacitor and not the resistor was raised. A triode MOS in place of
-* XRF is smaller but its gate current, some nA at ff 85 C, shifts nbf by millivolts.
-* The mirrors' own gate leakage, near 1 nA at fast, still sets nbf some tenths of a mV below
-* IBN through XRF, and nbf drifts there with 80 us once the bypass opens. A quarter of the
-* resistance with four times the capacitance took IBN longer to charge from its 10 uA than
-* the 5 us power-up time allows.
-XRF IBN nbf VSS rppd w=0.5u l=3850u b=0
-XCNF nbf VSS cap_cmim w=80u l=80u
+* mirror gate filter, 100 kOhm and 40 pF, pole near 40 kHz
+* The mirrors' gates leak up to 2.5 nA (ff, 85 C) through XRF, so nbf settles that much times
+* XRF below IBN after the bypass. A width moves about 1 % a mV of nbf: at 2 MOhm the channel read
+* pC off for some 60 us after power-up, at 100 kOhm the offset is 0.2 mV and settles in 4 us.
+XRF IBN nbf VSS rppd w=0.5u l=192u b=0
+XCNF nbf VSS cap_cmim w=160u l=160u
+XMSW IBN byb nbf VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* power-up bypass of the filter
-* The 20 us filter would leave the mirrors unbiased for the first hits, so XMSW shorts
-* it until por has charged, 2 to 4 us after the supply starts up. The switch is small
-* because the charge it leaves on XCNF at turn-off decays with the filter's 20 us.
-XMPR por VSS VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p ps=1u pd=1u
-XCPR por VSS cap_cmim w=18u l=18u
-XMIP porb por VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMIN porb por VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSW IBN porb nbf VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* power-up detector and timers
+* nok holds both timers at zero while VDD is under a PMOS diode plus an NMOS threshold over
+* 0.86 (0.96 V at slow, 0.40 V at fast). The bias bypass (byb) ends 8 to 10 us later and the
+* VMID filter's (PWRUP) 19 to 22 us later. XCE lifts nok with a supply that returns within
+* 0.1 us, so a short dropout still clears the timers.
+XMDP VDD pdp pdp VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRDA pdp pdv VSS rppd w=0.5u l=200u b=0
+XRDB pdv VSS VSS rppd w=0.5u l=1200u b=0
+XCD pdv VSS cap_cmim w=20u l=20u
+XMDT nok pdv VSS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDU nok VSS VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCE VDD nok cap_cmim w=7u l=7u
+
+* timers, about 90 nA each from pbias
+XMTA tba pbias VDD VDD sg13_lv_pmos w=1u l=28u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMZA tba nok VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCTA tba VSS cap_cmim w=28u l=28u
+XMTB tbv pbias VDD VDD sg13_lv_pmos w=1u l=28u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMZB tbv nok VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCTB tbv VSS cap_cmim w=47u l=47u
+XMIP byb tba VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIN byb tba VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMVP PWRUP tbv VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMVN PWRUP tbv VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * discharge, 6 units (30 uA), never switched
 XMD1 CINT nbf VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -9,7 +9,7 @@ XMA3 adiode adiode VSS VSS sg13_lv_nmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68
 XMA4 OUT adiode VSS VSS sg13_lv_nmos w=3u l=8u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 .ends
 
-.subckt qtc_vref VMID VREF VSTART IBN VDD VSS
+.subckt qtc_vref VMID VREF VSTART IBN PWRUP VDD VSS
 
 * bias
 XMB0 IBN IBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -22,12 +22,9 @@ XMB2 pbias pbias VDD VDD sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u
 XRV VMID vmf VSS rppd w=0.5u l=3850u b=0
 XCV vmf VSS cap_cmim w=80u l=80u
 
-* power-up bypass of the VMID filter, as in the integrator
-XMPR por VSS VDD VDD sg13_lv_pmos w=0.15u l=40u ng=1 as=0.05p ad=0.05p ps=1u pd=1u
-XCPR por VSS cap_cmim w=18u l=18u
-XMIP porb por VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMIN porb por VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSV VMID porb vmf VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* bypassed while the integrator's PWRUP is high
+* small, since its charge at turn-off stays on XCV
+XMSV VMID PWRUP vmf VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * filtered VMID across R1
 XOTA vmf rsense aout pbias VDD VSS qtc_vref_ota

@@ -89,7 +89,7 @@ input beyond full scale                OUT ends at the window bound up to ten ti
                                        scale (see Overload)
 hit rate                               one conversion at a time, ready again 0.95 us
                                        after the hit at most
-power-up time                          4 us from VDD at its level
+power-up time                          25 us from VDD at its level (see Power-up)
 VMID source                            0.35 V, at most 10 ohm, 1 uF at the pin
 IREF                                   10 uA; W0 and the gain follow IREF one for one
 =====================================  ===================================================
@@ -183,13 +183,21 @@ clock returns.
 Power-up
 --------
 
-The power-up time is 4 us from the moment VDD has reached its level. Until then the integrator's
-bias filter and the VMID filter in qtc_vref are bypassed, and the supply ramp itself starts
-one conversion, which ends before the power-up time (at fast from 0.55 to 1.10 us after VDD
-has reached its level; one-off deck on c83dbc8, not committed), so OUT gives one pulse of no hit
-(the startup bench counts it at every corner). The first hit after the power-up time reads
-within 0.083 pC of a later one at typical, 0.016 pC at slow and 0.323 pC at fast (startup bench, schematic,
-the sign-off run), so at fast it misses the 0.1 pC of a later hit (see Known limits).
+The power-up time is 25 us from the moment VDD has reached its level. From then on a 2 pC hit
+reads within 0.1 pC of the settled channel's at every corner after a linear ramp from 0 V of
+1 us or 20 us, and after VDD has been at 0 V for 2 us with 0.1 us edges (startup bench,
+schematic with the extracted integrator, the sign-off run). These are the ramps and dropouts
+for which the power-up time is stated. VMID and VTH must be up before VDD, and the figure holds
+for a VMID source of 10 ohm and 1 uF.
+
+A supply detector in the integrator holds two timers at zero while VDD is below about 0.96 V at
+slow, 0.74 V at typical and 0.40 V at fast. The integrator's bias filter stays bypassed for 8 to
+10 us after that, and the VMID filter in qtc_vref for 19 to 22 us, so a dropout below that level
+starts the sequence again. Most of the 25 us is the VMID pin's own recovery, because the
+unpowered channel draws 39 uA (typical) to 95 uA (fast) out of VMID.
+
+The bench holds RST_N low until 0.5 us before its first hit. A conversion that the supply's rise
+starts when RST_N is released earlier ends at the window bound like any other.
 
 Overload
 --------
@@ -307,7 +315,6 @@ reasons.
 - The reset amplifier's loop is unstable while its slew boost conducts (least phase margin
   -11.45, 0.11 and -16.96 degrees at typical, slow and fast), after a large hit; every other loop
   keeps 52 degrees or more.
-- The first hit after power-up reads 0.323 pC off at fast.
 - Above 500 pC the reading falls as the charge grows (see Overload).
 - Under mismatch W0 spreads by about 19 ns sigma, and at fast a sample's W0 came within the
   width comparator's delay of ARM; VTH must be trimmed on each channel to 1.5 mV above its own

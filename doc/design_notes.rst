@@ -189,8 +189,9 @@ Integrator noise
    larger output mirror slewed too slowly at full scale (2.7% INL at slow).
 
 Bias filter at power-up
-   A 20 us bias filter would leave the mirrors unbiased for the first hits. A switch shorts the
-   filter until a slow node trips, 6 to 11 us after power-up. A first filter resistor made of
+   A 20 us bias filter would leave the mirrors unbiased for the first hits. A switch shorted the
+   filter until a slow node tripped, 6 to 11 us after power-up (since replaced, see power-up on
+   a supply detector). A first filter resistor made of
    two MOS in triode leaked through its gates at 85 C and moved the filtered node by 15 mV, so
    the resistor is rppd.
 
@@ -230,8 +231,9 @@ V/I output mirror 1:2
 Bias filter capacitor of 40 pF (undone)
    A 40 pF bias filter cut the bias share from 0.018 to 0.012 pC, but it was not charged by the
    end of its power-up bypass, and the discharge ran at half its current at the first hit after
-   the power-up time (start-up bench with probes at typical, widths near 800 ns). It is 10 pF
-   again.
+   the power-up time (start-up bench with probes at typical, widths near 800 ns). It went back
+   to 10 pF; the filter now has 40 pF behind 100 kOhm with a longer bypass (power-up on a supply
+   detector).
 
 Sequencer
 ---------
@@ -630,7 +632,7 @@ Bias filter of 500 kOhm and 40 pF (undone)
    power-up time. Faster charging at power-up (a second, larger diode with its own current
    while the bypass is closed) would let the larger filter work, and is not built. With the
    VMID filter in place the sign-off run of 2026-12-21 in a fresh clone gave 0.025, 0.016 and
-   0.175 pC at typical, slow and fast, and the start-up row stays open at fast with 0.175 pC
+   0.175 pC at typical, slow and fast, and the start-up row stayed open at fast with 0.175 pC
    as its best figure after four attempts.
 
    After the noise changes (the LNA's 100 ohm network and the V/I's 1:2 mirror) the fresh-clone
@@ -639,8 +641,53 @@ Bias filter of 500 kOhm and 40 pF (undone)
    before). A probe deck at fast (not committed) showed that conversion from 1.65 to 2.20 us,
    well before the first hit at 5.1 us, and nbf still falling, 0.31 mV between the first and the
    last 2 pC hit, with the last width 1.5 ns longer; VSTART - VREF moved 0.06 mV and the supply
-   pin stayed within 0.01 mV. The cause is the bias filter's drift as before, larger now; no fix
-   was tried after the change.
+   pin stayed within 0.01 mV. The cause was the bias filter's drift as before, larger then.
+
+Power-up on a supply detector
+   The bypass of both filters ended on a timer that a 0.15/40 um PMOS charged from VDD's first
+   rise, whatever level VDD had reached, and the start-up bench compared its first hit with a
+   later one on the same settling curve. Read against the settled channel (the same corner's
+   2 pC hit on a run started from its operating point, ``startup`` bench, extracted
+   integrator, power-up time 4 us), the first 2 pC hit read 0.765, 0.088 and 3.31 pC low at
+   typical, slow and fast after a 1 us ramp; after a 20 us ramp it read 53.5, 53.2 and
+   52.0 pC high, since the bypass ended with VDD near 0.6 V; after VDD had been at 0 V for
+   2 us it read 19.9, 14.8 and 33.7 pC high, since the timer's node kept about 0.6 V through
+   the drop and the bypass did not act again.
+
+   A probe of the 1 us ramp without the sequencer showed three parts. The mirrors' gates on nbf
+   (40 units of 2u/4u) draw 11 pA a unit at typical and 62 pA at ff and 85 C, so at rest nbf sat
+   0.92 mV (typical) and 3.83 mV (fast) below IBN across the 2 MOhm filter resistor, and after the
+   bypass nbf went there with 20 us; a width moves about 1 % for each mV of nbf. The unpowered
+   channel draws 39 uA (typical) to 95 uA (fast) out of VMID through the termination and the
+   LNA's feedback network, so the bench's pin (10 ohm, 1 uF) sat 0.39 to 0.95 mV low and came
+   back with its own 10 us after the supply rose, which moves VSTART - VREF through the ladder.
+   And the switch of the VMID filter, 2u/0.13u, left 0.1 mV on the 10 pF filter at turn-off.
+
+   The bias filter is now 100 kOhm and 40 pF. The noise bench (typical, schematic) gave 0.0898 pC
+   with 2 MOhm and 10 pF, 0.0905 with 100 kOhm and 40 pF, 0.0910 with 200 kOhm and 20 pF, 0.0914
+   with 500 kOhm and 10 pF, and 0.0956 with no filter. The leakage offset at fast is 0.20 mV
+   and settles with about 4 us. A supply detector (a PMOS diode and a divider of 0.86 into a
+   1u/1u NMOS against a 0.5u/8u PMOS pull-up) holds two timers at zero while VDD is below
+   0.96 V at slow, 0.74 V at typical and 0.40 V at fast (a DC sweep). A first cut with the
+   divider straight from VDD and a stronger NMOS never held them in DC at any corner: the NMOS
+   outran the pull-up at every supply, and only the timers' bias current, which needs the bias
+   chain up, kept them from running early. A 73 fF capacitor from VDD onto the detector's
+   output clears the timers when the supply returns within 0.1 us. The timers (90 nA from
+   pbias into 1.2 and 3.3 pF) end the bias filter's bypass 8 to 10 us and the VMID filter's 19
+   to 22 us after the level is reached, and qtc_vref takes the second as PWRUP, so there is one
+   detector in the channel. After VDD had been at 0 V for 2 us and came back in 1 us, both
+   timers ran their full length again. The VMID switch is 0.5u/0.13u.
+   With the power-up time at 25 us the same runs read the first 2 pC hit 0.020, 0.004 and
+   0.044 pC low at typical, slow and fast after a 1 us ramp, 0.006, 0.000 and 0.011 pC after a
+   20 us ramp, and 0.009, 0.003 and 0.019 pC after the 2 us dropout (``signoff sim``,
+   2026-12-23, extracted integrator). The benches hold RST_N low and the clock stopped until
+   0.5 us before the first hit, so a conversion that the supply might start is not in them.
+
+   The change has costs. With the mirrors' ratio no longer pulled down by the leakage, W0 at fast
+   is 17 ns shorter (the settled 2 pC width 491 ns against 509), which narrows the lower edge of
+   the window under mismatch (signoff/pending). The integrator's bounding box grew from 106,120
+   to 210,947 um2, mostly for the 40 pF capacitor in the passives row, and the detector draws
+   about 3 uA.
 
 Overload and the VMID pin
    After a hit of ten times full scale, a 2 pC hit 1.0 us later read 0.203 and 0.214 pC off at

@@ -132,12 +132,9 @@ its figure, the row stands in signoff/pending.
        integrator's bias filter was still bypassed until 6 to 11 us, so the first 2 pC hit read
        2.17 pC off at slow.
      - serious
-     - A power-up bypass that ends 2.1 to 3.3 us after the ramp, a stated power-up time of 4
-       us, and a start-up bench whose first hit comes right after it. At fast the mirrors' gate
-       leakage through the 2 MOhm bias filter still moves nbf after the bypass opens (0.19 pC);
-       a 500 kOhm, 40 pF filter charged too slowly for the power-up time, and the case stays
-       open there.
-     - startup at every corner (pending at fast)
+     - A power-up bypass that ended 2.1 to 3.3 us after the ramp, with a power-up time of 4 us.
+       It is replaced by the supply detector of row 43.
+     - startup at every corner
    * - 15
      - A 10 pC hit read back through the 2 and 50 pC line at slow gave 0.303 pC against 0.3 pC,
        because the filtered charge that passes before Cint is released depends on the amplitude.
@@ -398,3 +395,9 @@ its figure, the row stands in signoff/pending.
        and the sensitivity stated in the datasheet, with 0.1 pC for such a step as the aim.
        Open in signoff/pending.
      - a supply-step channel bench outside CI
+   * - 43
+     - The bypass timer started at VDD's first rise. Against the settled channel a 2 pC hit
+       read 52 pC off after a 20 us ramp and 34 pC after a dropout.
+     - fatal
+     - Supply detector, 100 kOhm bias filter, 25 us power-up time.
+     - startup bench

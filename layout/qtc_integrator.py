@@ -311,10 +311,10 @@ for unit in ends:
     unit.x_gap = 0.6
 
 NMOS = ["XMBD", "XMG1", "XMG2", "XMF2", "XMSW", "XMIN", "XINVN", "XSIN", "XSSH"]
-PMOS = ["XMP0", "XMBC", "XMU1a", "XMU1b", "XMU1c", "XMU2a", "XMU2b", "XMU2c", "XMT2", "XMPR", "XMIP", "XINVP"]
+PMOS = ["XMP0", "XMBC", "XMU1a", "XMU1b", "XMU1c", "XMU2a", "XMU2b", "XMU2c", "XMT2", "XMIP", "XINVP"]
 OUTPUT_MIRROR = ["XMF1a", "XMF1b", "XMOa", "XMOb", "XMF1c", "XMF1d"]
 INPUTS = ["XMI1", "XMI2"]
-PASSIVES = ["XRG", "XRBD", "XRF", "XCNF", "XCPR", "XCF2", "XCF1"]
+PASSIVES = ["XRG", "XRBD", "XRF", "XCNF", "XCF2", "XCF1"]
 
 # The reset devices, and any other the lists leave out, take two rows under Cint in the
 # schematic's order, which keeps its pairs side by side. Their MIMs join the passives.

@@ -212,19 +212,20 @@ def startup(hits, paired, spare):
 
 def settled_error(settled, power_up):
     """The first 2 pC hit after a power-up against the settled channel's 2 pC hit, read through
-    the settled channel's 2 to 10 pC gain. Each argument is (hits, paired, spare) of one run."""
-    hits, paired, spare = settled
+    the settled channel's 2 to 10 pC gain. Each argument is (hits, paired, spare) of one run;
+    false_hits counts the power-up run's pulses of no hit."""
+    hits, paired, _ = settled
     reference = width(paired[first_of(hits, 2.0)])
     slope = slope_between(hits, paired, 2.0, 10.0)
     power_hits, power_paired, power_spare = power_up
     first = width(power_paired[first_of(power_hits, 2.0)])
     return {
-        "settled_err_pc": abs(first - reference) / slope,
-        "settled_dq_pc": (first - reference) / slope,
+        "err_pc": abs(first - reference) / slope,
+        "dq_pc": (first - reference) / slope,
+        "w2_ns": first * 1e9,
         "settled_w2_ns": reference * 1e9,
-        "powerup_w2_ns": first * 1e9,
         "ns_per_pc": slope * 1e9,
-        "false_hits": len(spare) + len(power_spare),
+        "false_hits": len(power_spare),
     }
 
 

@@ -8,10 +8,11 @@ import numpy
 from . import raw
 from .pulses import MeasureError
 
-# Nets of qtc_integrator's bias filter and power-up bypass. A device on these alone, or a
-# sink on Cint with its gate on the filtered bias, belongs to the discharge. The split is made
-# from the run's netlist, because the extracted integrator numbers its devices afresh.
-BIAS_NETS = {"ibn", "nbf", "por", "porb", "vdd", "vss"}
+# Nets of qtc_integrator's bias filter and its power-up detector and timers. A device on these
+# alone, or a sink on Cint with its gate on the filtered bias, belongs to the discharge. The
+# split is made from the run's netlist, because the extracted integrator numbers its devices
+# afresh.
+BIAS_NETS = {"ibn", "nbf", "byb", "pdp", "pdv", "nok", "tba", "tbv", "pwrup", "vdd", "vss"}
 
 # The reset of Cint is every device reached from VSTART or RELEASE without crossing these
 # nets, which it shares with the V/I and the discharge.

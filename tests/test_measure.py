@@ -450,8 +450,10 @@ def power_up_run(w2, spare=()):
 
 def test_settled_error_known_answer():
     found = benches.settled_error(settled_run(), power_up_run(508.4e-9))
-    assert found["settled_err_pc"] == pytest.approx(0.1, abs=1e-6)
-    assert found["settled_dq_pc"] == pytest.approx(0.1, abs=1e-6)
+    assert found["err_pc"] == pytest.approx(0.1, abs=1e-6)
+    assert found["dq_pc"] == pytest.approx(0.1, abs=1e-6)
+    assert found["w2_ns"] == pytest.approx(508.4, abs=1e-6)
+    assert found["settled_w2_ns"] == pytest.approx(508.0, abs=1e-6)
     assert found["ns_per_pc"] == pytest.approx(4.0, abs=1e-6)
     assert found["false_hits"] == 0
 
@@ -459,19 +461,18 @@ def test_settled_error_known_answer():
 def test_settled_error_reads_through_the_settled_gain():
     # twice the gain halves the reading of the same width difference
     found = benches.settled_error(settled_run(w10=572e-9), power_up_run(508.4e-9))
-    assert found["settled_err_pc"] == pytest.approx(0.05, abs=1e-6)
+    assert found["err_pc"] == pytest.approx(0.05, abs=1e-6)
 
 
 def test_settled_error_short_width_reads_low():
     found = benches.settled_error(settled_run(), power_up_run(507.2e-9))
-    assert found["settled_dq_pc"] == pytest.approx(-0.2, abs=1e-6)
-    assert found["settled_err_pc"] == pytest.approx(0.2, abs=1e-6)
+    assert found["dq_pc"] == pytest.approx(-0.2, abs=1e-6)
+    assert found["err_pc"] == pytest.approx(0.2, abs=1e-6)
 
 
-def test_settled_error_counts_false_hits_of_both_runs():
-    hits, paired, _ = settled_run()
-    found = benches.settled_error((hits, paired, [(1e-6, 1.5e-6)]), power_up_run(508e-9, [(3e-6, 3.5e-6)]))
-    assert found["false_hits"] == 2
+def test_settled_error_counts_false_hits_of_the_power_up():
+    found = benches.settled_error(settled_run(), power_up_run(508e-9, [(3e-6, 3.5e-6)]))
+    assert found["false_hits"] == 1
 
 
 def test_settled_error_needs_the_settled_gain():
@@ -485,14 +486,14 @@ def test_settled_error_needs_a_power_up_pulse():
         benches.settled_error(settled_run(), ([(26.1e-6, 2.0)], [None], []))
 
 
-def test_startup_bench_refuses_an_unknown_case():
-    done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "startup.py"), "brownout"],
+def test_startup_bench_takes_no_argument():
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "startup.py"), "ramp"],
                           capture_output=True, text=True)
     assert done.returncode == 2
 
 
 def test_startup_bench_fails_without_run_folder(tmp_path):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "startup.py"), "ramp"],
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "startup.py")],
                           capture_output=True, text=True, env=env, cwd=tmp_path)
     assert done.returncode == 1

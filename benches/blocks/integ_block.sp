@@ -21,20 +21,20 @@ VARM armsrc 0 pwl(0 0 910.0000n 0 910.1000n {vdd} 1350.0000n {vdd} 1350.1000n 0 
 XBR rel relsrc vdd 0 sg13g2_buf_1
 XBA arm armsrc vdd 0 sg13g2_buf_1
 
-XV vmid vref vstart ibv vdd 0 qtc_vref
-XI in vmid vstart rel arm cint ibi vddi 0 qtc_integrator
+XV vmid vref vstart ibv pwrup vdd 0 qtc_vref
+XI in vmid vstart rel arm cint ibi pwrup vddi 0 qtc_integrator
 XW cint vref below ibw vdd 0 qtc_wcomp
 XWL below 0 cparasitic c=20f
 
 * Cint seen alone, switch open, for its capacitance
 IBI2 vdd ibi2 10u
-XI2 vmid vmid vstart vdd 0 cint2 ibi2 vdd 0 qtc_integrator
+XI2 vmid vmid vstart vdd 0 cint2 ibi2 pwrup2 vdd 0 qtc_integrator
 ICK 0 cint2 dc 0 ac 1
 
 * Cint held at mid-range, released and armed, for the net discharge. Its devices are
 * renumbered in the extracted integrator, so the current is read at the pin.
 IBI3 vdd ibi3 10u
-XI3 vmid vmid vstart vdd vdd cint3 ibi3 vdd 0 qtc_integrator
+XI3 vmid vmid vstart vdd vdd cint3 ibi3 pwrup3 vdd 0 qtc_integrator
 VC3 cint3 0 0.45
 
 * The operating point can fail to converge here, and the transient would then open on

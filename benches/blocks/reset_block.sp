@@ -16,8 +16,8 @@ BSIG insrc vmid v=(0.0766416)*u(time-1.995e-06)*((time-1.995e-06)/3e-08)*exp(1-(
 RIN insrc in 100
 
 * blocks, with the channel's wire loads
-XV vmid vref vstart ibv vdd 0 qtc_vref
-XI in vmid vstart rel arm cint ibi vddi 0 qtc_integrator
+XV vmid vref vstart ibv pwrup vdd 0 qtc_vref
+XI in vmid vstart rel arm cint ibi pwrup vddi 0 qtc_integrator
 XW cint vref below ibw vdd 0 qtc_wcomp
 XW1 cint 0 cparasitic c=50f
 XW2 vstart 0 cparasitic c=50f

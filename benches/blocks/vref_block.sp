@@ -8,7 +8,7 @@ RM vmidsrc vmid 10
 CM vmid 0 1u
 
 * block, loaded by the reset amplifier's input and the comparator's, as gates
-XV vmid vref vstart ibn vdd 0 qtc_vref
+XV vmid vref vstart ibn 0 vdd 0 qtc_vref
 XW1 vstart 0 cparasitic c=50f
 XW2 vref 0 cparasitic c=30f
 IZ 0 vstart dc 0 ac 0

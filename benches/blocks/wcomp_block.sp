@@ -12,7 +12,7 @@ IBV vdd ibv 10u
 VM vmidsrc 0 0.35
 RM vmidsrc vmid 10
 CM vmid 0 1u
-XV vmid vref vstart ibv vdd 0 qtc_vref
+XV vmid vref vstart ibv 0 vdd 0 qtc_vref
 
 * delay and kickback: Cint discharged by Idis through VREF, then reset to VSTART
 CI1 cint1 0 40p

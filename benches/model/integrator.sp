@@ -23,8 +23,8 @@ VARM armsrc 0 pwl(0 0 510n 0 510.1n {vdd} 1200n {vdd} 1200.1n 0)
 XBR rel relsrc vdd 0 sg13g2_buf_1
 XBA arm armsrc vdd 0 sg13g2_buf_1
 
-XV vmid vref vstart ibv vdd 0 qtc_vref
-XI in vmid vstart rel arm cint ibi vddi 0 qtc_integrator
+XV vmid vref vstart ibv pwrup vdd 0 qtc_vref
+XI in vmid vstart rel arm cint ibi pwrup vddi 0 qtc_integrator
 XW cint vref below ibw vdd 0 qtc_wcomp
 XWL below 0 cparasitic c=20f
 

@@ -16,22 +16,22 @@ XB iref nb_lna nb_lpf nb_disc ib_int nb_wc ib_vref vdd 0 qtc_bias
 XB2 ibi2 ibv vdd model_bias
 XB3 ibi3 nb3 vdd model_bias
 XB4 ibi4 nb4 vdd model_bias
-XV vmid vref vstart ibv vdd 0 qtc_vref
+XV vmid vref vstart ibv 0 vdd 0 qtc_vref
 
 * V/I released with Cint held at VSTART's level (GM_AT_V in the model's settings), for its transfer
 VVI vin2 0 0.35
-XI2 vin2 vmid vstart vdd 0 cint2 ibi2 vdd 0 qtc_integrator
+XI2 vin2 vmid vstart vdd 0 cint2 ibi2 pwrup2 vdd 0 qtc_integrator
 VC2 cint2 0 0.6
 
 * Cint alone with the reset off, for its capacitance at mid-range. The 10 H holds it there at
 * DC, which the operating point otherwise finds only by gmin stepping, and is 63 Mohm at 1 MHz.
-XI3 vmid vmid vstart vdd 0 cint3 ibi3 vdd 0 qtc_integrator
+XI3 vmid vmid vstart vdd 0 cint3 ibi3 pwrup3 vdd 0 qtc_integrator
 ICK 0 cint3 dc 0 ac 1
 LCK cint3 cint3_hold 10
 VCK cint3_hold 0 0.45
 
 * released and armed at mid-range, for the net discharge
-XI4 vmid vmid vstart vdd vdd cint4 ibi4 vdd 0 qtc_integrator
+XI4 vmid vmid vstart vdd vdd cint4 ibi4 pwrup4 vdd 0 qtc_integrator
 VC4 cint4 0 0.45
 
 .nodeset v(vmid)=0.35 v(vstart)=0.6 v(vref)=0.3

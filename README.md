@@ -144,9 +144,19 @@ bench's 20 mVpp square wave, decap_block, schematic, every corner).
 
 ### Power-up and overload
 
-The power-up time is 4 us from the moment VDD has reached its level. Until then the integrator's
-bias filter and the VMID filter in qtc_vref are bypassed, and a conversion that the supply ramp
-itself starts runs to the window bound. The start-up bench fires its first hit at the end of the
+The power-up time is 25 us from the moment VDD has reached its level. From then on a 2 pC hit
+reads within 0.1 pC of the settled channel's after a linear ramp from 0 V of 1 us or 20 us, and
+after VDD has been at 0 V for 2 us and come back in 0.1 us, with VMID and VTH up before VDD as the
+benches supply them (startup bench, every corner). A supply detector in the integrator holds two
+timers at zero while VDD is below about 0.96 V at slow, 0.74 V at typical and 0.40 V at fast.
+The integrator's bias filter stays bypassed for 8 to 10 us after that and the VMID filter in
+qtc_vref for 19 to 22 us, so a dropout starts the sequence again. Most of the 25 us is the VMID
+pin's own recovery: the unpowered channel draws 39 to 95 uA out of VMID, and the benches' 10 ohm
+and 1 uF bring the pin back with 10 us. A stiffer VMID source shortens it.
+
+The start-up bench holds RST_N low until 0.5 us before its first hit and reads that hit against
+a run of the settled channel. It does not release RST_N while the supply rises. A conversion
+started then ends at the window bound like any other, 0.85 us after it starts, well inside the
 power-up time.
 
 A hit of ten times full scale holds OUT to the window bound (about 845 ns). The termination takes
@@ -226,7 +236,7 @@ and the channel passes. doc/cal_ladder_fit.png is drawn from that record by
 | reset amplifier's pair in qtc_vref, its outputs in qtc_integrator | the whole amplifier in qtc_integrator | its inputs, CINT and VSTART, are integrator ports already, and the gate lines stay short |
 | VSTART - VREF from VMID through a ratio | 0.952 VMID from VMID filtered over 40 us, ladder on a degenerated 1:4 mirror whose copy gate is filtered over 12 us, VREF 0.27 V, VSTART 0.6 V | W0 centred between ARM and the window bound, VSTART stiff against the reset pair's kicks, the ladder deaf to the VMID pin's recovery after an overload, and the mirror's diode kept out of the sampled levels (design notes: ladder mirror of 1:8) |
 | about 1 nF behind at least 0.4 ohm | 1.2 nF behind 1.0 ohm | with 0.4 ohm the pin swung 21.7 mVpp, wider than the source |
-| power-up time at most 5 us | 4 us | the bias-filter bypass ends 2.1 to 3.3 us after the ramp |
+| power-up time at most 5 us | 25 us from VDD at its level | the VMID pin's recovery after the unpowered channel's draw, and a bias filter of 100 kOhm and 40 pF whose leakage offset settles in 4 us (design notes: power-up on a supply detector) |
 | the model solves the LPF, the integrator and both comparators on a 0.1 ns step | 0.1 ns while the input moves and for 20 ns after, 2 ns through the filter's tail, and the exact exponential of Cint between events | a fixed 0.1 ns step in Icarus ran the 2 and 50 pC record only about 190 times faster than the transistors; the widths moved by 0.04 ns at most (design notes: channel model) |
 | clock through 50 ohm with 0.5 ns edges, about 20 s per simulated us | the same edges from XSPICE's square source with no pin load and a 5 ns largest step: 8 timepoints a quiet clock period, about 40 s per us | a PULSE source with the pin load took 55 timepoints a period, 55 to 120 s per us (design notes: simulation time) |
 
