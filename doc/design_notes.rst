@@ -683,10 +683,20 @@ Power-up on a supply detector
    2026-12-23, extracted integrator). The benches hold RST_N low and the clock stopped until
    0.5 us before the first hit, so a conversion that the supply might start is not in them.
 
+   The first sign-off run of the change failed three rows at fast that had held: the CAL step
+   (0.0507 pC), the clock phase (0.0602 pC) and the TEST edge (0.0588 pC). Each 2 pC hit read
+   about 0.1 ns longer than the one 1 us before it. The extracted IBN spine ran between VSTART
+   and RELEASE and beside CINT, with 21 to 22 fF to each, so CINT's ramp drew about 16 nA out of
+   IBN for the whole width and the 4 us filter carried 20 uV of it onto nbf at every hit, where
+   the 20 us filter had let a fifth through. IBN's spine now lies between VSS spines, and a VSS
+   spine parts VSTART from RELEASE: the couplings are 0.34 fF to CINT and 7.7 fF from VSTART to
+   RELEASE, and the three rows read 0.0148, 0.0405 and 0.0209 pC at fast (``signoff sim``,
+   extracted integrator).
+
    The change has costs. With the mirrors' ratio no longer pulled down by the leakage, W0 at fast
    is 17 ns shorter (the settled 2 pC width 491 ns against 509), which narrows the lower edge of
    the window under mismatch (signoff/pending). The integrator's bounding box grew from 106,120
-   to 210,947 um2, mostly for the 40 pF capacitor in the passives row, and the detector draws
+   to 217,546 um2, mostly for the 40 pF capacitor in the passives row, and the detector draws
    about 3 uA.
 
 Overload and the VMID pin

@@ -379,9 +379,10 @@ def channel(nets, y):
 nets = set(CINT.sides()["down"]).union(*(row.nets(side) for row in ROWS for side in ("up", "down")))
 # Spines run some 300 um side by side. CINT's lies between the supplies', away from
 # RELEASE and ARM, which swing rail to rail, and VSS spines part IN from VMID and the
-# follower nodes from each other.
-ORDER = ["IN", "VSS", "VMID", "VDD", "CINT", "VSS", "VSTART", "IBN", "RELEASE", "ARM"]
-SHIELDED = ["vin", "s1", "c1", "d1", "d2", "c2", "s2", "nbf"]
+# follower nodes from each other. IBN is shielded too: between VSTART and RELEASE it took
+# 21 fF from each of them and from CINT, and the bias filter passed that into the discharge.
+ORDER = ["IN", "VSS", "VMID", "VDD", "CINT", "VSS", "VSTART", "VSS", "RELEASE", "ARM"]
+SHIELDED = ["vin", "s1", "c1", "d1", "d2", "c2", "s2", "nbf", "IBN"]
 spines = ORDER + [name for net in SHIELDED for name in ("VSS", net)] + ["VSS"]
 spines += sorted(nets - set(spines))
 spine_x = {}
