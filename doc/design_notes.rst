@@ -691,7 +691,10 @@ Power-up on a supply detector
    the 20 us filter had let a fifth through. IBN's spine now lies between VSS spines, and a VSS
    spine parts VSTART from RELEASE: the couplings are 0.34 fF to CINT and 7.7 fF from VSTART to
    RELEASE, and the three rows read 0.0148, 0.0405 and 0.0209 pC at fast (``signoff sim``,
-   extracted integrator).
+   extracted integrator). The layout script had also put the detector's and timers' devices
+   into the reset amplifier's rows, which moved its devices and wires, and the margin of the
+   reset loop with its slew boost fell to -14.03, -2.27 and -19.83 deg at typical, slow and fast
+   (sign-off run); in the bias rows, where the old timer was, it is -16.92 deg at fast again.
 
    The change has costs. With the mirrors' ratio no longer pulled down by the leakage, W0 at fast
    is 17 ns shorter (the settled 2 pC width 491 ns against 509), which narrows the lower edge of

@@ -310,8 +310,9 @@ ends = [Mos.dummy(name, "nmos", "2u", "4u", 1, "VSS") for name in ("mirror_left"
 for unit in ends:
     unit.x_gap = 0.6
 
-NMOS = ["XMBD", "XMG1", "XMG2", "XMF2", "XMSW", "XMIN", "XINVN", "XSIN", "XSSH"]
-PMOS = ["XMP0", "XMBC", "XMU1a", "XMU1b", "XMU1c", "XMU2a", "XMU2b", "XMU2c", "XMT2", "XMIP", "XINVP"]
+NMOS = ["XMBD", "XMG1", "XMG2", "XMF2", "XMSW", "XMIN", "XINVN", "XSIN", "XSSH", "XMDT", "XMZA", "XMZB", "XMVN"]
+PMOS = ["XMP0", "XMBC", "XMU1a", "XMU1b", "XMU1c", "XMU2a", "XMU2b", "XMU2c", "XMT2", "XMIP", "XINVP", "XMDP", "XMDU",
+        "XMTA", "XMTB", "XMVP"]
 OUTPUT_MIRROR = ["XMF1a", "XMF1b", "XMOa", "XMOb", "XMF1c", "XMF1d"]
 INPUTS = ["XMI1", "XMI2"]
 PASSIVES = ["XRG", "XRBD", "XRF", "XCNF", "XCF2", "XCF1"]
