@@ -18,7 +18,7 @@ extracted from its drawn layout (so every channel figure has the integrator extr
 *Extracted* means the integrator alone, on its extracted layout, driven by the kit-built LNA and
 filter. *Model* means the real-number channel model, whose parameters come from block benches at
 the same corner. Unless a table says otherwise the figures are from the fresh-clone sign-off run
-on c83dbc8 (``.ci/run``, 2026-12-22), the sign-off run below. The corners are:
+on f836d5f (``.ci/run``, 2026-12-23), the sign-off run below. The corners are:
 
 =======  =======  ======  ======  ================================
 Corner   Process  VDD     Temp.   Resistors and capacitors
@@ -102,47 +102,50 @@ than one. The table is printed from the run's folders by ``python3 -m measure.da
 build/signoff``. Own rows are the project's, beside the specification's. Rows with no limit are
 characteristics, not requirements.
 
-=========================================================  ==========================  ========  ========  ========  =========
-Parameter                                                  Limit                       Min       Typ       Max       View
-=========================================================  ==========================  ========  ========  ========  =========
-gain, ns/pC                                                                            4.626     4.626     4.897     schematic
-pedestal W0 (line at 0 pC), ns                                                         499.4     504.7     569.1     schematic
-width at 50 pC, ns                                                                     734.6     734.6     811.8     schematic
-width at 50 pC, transistor channel of the model bench, ns  at most 840 (own row)       734.7     734.7     811.8     schematic
-INL, 0.5 to 50 pC, % of full scale                         at most 1.5 (0.75 stretch)  0.5073    0.6167    0.9303    schematic
-10 pC read back through the 2 and 50 pC line, pC           at most 0.3                 0.01677   0.1457    0.2635    schematic
-OUT rise after the 2 pC pulse starts, ns                   at most 15                  9.666     9.666     9.871     schematic
-spread of 2 pC readings over four clock phases, pC         at most 0.05 (own row)      0.01406   0.01406   0.0374    schematic
-2 pC hit 1.0 us after 50 pC, shift, pC                     at most 0.1                 0.002189  0.002189  0.0164    schematic
-2 pC hit 10 ns after ready, shift, pC                      at most 0.1 (own row)       0.004902  0.01373   0.06505   schematic
-50 pC hit 430 ns into a 2 pC conversion, shift, pC         at most 0.1 (own row)       0.005518  0.00958   0.02118   schematic
-2 pC hit 1.0 us after 500 pC, shift, pC                    at most 0.1 (own row)       0.02259   0.03097   0.03097   schematic
-input-referred charge noise (.noise estimate), pC rms      at most 0.05                0.07622   0.08987   0.08987   schematic
-2 pC shift under 20 mVpp 50 MHz ripple on VDD, pC          at most 0.1                 0.03683   0.04523   0.07682   schematic
-false triggers under that ripple                           0                           0         0         0         schematic
-2 pC shift from a 1 V CAL step, test mode off, pC          at most 0.05                0.003687  0.003687  0.007689  schematic
-2 pC shift from TEST rising inside the conversion, pC      at most 0.05 (own row)      0.004142  0.004142  0.01079   schematic
-CAL switch off-state coupling, fF                          at most 10 (own row)        0.07111   0.07945   0.08742   schematic
-first 2 pC hit after power-up, error, pC                   at most 0.1                 0.0156    0.08284   0.3228    schematic
-least phase margin of every loop, deg                      at least 45                 -16.96    -11.45    0.11      schematic
-power, hits at 1 MHz, mW                                   at most 4                             3.656               schematic
-CAL ladder non-linearity, % of 8 pC                        at most 0.5 (stretch)                 0.1561              schematic
-STROBE pedestal in test mode, ns                                                                 504.2               schematic
-integrator alone, INL, %                                   at most 1.5                 0.5339    0.5952    0.842     extracted
-model gain, ns/pC                                                                      4.626     4.626     5.026     model
-model pedestal W0, ns                                                                  500.2     503.7     566.2     model
-model against transistors, widths at 2 and 50 pC, %        at most 2                   0.1392    0.1392    0.7779    model
-model's speed against transistors, same record                                         1415      1538      1719      model
-logic bench, failed checks                                 0                                     0                   logic
-outputs unknown after reset                                0                                     0                   logic
-sequencer's routing markers                                0                                     0                   routed
-sequencer's setup slack, slow and fast, ns                 at least 0                            1.003               routed
-sequencer's hold slack, slow and fast, ns                  at least 0                            0.119               routed
-trigger offset at IN, sigma of 50 samples, mV              at most 0.5                           0.3323              schematic
-=========================================================  ==========================  ========  ========  ========  =========
+================================================================  ==========================  =========  ========  =======  =========
+Parameter                                                         Limit                       Min        Typ       Max      View
+================================================================  ==========================  =========  ========  =======  =========
+gain, ns/pC                                                                                   4.6        4.6       4.89     schematic
+pedestal W0 (line at 0 pC), ns                                                                482.1      501       567.8    schematic
+width at 50 pC, ns                                                                            717.4      729.6     810.1    schematic
+width at 50 pC, transistor channel of the model bench, ns         at most 840 (own row)       717.5      729.7     810.2    schematic
+INL, 0.5 to 50 pC, % of full scale                                at most 1.5 (0.75 stretch)  0.4868     0.6131    0.9208   schematic
+10 pC read back through the 2 and 50 pC line, pC                  at most 0.3                 0.00573    0.1388    0.2589   schematic
+OUT rise after the 2 pC pulse starts, ns                          at most 15                  9.668      9.668     9.871    schematic
+spread of 2 pC readings over four clock phases, pC                at most 0.05 (own row)      0.02017    0.02017   0.03848  schematic
+2 pC hit 1.0 us after 50 pC, shift, pC                            at most 0.1                 0.005523   0.01205   0.01205  schematic
+2 pC hit 10 ns after ready, shift, pC                             at most 0.1 (own row)       0.01383    0.02295   0.02308  schematic
+50 pC hit 430 ns into a 2 pC conversion, shift, pC                at most 0.1 (own row)       0.01964    0.01978   0.02694  schematic
+2 pC hit 1.0 us after 500 pC, shift, pC                           at most 0.1 (own row)       0.04076    0.05004   0.05132  schematic
+input-referred charge noise (.noise estimate), pC rms             at most 0.05                0.07689    0.09055   0.09055  schematic
+2 pC shift under 20 mVpp 50 MHz ripple on VDD, pC                 at most 0.1                 0.05095    0.05649   0.08972  schematic
+false triggers under that ripple                                  0                           0          0         0        schematic
+2 pC shift from a 1 V CAL step, test mode off, pC                 at most 0.05                0.01277    0.01402   0.0156   schematic
+2 pC shift from TEST rising inside the conversion, pC             at most 0.05 (own row)      0.01802    0.01808   0.01926  schematic
+CAL switch off-state coupling, fF                                 at most 10 (own row)        0.07111    0.07945   0.08742  schematic
+first 2 pC hit after power-up, error, pC                          at most 0.1                 0.007893   0.008545  0.01388  schematic
+2 pC at the power-up time after a 1 us ramp, against settled, pC  at most 0.1 (own row)       0.001739   0.02115   0.04195  schematic
+the same after a 20 us ramp, pC                                   at most 0.1 (own row)       0.001018   0.00836   0.01278  schematic
+the same after 2 us with VDD at 0 V, pC                           at most 0.1 (own row)       0.0006466  0.009695  0.01933  schematic
+least phase margin of every loop, deg                             at least 45                 -16.92     -11.55    0.04     schematic
+power, hits at 1 MHz, mW                                          at most 4                              3.663              schematic
+CAL ladder non-linearity, % of 8 pC                               at most 0.5 (stretch)                  0.1347             schematic
+STROBE pedestal in test mode, ns                                                                         500.5              schematic
+integrator alone, INL, %                                          at most 1.5                 0.5035     0.5852    0.8271   extracted
+model gain, ns/pC                                                                             4.595      4.595     5.016    model
+model pedestal W0, ns                                                                         482.8      500       564.9    model
+model against transistors, widths at 2 and 50 pC, %               at most 2                   0.1401     0.1401    0.7687   model
+model's speed against transistors, same record                                                1158       1997      2006     model
+logic bench, failed checks                                        0                                      0                  logic
+outputs unknown after reset                                       0                                      0                  logic
+sequencer's routing markers                                       0                                      0                  routed
+sequencer's setup slack, slow and fast, ns                        at least 0                             1.003              routed
+sequencer's hold slack, slow and fast, ns                         at least 0                             0.119              routed
+trigger offset at IN, sigma of 50 samples, mV                     at most 0.5                            0.3323             schematic
+================================================================  ==========================  =========  ========  =======  =========
 
 The model's speed is its CPU time on the 2 and 50 pC record (least of three runs) against the
-transistor channel's on the same record, 130 to 143 CPU seconds for 2.45 us with eight benches
+transistor channel's on the same record, 53 to 58 CPU seconds for 2.45 us with eight benches
 running at once. The logic rows come
 from Icarus runs of the sequencer inside the model, and the flow rows from the routed sequencer
 at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % derates.
@@ -203,8 +206,8 @@ Overload
 --------
 
 A hit beyond full scale holds OUT to the window bound, 840 to 850 ns after DISC, for charges up
-to ten times full scale (500 pC), and the channel reads a 2 pC hit 1.0 us later within 0.048,
-0.084 and 0.010 pC at typical, slow and fast (pileup bench, schematic, the sign-off run).
+to ten times full scale (500 pC), and the channel reads a 2 pC hit 1.0 us later within 0.050,
+0.051 and 0.041 pC at typical, slow and fast (pileup bench, schematic, the sign-off run).
 Records outside CI read 2 pC hits 1, 4 and 8 us after such a hit, and the first is already
 within 0.1 pC at every corner (``make overload-recovery``). Above 500 pC the front end is driven
 out of its input range: a 1000 pC hit reads shorter than a 500 pC hit and at fast its OUT rises
@@ -264,10 +267,10 @@ Charge resolution
 -----------------
 
 The model carries no noise, so ``make model-resolution`` adds the .noise estimate of the noise
-bench at typical (0.090 pC rms, schematic) to each reading as a seeded Gaussian sample. 2,000
+bench at typical (0.091 pC rms, schematic) to each reading as a seeded Gaussian sample. 2,000
 lone hits at 0.5, 2 and 50 pC on the model at typical, read through the model's own line from
-0.5 to 50 pC, with the model and noise runs of the fresh-clone sign-off run on c83dbc8, give
-means of 0.496, 2.002 and 49.997 pC and a sigma of 0.091, 0.089 and 0.089 pC
+0.5 to 50 pC, with the model and noise runs of the fresh-clone sign-off run on f836d5f, give
+means of 0.495, 2.002 and 49.996 pC and a sigma of 0.091, 0.090 and 0.090 pC
 (doc/charge_resolution.png). The offsets from the true charge are the model's
 non-linearity at those points. The sigma is the specification's noise figure, which the channel
 misses (see Known limits).
@@ -293,13 +296,13 @@ residual        at most 0.5 % of 8 pC                       the CAL ladder row
 gain            above 0                                     width is the only reading
 ==============  ==========================================  =============================
 
-On the ladder bench at typical (schematic, the fresh-clone sign-off run on c83dbc8) the tester
-reads a gain of 4.668 ns/pC, an intercept of 504.33 ns and a STROBE pedestal of 504.24 ns, so
-the CAL switch adds 0.018 pC. The largest residual is 0.156 % of 8 pC and the 50 pC width
-738 ns, and the channel passes (doc/cal_ladder_fit.png, from ``make tester-fit`` and ``make
-ladder-png`` on that run). The ladder's gain is 0.9 % above the slope of the whole range
-(4.626 ns/pC, inl bench), because the front end compresses towards full scale. A 50 pC hit
-(734.6 ns at typical, func bench) read through the ladder's pedestal and gain reads 49.3 pC, so a
+On the ladder bench at typical (schematic, the fresh-clone sign-off run on f836d5f) the tester
+reads a gain of 4.649 ns/pC, an intercept of 500.56 ns and a STROBE pedestal of 500.53 ns, so
+the CAL switch adds 0.005 pC. The largest residual is 0.135 % of 8 pC and the 50 pC width
+733 ns, and the channel passes (doc/cal_ladder_fit.png, from ``make tester-fit`` and ``make
+ladder-png`` on that run). The ladder's gain is 1.1 % above the slope of the whole range
+(4.600 ns/pC, inl bench), because the front end compresses towards full scale. A 50 pC hit
+(729.6 ns at typical, func bench) read through the ladder's pedestal and gain reads 49.3 pC, so a
 tester that needs full scale to
 better than 3 % adds a large CAL step or uses the characterised line.
 
@@ -309,17 +312,17 @@ Known limits
 These figures are not met in this version, and stand on the project's pending list with their
 reasons.
 
-- Noise: 0.090 pC rms at typical and 0.076 pC at slow (.noise estimate, schematic, the sign-off
+- Noise: 0.091 pC rms at typical and 0.077 pC at slow (.noise estimate, schematic, the sign-off
   run) against 0.05 pC rms. The V/I's own devices lead, then the ladder's sampled level, the
   LNA with its resistors and the filter.
 - The reset amplifier's loop is unstable while its slew boost conducts (least phase margin
-  -11.45, 0.11 and -16.96 degrees at typical, slow and fast), after a large hit; every other loop
-  keeps 52 degrees or more.
+  -11.55, 0.04 and -16.92 degrees at typical, slow and fast), after a large hit; every other loop
+  keeps 51 degrees or more.
 - Above 500 pC the reading falls as the charge grows (see Overload).
 - Under mismatch W0 spreads by about 19 ns sigma, and at fast a sample's W0 came within the
   width comparator's delay of ARM; VTH must be trimmed on each channel to 1.5 mV above its own
   trip point, since 2 of 20 samples at typical trip past the untrimmed level.
-- INL misses the 0.75 % stretch goal at slow (0.93 %).
+- INL misses the 0.75 % stretch goal at slow (0.92 %).
 - A 30 mV supply step inside a conversion moves its reading by about 0.33 pC.
 
 Curves
@@ -342,9 +345,9 @@ Curves
 .. figure:: charge_resolution.png
 
    Readings of 0.5, 2 and 50 pC on the model with the .noise estimate added as seeded Gaussian
-   samples (model, 156fb15).
+   samples (model, from the sign-off run's model and noise runs).
 
 .. figure:: qtc_integrator_layout.png
 
-   The integrator's layout, 106,115 (``signoff run signoff/qtc_integrator.toml`` in the sign-off
-   run) um2.
+   The integrator's layout, 217,546 um2 (``signoff run signoff/qtc_integrator.toml`` in the
+   sign-off run).

@@ -677,11 +677,11 @@ Power-up on a supply detector
    to 22 us after the level is reached, and qtc_vref takes the second as PWRUP, so there is one
    detector in the channel. After VDD had been at 0 V for 2 us and came back in 1 us, both
    timers ran their full length again. The VMID switch is 0.5u/0.13u.
-   With the power-up time at 25 us the same runs read the first 2 pC hit 0.020, 0.004 and
-   0.044 pC low at typical, slow and fast after a 1 us ramp, 0.006, 0.000 and 0.011 pC after a
-   20 us ramp, and 0.009, 0.003 and 0.019 pC after the 2 us dropout (``signoff sim``,
-   2026-12-23, extracted integrator). The benches hold RST_N low and the clock stopped until
-   0.5 us before the first hit, so a conversion that the supply might start is not in them.
+   With the power-up time at 25 us the first 2 pC hit reads 0.021, 0.002 and 0.042 pC off the
+   settled channel's at typical, slow and fast after a 1 us ramp, 0.008, 0.001 and 0.013 pC after
+   a 20 us ramp, and 0.010, 0.001 and 0.019 pC after the 2 us dropout (startup bench, fresh-clone
+   sign-off run on f836d5f). The benches hold RST_N low and the clock stopped until 0.5 us
+   before the first hit, so a conversion that the supply might start is not in them.
 
    The first sign-off run of the change failed three rows at fast that had held: the CAL step
    (0.0507 pC), the clock phase (0.0602 pC) and the TEST edge (0.0588 pC). Each 2 pC hit read
@@ -697,7 +697,7 @@ Power-up on a supply detector
    (sign-off run); in the bias rows, where the old timer was, it is -16.92 deg at fast again.
 
    The change has costs. With the mirrors' ratio no longer pulled down by the leakage, W0 at fast
-   is 17 ns shorter (the settled 2 pC width 491 ns against 509), which narrows the lower edge of
+   is 17.6 ns shorter (the settled 2 pC width 491.4 ns against 509.0), which narrows the lower edge of
    the window under mismatch (signoff/pending). The integrator's bounding box grew from 106,120
    to 217,546 um2, mostly for the 40 pF capacitor in the passives row, and the detector draws
    about 3 uA.
@@ -766,8 +766,9 @@ bench (each block's share), the block benches and the stability bench.
 3. Both, with the 1:4 ladder and with the offset correction of finding 34 in the channel:
    0.0838 pC at typical and 0.0695 at slow (sign-off run on 66c4b4b), the correction's held
    level adding 0.013 pC; without the correction 0.0807 and 0.0667 (sign-off run on 300c05b).
-   The correction and the ladder are left out, which gives 0.0899 pC at typical and 0.0762 at
-   slow (noise bench on 300c05b with the 1:8 ladder) in the table below.
+   The correction and the ladder are left out, which gave 0.0899 pC at typical and 0.0762 at
+   slow (noise bench on 300c05b with the 1:8 ladder). With the bias filter of the power-up
+   change the sign-off run on f836d5f gives 0.0906 and 0.0769 (the table below).
 
 What is left, at typical: the V/I's own devices, the ladder, the LNA and the discharge. The follower inputs
 put 15 pA/rtHz each onto Cint at 10 kHz, and the 1:2 mirror's followers carry more current than
@@ -780,24 +781,25 @@ with a lower noise floor than the 50 ohm termination allows at this power. The r
 
 Each block's share of the noise and its current, before (ab98ba3) and as it now stands. The
 shares are .noise estimates from the noise bench with the integrator extracted, in the sign-off
-run of ab98ba3 and a noise bench run on the design as it now stands. The currents are each block's
-VDD pin at rest (reset on, no signal), from the supplies record (``make supplies``, schematic)
-at typical. qtc_decap's MOS capacitors draw 38 uA of gate leakage at typical and 358 uA at fast.
+runs of ab98ba3 and f836d5f. The currents are each block's VDD pin at rest (reset on, no signal),
+from the supplies record (``make supplies``, schematic) at typical, made before the power-up
+detector went in (it adds about 3 uA). qtc_decap's MOS capacitors draw 38 uA of gate leakage at
+typical and 358 uA at fast.
 
    ===============================  ===============  ===============  ===============
    Block                            Share typ, pC    Share slow, pC   Current typ, uA
    ===============================  ===============  ===============  ===============
-   qtc_integrator, V/I              0.0839 / 0.0578  0.0696 / 0.0462  314 / 394
-   qtc_integrator, discharge        0.0200 / 0.0199  0.0171 / 0.0166  (with the V/I)
-   qtc_integrator, reset (sampled)  0.0185 / 0.0185  0.0164 / 0.0162  (with the V/I)
-   qtc_lna                          0.0455 / 0.0346  0.0396 / 0.0300  1477 / 1477
+   qtc_integrator, V/I              0.0839 / 0.0574  0.0696 / 0.0461  314 / 394
+   qtc_integrator, discharge        0.0200 / 0.0155  0.0171 / 0.0134  (with the V/I)
+   qtc_integrator, reset (sampled)  0.0185 / 0.0184  0.0164 / 0.0161  (with the V/I)
+   qtc_lna                          0.0455 / 0.0346  0.0396 / 0.0301  1477 / 1477
    qtc_lpf                          0.0252 / 0.0250  0.0219 / 0.0216  617 / 617
-   qtc_vref, ladder (sampled)       0.0413 / 0.0413  0.0390 / 0.0384  123 / 123
-   qtc_bias                         0.0184 / 0.0185  0.0148 / 0.0145  69 / 69
-   qtc_wcomp                        0.0114 / 0.0114  0.0093 / 0.0091  73 / 73
+   qtc_vref, ladder (sampled)       0.0413 / 0.0412  0.0390 / 0.0383  123 / 123
+   qtc_bias                         0.0184 / 0.0260  0.0148 / 0.0206  69 / 69
+   qtc_wcomp                        0.0114 / 0.0113  0.0093 / 0.0091  73 / 73
    qtc_disc                                                           270 / 270
    qtc_decap                                                          38 / 38
-   channel                          0.1125 / 0.0899  0.0963 / 0.0762  2982 / 3061
+   channel                          0.1125 / 0.0906  0.0963 / 0.0769  2982 / 3061
    ===============================  ===============  ===============  ===============
 
 Currents into Cint of the integrator's devices and its bias, from the noise bench's device
@@ -1605,5 +1607,12 @@ CPU budget
    2026-12-22): the integrator's 22 more devices (the V/I's 1:2 mirror, its folds and their
    units) cost about 11 %. In the d8029b4 run the same bench took 323 s beside seven others,
    against 176 s in the a9baeb7 run, so most of the rise is the machine running eight benches at
-   once more slowly than on the earlier day, which no commit sets. The wall and the CPU time stay
-   on signoff/pending (ci-time) until the runs are cut.
+   once more slowly than on the earlier day, which no commit sets.
+
+   The start-up bench now runs the settled channel and three power-up records of 29, 46 and
+   29 us, with the clock stopped while RST_N holds the sequencer. It took 230 to 257 s a corner
+   in the fresh-clone ``.ci/run`` on f836d5f, which took 15.4 minutes and 5,305 CPU seconds in
+   all, with func at 135 to 150 s beside seven others against 323 s in the d8029b4 run, so the
+   machine ran about twice as fast
+   as on 2026-12-22, and the run is within both aims. The margin depends on the machine's speed,
+   which differed by a factor of two between these runs.

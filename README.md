@@ -27,10 +27,8 @@ lets a production tester read the pedestal and the gain.
 
 Every channel figure below is from the schematic with the integrator extracted from its drawn
 layout (transistors, kit resistors and capacitors, estimated wire loads between blocks, the
-sequencer in Icarus). All of them come from one sign-off run of 2026-12-22 in a fresh clone with
-an empty HOME (`.ci/run`, which runs `make test`, on c83dbc8). The fresh-clone run on d8029b4
-(the planted fault mended) printed every bench figure the same, all but the CPU times and the
-model's speed. The integrator's own row is from
+sequencer in Icarus). All of them come from one sign-off run of 2026-12-23 in a fresh clone with
+an empty HOME (`.ci/run`, which runs `make test`, on f836d5f). The integrator's own row is from
 the same run's `signoff run signoff/qtc_integrator.toml`, on the extracted layout driven by the
 kit-built LNA and filter. The model rows compare the real-number model, with its parameters from
 block benches at the same corner, with a transistor channel run; the logic rows are Icarus runs
@@ -42,28 +40,31 @@ as min, typical and max with the view of each.
 
 | Row | Limit | Typical | Slow | Fast | Met |
 |---|---|---|---|---|---|
-| 10 pC read back through the 2 and 50 pC line (func.q10_err_pc) | 0.3 pC | 0.146 | 0.264 | 0.017 | yes |
+| 10 pC read back through the 2 and 50 pC line (func.q10_err_pc) | 0.3 pC | 0.139 | 0.259 | 0.006 | yes |
 | OUT rise after the 2 pC pulse starts (func.lead_ns) | 15 ns | 9.67 | 9.87 | 9.83 | yes |
-| INL, 0.5 to 50 pC, share of full scale (inl.inl_pct) | 1.5 % (0.75 stretch) | 0.617 | 0.930 | 0.507 | yes (stretch no) |
-| 2 pC hit 1.0 us after 50 pC (pileup.dq_pc) | 0.1 pC | 0.002 | 0.005 | 0.016 | yes |
-| 2 pC hit 10 ns after the channel is ready (own row, pileup.ready_dq_pc) | 0.1 pC | 0.014 | 0.005 | 0.065 | yes |
-| 50 pC hit 430 ns into a 2 pC conversion (own row, pileup.late_dq_pc) | 0.1 pC | 0.010 | 0.006 | 0.021 | yes |
-| 2 pC hits at four clock phases, spread (own row, func.spread_pc) | 0.05 pC | 0.014 | 0.037 | 0.034 | yes |
-| TEST rising 0.3 us into a 2 pC conversion (own row, calisol.testedge_dq_pc) | 0.05 pC | 0.004 | 0.006 | 0.011 | yes |
-| 2 pC hit 1.0 us after a 500 pC hit (own row, pileup.overload_dq_pc) | 0.1 pC | 0.031 | 0.030 | 0.023 | yes |
-| input-referred charge noise, .noise estimate (noise.q_rms_pc) | 0.05 pC | 0.090 | 0.076 |  | no |
+| INL, 0.5 to 50 pC, share of full scale (inl.inl_pct) | 1.5 % (0.75 stretch) | 0.613 | 0.921 | 0.487 | yes (stretch no) |
+| 2 pC hit 1.0 us after 50 pC (pileup.dq_pc) | 0.1 pC | 0.012 | 0.010 | 0.006 | yes |
+| 2 pC hit 10 ns after the channel is ready (own row, pileup.ready_dq_pc) | 0.1 pC | 0.023 | 0.023 | 0.014 | yes |
+| 50 pC hit 430 ns into a 2 pC conversion (own row, pileup.late_dq_pc) | 0.1 pC | 0.020 | 0.020 | 0.027 | yes |
+| 2 pC hits at four clock phases, spread (own row, func.spread_pc) | 0.05 pC | 0.020 | 0.038 | 0.032 | yes |
+| TEST rising 0.3 us into a 2 pC conversion (own row, calisol.testedge_dq_pc) | 0.05 pC | 0.018 | 0.018 | 0.019 | yes |
+| 2 pC hit 1.0 us after a 500 pC hit (own row, pileup.overload_dq_pc) | 0.1 pC | 0.050 | 0.051 | 0.041 | yes |
+| input-referred charge noise, .noise estimate (noise.q_rms_pc) | 0.05 pC | 0.091 | 0.077 |  | no |
 | trigger offset sigma at IN, 50 samples (offset.trip_mv) | 0.5 mV | 0.332 |  |  | yes |
-| 2 pC shift under 20 mVpp 50 MHz VDD ripple (psrr.dq_pc) | 0.1 pC | 0.045 | 0.077 | 0.037 | yes |
+| 2 pC shift under 20 mVpp 50 MHz VDD ripple (psrr.dq_pc) | 0.1 pC | 0.056 | 0.090 | 0.051 | yes |
 | false triggers under the same ripple (psrr.false_hits) | 0 | 0 | 0 | 0 | yes |
-| 2 pC shift from a 1 V CAL step, test mode off (calisol.dq_pc) | 0.05 pC | 0.004 | 0.008 | 0.004 | yes |
+| 2 pC shift from a 1 V CAL step, test mode off (calisol.dq_pc) | 0.05 pC | 0.014 | 0.016 | 0.013 | yes |
 | CAL T-switch off-state coupling, net (own row, cal_block.off_ff) | 10 fF | 0.079 | 0.087 | 0.071 | yes |
 | power, hits at 1 MHz (power.total_mw) | 4 mW | 3.66 |  |  | yes |
-| least phase margin of every loop (stability.pm_min_deg) | 45 deg | -11.45 | 0.110 | -16.96 | no |
-| first 2 pC hit after the power-up time (startup.first_hit_err_pc) | 0.1 pC | 0.083 | 0.016 | 0.323 | no |
-| CAL ladder non-linearity (ladder.nonlin_pct, stretch) | 0.5 % | 0.156 |  |  | yes |
-| the integrator alone, INL (integrator.inl_pct, extracted) | 1.5 % | 0.595 | 0.842 | 0.534 | yes |
-| model against transistors, widths at 2 and 50 pC (model.width_err_pct) | 2 % | 0.139 | 0.778 | 0.712 | yes |
-| 50 pC width of the model bench's transistor channel (own row, model.tran_w50_ns) | 840 ns | 734.7 | 811.8 | 741.8 | yes |
+| least phase margin of every loop (stability.pm_min_deg) | 45 deg | -11.55 | 0.04 | -16.92 | no |
+| first 2 pC hit after the power-up time (startup.first_hit_err_pc) | 0.1 pC | 0.009 | 0.014 | 0.008 | yes |
+| 2 pC hit at the power-up time after a 1 us ramp, against the settled channel (own row, startup.ramp_err_pc) | 0.1 pC | 0.021 | 0.002 | 0.042 | yes |
+| the same after a 20 us ramp (own row, startup.slow_ramp_err_pc) | 0.1 pC | 0.008 | 0.001 | 0.013 | yes |
+| the same after VDD at 0 V for 2 us (own row, startup.dropout_err_pc) | 0.1 pC | 0.010 | 0.001 | 0.019 | yes |
+| CAL ladder non-linearity (ladder.nonlin_pct, stretch) | 0.5 % | 0.135 |  |  | yes |
+| the integrator alone, INL (integrator.inl_pct, extracted) | 1.5 % | 0.585 | 0.827 | 0.503 | yes |
+| model against transistors, widths at 2 and 50 pC (model.width_err_pct) | 2 % | 0.140 | 0.769 | 0.607 | yes |
+| 50 pC width of the model bench's transistor channel (own row, model.tran_w50_ns) | 840 ns | 729.7 | 810.2 | 717.5 | yes |
 | failed checks of the logic bench on the model (logic.failures) | 0 | 0 |  |  | yes |
 | outputs unknown after reset in Icarus (logic.reset_unknown) | 0 | 0 |  |  | yes |
 | routing markers of the sequencer (flow.route_violations) | 0 | 0 |  |  | yes |
@@ -71,11 +72,11 @@ as min, typical and max with the view of each.
 | worst hold slack at slow and fast, 5 % derate (flow.hold_slack_ns) | 0 ns | 0.119 |  |  | yes |
 
 The integrator bench also prints XMF1's drain-source voltage less its saturation voltage at the
-50 pC peak: 179 mV at typical, 5.5 mV at slow and 385 mV at fast. Every loop keeps 52 deg or more
+50 pC peak: 179 mV at typical, 5.5 mV at slow and 381 mV at fast. Every loop keeps 51 deg or more
 except the reset amplifier while its slew boost conducts, with 100 to 250 uA drawn from Cint,
 where a transient oscillates at 26 MHz (design notes, loop stability). The model runs the 2 and
-50 pC record 1,415 to 1,719 times faster than the transistor channel on the same record (model.speedup,
-the model's CPU time the least of three runs against the transistor run's, 130 to 143 CPU seconds
+50 pC record 1,158 to 2,006 times faster than the transistor channel on the same record (model.speedup,
+the model's CPU time the least of three runs against the transistor run's, 53 to 58 CPU seconds
 for 2.45 us, eight benches running at once), and its longest record, 4,000 Poisson hits, took
 66 CPU seconds (make model-rate on 156fb15). The logic bench
 makes 997 checks on the model (design notes, sequencer). The flow's slack is at the slow
@@ -98,8 +99,9 @@ the 444 ns budget of ARM plus the width comparator; a 0.5 pC hit there has Cint 
 about 1 ns after ARM. Both stand in signoff/pending.
 
 The integrator's layout (doc/qtc_integrator_layout.png, from `make layout-png`) measures
-106,120 um2 (`signoff run signoff/qtc_integrator.toml` in the fresh-clone run on c4383a3), with Cint's nine MIM units over the
-transistor rows.
+217,546 um2 (`signoff run signoff/qtc_integrator.toml` in the fresh-clone run on f836d5f), with Cint's nine MIM units over the
+transistor rows and the bias filter's 40 pF in nine more above them.
+
 ## How it works
 
 The anode is terminated in 50 ohm to VMID (0.35 V) and DC-coupled, so the baseline does not move
@@ -215,10 +217,10 @@ the steps alone. `make tester-fit` writes the record of a ladder run and passes 
 tester. It takes the folder of `signoff sim signoff/ibaqt.toml ladder --corner typ --out DIR` as
 `LADDER_RUN=DIR` (build/ladder_typ by default).
 
-In the fresh-clone run on c83dbc8 (schematic with the extracted integrator, 2026-12-22) the
-tester reads a gain of 4.668 ns/pC, an intercept of 504.33 ns and a STROBE pedestal of
-504.24 ns from the ladder bench at typical, so the CAL switch adds 0.018 pC. The largest
-residual is 0.156 % of 8 pC (ladder.nonlin_pct, the same figure) and the 50 pC width 738 ns,
+In the fresh-clone run on f836d5f (schematic with the extracted integrator, 2026-12-23) the
+tester reads a gain of 4.649 ns/pC, an intercept of 500.56 ns and a STROBE pedestal of
+500.53 ns from the ladder bench at typical, so the CAL switch adds 0.005 pC. The largest
+residual is 0.135 % of 8 pC (ladder.nonlin_pct, the same figure) and the 50 pC width 733 ns,
 and the channel passes. doc/cal_ladder_fit.png is drawn from that record by
 `make ladder-png`. tests/cases/ladder_typ.txt is the record of an earlier run of the same deck
 (e4c4c82, circuits before the noise changes: 4.598 ns/pC, 0.049 %), which the tester's test keeps.
@@ -234,7 +236,7 @@ and the channel passes. doc/cal_ladder_fit.png is drawn from that record by
 | V/I output mirror 1:1 with 850 ohm | 1:2 with 405 ohm, follower inputs 320u/1u, folds on 30 uA | the followers' bias reaches Cint at half weight (design notes: V/I output mirror 1:2) |
 | ARM steers the V/I's signal off Cint | ARM gates the V/I's input to VMID | the zero-input current stays on Cint with no steering at all (design notes: pedestal current followed the clock phase) |
 | reset amplifier's pair in qtc_vref, its outputs in qtc_integrator | the whole amplifier in qtc_integrator | its inputs, CINT and VSTART, are integrator ports already, and the gate lines stay short |
-| VSTART - VREF from VMID through a ratio | 0.952 VMID from VMID filtered over 40 us, ladder on a degenerated 1:4 mirror whose copy gate is filtered over 12 us, VREF 0.27 V, VSTART 0.6 V | W0 centred between ARM and the window bound, VSTART stiff against the reset pair's kicks, the ladder deaf to the VMID pin's recovery after an overload, and the mirror's diode kept out of the sampled levels (design notes: ladder mirror of 1:8) |
+| VSTART - VREF from VMID through a ratio | 0.952 VMID from VMID filtered over 20 us, ladder on a cascoded 1:8 mirror, VREF 0.27 V, VSTART 0.6 V | W0 centred between ARM and the window bound, VSTART stiff against the reset pair's kicks, and the ladder deaf to the VMID pin's recovery after an overload (design notes: ladder mirror of 1:8) |
 | about 1 nF behind at least 0.4 ohm | 1.2 nF behind 1.0 ohm | with 0.4 ohm the pin swung 21.7 mVpp, wider than the source |
 | power-up time at most 5 us | 25 us from VDD at its level | the VMID pin's recovery after the unpowered channel's draw, and a bias filter of 100 kOhm and 40 pF whose leakage offset settles in 4 us (design notes: power-up on a supply detector) |
 | the model solves the LPF, the integrator and both comparators on a 0.1 ns step | 0.1 ns while the input moves and for 20 ns after, 2 ns through the filter's tail, and the exact exponential of Cint between events | a fixed 0.1 ns step in Icarus ran the 2 and 50 pC record only about 190 times faster than the transistors; the widths moved by 0.04 ns at most (design notes: channel model) |
