@@ -109,7 +109,7 @@ gain, ns/pC                                                                     
 pedestal W0 (line at 0 pC), ns                                                                482.1      501       567.8    schematic
 width at 50 pC, ns                                                                            717.4      729.6     810.1    schematic
 width at 50 pC, transistor channel of the model bench, ns         at most 840 (own row)       717.5      729.7     810.2    schematic
-INL, 0.5 to 50 pC, % of full scale                                at most 1.5 (0.75 stretch)  0.4868     0.6131    0.9208   schematic
+INL from the least-squares line, 0.5 to 50 pC, % of full scale    at most 1.5 (0.75 stretch)  0.4868     0.6131    0.9208   schematic
 10 pC read back through the 2 and 50 pC line, pC                  at most 0.3                 0.00573    0.1388    0.2589   schematic
 OUT rise after the 2 pC pulse starts, ns                          at most 15                  9.668      9.668     9.871    schematic
 spread of 2 pC readings over four clock phases, pC                at most 0.05 (own row)      0.02017    0.02017   0.03848  schematic
@@ -131,7 +131,7 @@ least phase margin of every loop, deg                             at least 45   
 power, hits at 1 MHz, mW                                          at most 4                              3.663              schematic
 CAL ladder non-linearity, % of 8 pC                               at most 0.5 (stretch)                  0.1347             schematic
 STROBE pedestal in test mode, ns                                                                         500.5              schematic
-integrator alone, INL, %                                          at most 1.5                 0.5035     0.5852    0.8271   extracted
+integrator alone, INL from the least-squares line, %              at most 1.5                 0.5035     0.5852    0.8271   extracted
 model gain, ns/pC                                                                             4.595      4.595     5.016    model
 model pedestal W0, ns                                                                         482.8      500       564.9    model
 model against transistors, widths at 2 and 50 pC, %               at most 2                   0.1401     0.1401    0.7687   model
@@ -321,8 +321,12 @@ reasons.
 - Above 500 pC the reading falls as the charge grows (see Overload).
 - Under mismatch W0 spreads by about 19 ns sigma, and at fast a sample's W0 came within the
   width comparator's delay of ARM; VTH must be trimmed on each channel to 1.5 mV above its own
-  trip point, since 2 of 20 samples at typical trip past the untrimmed level.
-- INL misses the 0.75 % stretch goal at slow (0.92 %).
+  trip point, since 2 of 20 samples at typical trip past the untrimmed level. At ff, 1.32 V and
+  -20 C, conversions fail under mismatch: a sample's W0 falls under ARM, so its 0.5 pC hit runs
+  to the window bound, and another sample's 50 pC hit runs to the bound.
+- INL misses the 0.75 % stretch goal at slow (0.92 %), at ff, 1.08 V, 85 C and at ss, 1.32 V,
+  -20 C. At ss, 1.08 V and 85 C it fails the 1.5 % limit, and a 10 pC hit read back through the
+  2 and 50 pC line fails 0.3 pC.
 - A 30 mV supply step inside a conversion moves its reading by about 0.33 pC.
 
 Curves

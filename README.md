@@ -42,7 +42,7 @@ as min, typical and max with the view of each.
 |---|---|---|---|---|---|
 | 10 pC read back through the 2 and 50 pC line (func.q10_err_pc) | 0.3 pC | 0.139 | 0.259 | 0.006 | yes |
 | OUT rise after the 2 pC pulse starts (func.lead_ns) | 15 ns | 9.67 | 9.87 | 9.83 | yes |
-| INL, 0.5 to 50 pC, share of full scale (inl.inl_pct) | 1.5 % (0.75 stretch) | 0.613 | 0.921 | 0.487 | yes (stretch no) |
+| INL from the least-squares line, 0.5 to 50 pC, share of full scale (inl.inl_pct) | 1.5 % (0.75 stretch) | 0.613 | 0.921 | 0.487 | yes (stretch no) |
 | 2 pC hit 1.0 us after 50 pC (pileup.dq_pc) | 0.1 pC | 0.012 | 0.010 | 0.006 | yes |
 | 2 pC hit 10 ns after the channel is ready (own row, pileup.ready_dq_pc) | 0.1 pC | 0.023 | 0.023 | 0.014 | yes |
 | 50 pC hit 430 ns into a 2 pC conversion (own row, pileup.late_dq_pc) | 0.1 pC | 0.020 | 0.020 | 0.027 | yes |
@@ -62,7 +62,7 @@ as min, typical and max with the view of each.
 | the same after a 20 us ramp (own row, startup.slow_ramp_err_pc) | 0.1 pC | 0.008 | 0.001 | 0.013 | yes |
 | the same after VDD at 0 V for 2 us (own row, startup.dropout_err_pc) | 0.1 pC | 0.010 | 0.001 | 0.019 | yes |
 | CAL ladder non-linearity (ladder.nonlin_pct, stretch) | 0.5 % | 0.135 |  |  | yes |
-| the integrator alone, INL (integrator.inl_pct, extracted) | 1.5 % | 0.585 | 0.827 | 0.503 | yes |
+| the integrator alone, INL from the least-squares line (integrator.inl_pct, extracted) | 1.5 % | 0.585 | 0.827 | 0.503 | yes |
 | model against transistors, widths at 2 and 50 pC (model.width_err_pct) | 2 % | 0.140 | 0.769 | 0.607 | yes |
 | 50 pC width of the model bench's transistor channel (own row, model.tran_w50_ns) | 840 ns | 729.7 | 810.2 | 717.5 | yes |
 | failed checks of the logic bench on the model (logic.failures) | 0 | 0 |  |  | yes |
@@ -96,7 +96,9 @@ discriminator's offset puts its trip point past VTH's 1.5 mV, so DISC stays high
 is to be trimmed on each channel, 1.5 mV above its trip point, and one-off trimmed copies of
 those two runs convert. At fast, one of five samples (func, seed 2) has W0 near 432 ns, under
 the 444 ns budget of ARM plus the width comparator; a 0.5 pC hit there has Cint cross VREF
-about 1 ns after ARM. Both stand in signoff/pending.
+about 1 ns after ARM. At ff, 1.32 V and -20 C, conversions fail under mismatch: a sample's W0
+falls under ARM, so its 0.5 pC hit runs to the window bound, and another sample's 50 pC hit runs
+to the bound. These stand in signoff/pending.
 
 The integrator's layout (doc/qtc_integrator_layout.png, from `make layout-png`) measures
 217,546 um2 (`signoff run signoff/qtc_integrator.toml` in the fresh-clone run on f836d5f), with Cint's nine MIM units over the
