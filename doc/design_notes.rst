@@ -696,6 +696,16 @@ Power-up on a supply detector
    reset loop with its slew boost fell to -14.03, -2.27 and -19.83 deg at typical, slow and fast
    (sign-off run); in the bias rows, where the old timer was, it is -16.92 deg at fast again.
 
+   Rows that read later 2 pC hits against a first one moved. Each conversion leaves about 8 uV
+   on nbf through the discharge devices' gate-drain capacitance (probe decks at fast, schematic
+   and extracted), which the 4 us filter gathers over the next hits where the 20 us filter had
+   spread it out, so later hits read a little shorter. In the fresh-clone run on f836d5f the
+   supply-rejection figure is 0.056, 0.090 and 0.051 pC at typical, slow and fast (0.045, 0.077
+   and 0.037 on d8029b4), the CAL step 0.013 to 0.016 pC (0.004 to 0.008) and the TEST edge
+   0.018 to 0.019 pC (0.004 to 0.011), and every row still holds. Under the ripple alone the
+   idle levels of nbf, VSTART - VREF and CINT moved by 2 uV or less and the detector stayed
+   clear (probe deck at slow, extracted, not committed).
+
    The change has costs. With the mirrors' ratio no longer pulled down by the leakage, W0 at fast
    is 17.6 ns shorter (the settled 2 pC width 491.4 ns against 509.0), which narrows the lower edge of
    the window under mismatch (signoff/pending). The integrator's bounding box grew from 106,120
