@@ -37,14 +37,12 @@ def figures(folder, vdd):
     for case, path in CASES.items():
         power_up = run(folder, vdd, case, path)
         read = benches.settled_error(settled, power_up)
-        found[f"{case}_err_pc"] = read["err_pc"]
-        found[f"{case}_dq_pc"] = read["dq_pc"]
-        found[f"{case}_w2_ns"] = read["w2_ns"]
+        found.update({f"{case}_{name}": read[name] for name in ("err_pc", "dq_pc", "w2_ns")})
         found["false_hits"] += read["false_hits"]
-        found["settled_w2_ns"], found["ns_per_pc"] = read["settled_w2_ns"], read["ns_per_pc"]
         if case == "ramp":
             # the first hit after the ramp against the last of the same run
             found["first_hit_err_pc"] = benches.startup(*power_up)["first_hit_err_pc"]
+    found["settled_w2_ns"], found["ns_per_pc"] = read["settled_w2_ns"], read["ns_per_pc"]
     return {name: finite(name, value) for name, value in found.items()}
 
 

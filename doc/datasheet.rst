@@ -197,7 +197,10 @@ A supply detector in the integrator holds two timers at zero while VDD is below 
 slow, 0.74 V at typical and 0.40 V at fast. The integrator's bias filter stays bypassed for 8 to
 10 us after that, and the VMID filter in qtc_vref for 19 to 22 us, so a dropout below that level
 starts the sequence again. Most of the 25 us is the VMID pin's own recovery, because the
-unpowered channel draws 39 uA (typical) to 95 uA (fast) out of VMID.
+unpowered channel draws 39 uA (typical) to 95 uA (fast) out of VMID. The levels, times and
+currents of this paragraph come from one-off decks on the schematic with the extracted
+integrator (2026-12-23, not committed): a DC sweep of VDD, ramps with the sequencer left out,
+and the operating point with VDD at 0 V.
 
 The bench holds RST_N low until 0.5 us before its first hit. A conversion that the supply's rise
 starts when RST_N is released earlier ends at the window bound like any other.

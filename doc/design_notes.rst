@@ -646,55 +646,59 @@ Bias filter of 500 kOhm and 40 pF (undone)
 Power-up on a supply detector
    The bypass of both filters ended on a timer that a 0.15/40 um PMOS charged from VDD's first
    rise, whatever level VDD had reached, and the start-up bench compared its first hit with a
-   later one on the same settling curve. Read against the settled channel (the same corner's
-   2 pC hit on a run started from its operating point, ``startup`` bench, extracted
-   integrator, power-up time 4 us), the first 2 pC hit read 0.765, 0.088 and 3.31 pC low at
-   typical, slow and fast after a 1 us ramp; after a 20 us ramp it read 53.5, 53.2 and
-   52.0 pC high, since the bypass ended with VDD near 0.6 V; after VDD had been at 0 V for
-   2 us it read 19.9, 14.8 and 33.7 pC high, since the timer's node kept about 0.6 V through
-   the drop and the bypass did not act again.
+   later one on the same settling curve. Read against the settled channel (the same corner's 2
+   pC hit on a run started from its operating point, ``startup`` bench on 945729f, schematic
+   with the extracted integrator, power-up time 4 us), the first 2 pC hit read 0.765, 0.088 and
+   3.31 pC low at typical, slow and fast after a 1 us ramp; after a 20 us ramp it read 53.5,
+   53.2 and 52.0 pC high, since the bypass ended with VDD near 0.6 V; after VDD had been at 0 V
+   for 2 us it read 19.9, 14.8 and 33.7 pC high, since the timer's node kept about 0.6 V
+   through the drop and the bypass did not act again.
 
-   A probe of the 1 us ramp without the sequencer showed three parts. The mirrors' gates on nbf
-   (40 units of 2u/4u) draw 11 pA a unit at typical and 62 pA at ff and 85 C, so at rest nbf sat
-   0.92 mV (typical) and 3.83 mV (fast) below IBN across the 2 MOhm filter resistor, and after the
-   bypass nbf went there with 20 us; a width moves about 1 % for each mV of nbf. The unpowered
-   channel draws 39 uA (typical) to 95 uA (fast) out of VMID through the termination and the
-   LNA's feedback network, so the bench's pin (10 ohm, 1 uF) sat 0.39 to 0.95 mV low and came
-   back with its own 10 us after the supply rose, which moves VSTART - VREF through the ladder.
-   And the switch of the VMID filter, 2u/0.13u, left 0.1 mV on the 10 pF filter at turn-off.
+   Probe decks (schematic with the extracted integrator, 2026-12-23, not committed) of the ramp
+   without the sequencer, of one mirror unit and of the operating point showed three parts. The
+   mirrors' gates on nbf (40 units of 2u/4u) draw 11 pA a unit at typical and 62 pA at ff and
+   85 C, so at rest nbf sat 0.92 mV (typical) and 3.83 mV (fast) below IBN across the 2 MOhm
+   filter resistor, and after the bypass nbf went there with 20 us; a width moves about 1 % for
+   each mV of nbf. The unpowered channel draws 39 uA (typical) to 95 uA (fast) out of VMID
+   through the termination and the LNA's feedback network, so the bench's pin (10 ohm, 1 uF)
+   sat 0.39 to 0.95 mV low and came back with its own 10 us after the supply rose, which moves
+   VSTART - VREF through the ladder. And the switch of the VMID filter, 2u/0.13u, left 0.1 mV
+   on the 10 pF filter at turn-off.
 
-   The bias filter is now 100 kOhm and 40 pF. The noise bench (typical, schematic) gave 0.0898 pC
-   with 2 MOhm and 10 pF, 0.0905 with 100 kOhm and 40 pF, 0.0910 with 200 kOhm and 20 pF, 0.0914
-   with 500 kOhm and 10 pF, and 0.0956 with no filter. The leakage offset at fast is 0.20 mV
-   and settles with about 4 us. A supply detector (a PMOS diode and a divider of 0.86 into a
-   1u/1u NMOS against a 0.5u/8u PMOS pull-up) holds two timers at zero while VDD is below
-   0.96 V at slow, 0.74 V at typical and 0.40 V at fast (a DC sweep). A first cut with the
-   divider straight from VDD and a stronger NMOS never held them in DC at any corner: the NMOS
-   outran the pull-up at every supply, and only the timers' bias current, which needs the bias
-   chain up, kept them from running early. A 73 fF capacitor from VDD onto the detector's
-   output clears the timers when the supply returns within 0.1 us. The timers (90 nA from
-   pbias into 1.2 and 3.3 pF) end the bias filter's bypass 8 to 10 us and the VMID filter's 19
-   to 22 us after the level is reached, and qtc_vref takes the second as PWRUP, so there is one
-   detector in the channel. After VDD had been at 0 V for 2 us and came back in 1 us, both
-   timers ran their full length again. The VMID switch is 0.5u/0.13u.
-   With the power-up time at 25 us the first 2 pC hit reads 0.021, 0.002 and 0.042 pC off the
-   settled channel's at typical, slow and fast after a 1 us ramp, 0.008, 0.001 and 0.013 pC after
-   a 20 us ramp, and 0.010, 0.001 and 0.019 pC after the 2 us dropout (startup bench, fresh-clone
-   sign-off run on f836d5f). The benches hold RST_N low and the clock stopped until 0.5 us
-   before the first hit, so a conversion that the supply might start is not in them.
+   The bias filter is now 100 kOhm and 40 pF. The noise bench at typical (``signoff sim
+   --schematic``, 2026-12-23) gave 0.0898 pC with 2 MOhm and 10 pF, 0.0905 with 100 kOhm and 40
+   pF, 0.0910 with 200 kOhm and 20 pF, 0.0914 with 500 kOhm and 10 pF, and 0.0956 with no
+   filter. The leakage offset at fast is 0.20 mV and settles with about 4 us. A supply detector
+   (a PMOS diode and a divider of 0.86 into a 1u/1u NMOS against a 0.5u/8u PMOS pull-up) holds
+   two timers at zero while VDD is below 0.96 V at slow, 0.74 V at typical and 0.40 V at fast
+   (a DC sweep in a probe deck). A first cut with the divider straight from VDD and a stronger
+   NMOS never held them in DC at any corner: the NMOS outran the pull-up at every supply, and
+   only the timers' bias current, which needs the bias chain up, kept them from running early.
+   A 73 fF capacitor from VDD onto the detector's output clears the timers when the supply
+   returns within 0.1 us. The timers (90 nA from pbias into 1.2 and 3.3 pF) end the bias
+   filter's bypass 8 to 10 us and the VMID filter's 19 to 22 us after the level is reached, and
+   qtc_vref takes the second as PWRUP, so there is one detector in the channel. After VDD had
+   been at 0 V for 2 us and came back in 1 us, both timers ran their full length again. The
+   VMID switch is 0.5u/0.13u. With the power-up time at 25 us the first 2 pC hit reads 0.021,
+   0.002 and 0.042 pC off the settled channel's at typical, slow and fast after a 1 us ramp,
+   0.008, 0.001 and 0.013 pC after a 20 us ramp, and 0.010, 0.001 and 0.019 pC after the 2 us
+   dropout (startup bench, fresh-clone sign-off run on f836d5f). The benches hold RST_N low and
+   the clock stopped until 0.5 us before the first hit, so a conversion that the supply might
+   start is not in them.
 
-   The first sign-off run of the change failed three rows at fast that had held: the CAL step
-   (0.0507 pC), the clock phase (0.0602 pC) and the TEST edge (0.0588 pC). Each 2 pC hit read
-   about 0.1 ns longer than the one 1 us before it. The extracted IBN spine ran between VSTART
-   and RELEASE and beside CINT, with 21 to 22 fF to each, so CINT's ramp drew about 16 nA out of
-   IBN for the whole width and the 4 us filter carried 20 uV of it onto nbf at every hit, where
-   the 20 us filter had let a fifth through. IBN's spine now lies between VSS spines, and a VSS
-   spine parts VSTART from RELEASE: the couplings are 0.34 fF to CINT and 7.7 fF from VSTART to
-   RELEASE, and the three rows read 0.0148, 0.0405 and 0.0209 pC at fast (``signoff sim``,
-   extracted integrator). The layout script had also put the detector's and timers' devices
-   into the reset amplifier's rows, which moved its devices and wires, and the margin of the
-   reset loop with its slew boost fell to -14.03, -2.27 and -19.83 deg at typical, slow and fast
-   (sign-off run); in the bias rows, where the old timer was, it is -16.92 deg at fast again.
+   The first fresh-clone run of the change (b2e78f0) failed three rows at fast that had held:
+   the CAL step (0.0507 pC), the clock phase (0.0602 pC) and the TEST edge (0.0588 pC). Each 2
+   pC hit read about 0.1 ns longer than the one 1 us before it. The extracted IBN spine ran
+   between VSTART and RELEASE and beside CINT, with 21 to 22 fF to each, so CINT's ramp drew
+   about 16 nA out of IBN for the whole width and the 4 us filter carried 20 uV of it onto nbf
+   at every hit, where the 20 us filter had let a fifth through. IBN's spine now lies between
+   VSS spines, and a VSS spine parts VSTART from RELEASE: the couplings are 0.34 fF to CINT and
+   7.7 fF from VSTART to RELEASE, and the three rows read 0.0148, 0.0405 and 0.0209 pC at fast
+   (``signoff sim``, extracted integrator, 2026-12-23). The layout script had also put the
+   detector's and timers' devices into the reset amplifier's rows, which moved its devices and
+   wires, and the margin of the reset loop with its slew boost fell to -14.03, -2.27 and -19.83
+   deg at typical, slow and fast (fresh-clone run on 64f8570); in the bias rows, where the old
+   timer was, it is -16.92 deg at fast again (fresh-clone run on f836d5f).
 
    Rows that read later 2 pC hits against a first one moved. Each conversion leaves about 8 uV
    on nbf through the discharge devices' gate-drain capacitance (probe decks at fast, schematic
@@ -706,11 +710,11 @@ Power-up on a supply detector
    idle levels of nbf, VSTART - VREF and CINT moved by 2 uV or less and the detector stayed
    clear (probe deck at slow, extracted, not committed).
 
-   The change has costs. With the mirrors' ratio no longer pulled down by the leakage, W0 at fast
-   is 17.6 ns shorter (the settled 2 pC width 491.4 ns against 509.0), which narrows the lower edge of
-   the window under mismatch (signoff/pending). The integrator's bounding box grew from 106,120
-   to 217,546 um2, mostly for the 40 pF capacitor in the passives row, and the detector draws
-   about 3 uA.
+   The change has costs. With the mirrors' ratio no longer pulled down by the leakage, W0 at
+   fast is 17.6 ns shorter (the settled 2 pC width 491.4 ns against 509.0), which narrows the
+   lower edge of the window under mismatch (signoff/pending). The integrator's bounding box
+   grew from 106,120 to 217,546 um2, mostly for the 40 pF capacitor in the passives row, and
+   the detector draws about 3 uA.
 
 Overload and the VMID pin
    After a hit of ten times full scale, a 2 pC hit 1.0 us later read 0.203 and 0.214 pC off at

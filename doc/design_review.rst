@@ -396,8 +396,8 @@ its figure, the row stands in signoff/pending.
        Open in signoff/pending.
      - a supply-step channel bench outside CI
    * - 43
-     - The bypass timer started at VDD's first rise. Against the settled channel a 2 pC hit
-       read 52 pC off after a 20 us ramp and 34 pC after a dropout.
+     - The bypass timer started at VDD's first rise. A 2 pC hit read 52 pC off after a 20 us
+       ramp and 34 pC after a dropout (945729f, schematic).
      - fatal
      - Supply detector, 100 kOhm bias filter, 25 us power-up time.
      - startup bench

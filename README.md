@@ -157,6 +157,8 @@ The integrator's bias filter stays bypassed for 8 to 10 us after that and the VM
 qtc_vref for 19 to 22 us, so a dropout starts the sequence again. Most of the 25 us is the VMID
 pin's own recovery: the unpowered channel draws 39 to 95 uA out of VMID, and the benches' 10 ohm
 and 1 uF bring the pin back with 10 us, so a stiffer VMID source would shorten it (not simulated).
+The detector's levels, the bypass times and the VMID currents come from one-off decks on the
+schematic with the extracted integrator (2026-12-23, not committed).
 
 The start-up bench holds RST_N low until 0.5 us before its first hit and reads that hit against
 a run of the settled channel. It does not release RST_N while the supply rises. A conversion
